@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/quirnel.toml
 PYTHON ?= python3
 
-.PHONY: test unit signoff typical pending clean
+.PHONY: test unit signoff typical duty pending clean
 
 test: unit pending signoff
 
@@ -14,6 +14,9 @@ signoff:
 
 typical:
 	$(SIGNOFF) sim $(CONFIG) rx_gain --corner tt
+
+duty:
+	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 --out build/duty
 
 pending:
 	@echo "Open items (signoff/pending):"

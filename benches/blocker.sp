@@ -1,5 +1,6 @@
 Quirnel blocker: desense of the fLO+10 MHz gain by a -5 dBm blocker at fLO+80 MHz
 .include harness.sp
+.param duty=0.5
 
 * TONES
 * -5 dBm available from 50 ohm is 0.356 V peak open circuit

@@ -9,10 +9,11 @@ Vvddlo vddlo 0 {vddlo}
 Ven en 0 {vdd}
 
 * CLOCK
-* 2 fLO from 50 ohm a side, 1.2 V peak to peak open circuit, 30 ps from 10 to 90%, off-chip DC blocks
+* 2 fLO from 50 ohm a side, 1.2 V peak to peak open circuit, 30 ps from 10 to 90%, off-chip DC blocks.
+* The including deck sets duty, the clk2x high time at the differential crossing over its period.
 .param tclk={0.5/flo} tedge=37.5p
-Vclkp clksrc_p 0 pulse(-0.6 0.6 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
-Vclkn clksrc_n 0 pulse(0.6 -0.6 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+Vclkp clksrc_p 0 pulse(-0.6 0.6 0 {tedge} {tedge} {duty*tclk-tedge} {tclk})
+Vclkn clksrc_n 0 pulse(0.6 -0.6 0 {tedge} {tedge} {duty*tclk-tedge} {tclk})
 Rclkp clksrc_p clkdc_p 50
 Rclkn clksrc_n clkdc_n 50
 Cclkp clkdc_p clk2x_p 10p
@@ -52,3 +53,12 @@ Rbi bbi_p bbi_n 20k
 Cbqp bbq_p 0 2p
 Cbqn bbq_n 0 2p
 Rbq bbq_p bbq_n 20k
+
+* START STATE
+* The operating point has two traps: the divider latches settle in a metastable middle with every
+* phase high, and each bbamp has a second stable state with its inputs and outputs at vdda. The
+* .ic lines hold the divider in one state and the amplifier nodes at vcm while the operating point
+* is solved, and let go at t = 0. The startup bench shows that a real start reaches this state.
+.ic v(xdut.xclk.m_q)=0 v(xdut.xclk.m_qb)={vddlo} v(xdut.xclk.s_q)=0 v(xdut.xclk.s_qb)={vddlo}
+.ic v(xdut.vgi_p)={0.23*vdd} v(xdut.vgi_n)={0.23*vdd} v(xdut.vgq_p)={0.23*vdd} v(xdut.vgq_n)={0.23*vdd}
+.ic v(bbi_p)={0.23*vdd} v(bbi_n)={0.23*vdd} v(bbq_p)={0.23*vdd} v(bbq_n)={0.23*vdd}

@@ -32,13 +32,24 @@ Cbqp bbq_p 0 2p
 Cbqn bbq_n 0 2p
 Rbq bbq_p bbq_n 20k
 
+* WORKING STATE
+* Each bbamp has a second operating point with its inputs and outputs at vdda, so the solver starts
+* from vcm on the amplifier nodes.
+.nodeset v(vgi_p)={0.23*vdd} v(vgi_n)={0.23*vdd} v(vgq_p)={0.23*vdd} v(vgq_n)={0.23*vdd}
+.nodeset v(bbi_p)={0.23*vdd} v(bbi_n)={0.23*vdd} v(bbq_p)={0.23*vdd} v(bbq_n)={0.23*vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
+let offset = abs(v(bbi_p) - v(vcm))
+foreach node bbi_n bbq_p bbq_n vgi_p vgi_n vgq_p vgq_n
+  let offset = max(offset, abs(v($node) - v(vcm)))
+end
+echo "offset $&offset" > noise.par
 noise v(bbi_p,bbi_n) vsource lin 1 10e6 10e6
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
-echo "rsource 50" > noise.par
+echo "rsource 50" >> noise.par
 .endc
 .end

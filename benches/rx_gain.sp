@@ -1,5 +1,6 @@
 Quirnel rx_gain: conversion gain and 80 MHz rejection at fLO 0.9 GHz
 .include harness.sp
+.param duty=0.5
 
 * TONES
 * 5 mV open circuit each, at fLO+10 and fLO+80 MHz

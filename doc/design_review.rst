@@ -1,10 +1,15 @@
 Design review
 =============
 
-The receiver plan was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases by hand and reported only faults they could show.
+The receiver plan was reviewed before design work by readers who had no part in it.
+The plan was read against the specification, and each case was worked out from the kit's figures.
+Nothing was simulated in the review, and only faults that could be shown with a failing case were kept.
 Each finding below is kept with the fix that was taken into the plan and the bench or later work that covers it.
 Where the cover is later work, the item stands in ``signoff/pending``.
+
+Cases 11 to 18 come from a second reading, after the first cut had landed.
+Cases 11 to 14 were worked out from the plan and the specification in the same way.
+Cases 15 to 18 came from reading the first netlists, benches and clkgen waveforms (clkgen simulated at tt through ``signoff sim``).
 
 .. list-table::
    :header-rows: 1
@@ -65,3 +70,43 @@ Where the cover is later work, the item stands in ``signoff/pending``.
      - medium
      - Duty 23 to 24% and a 10 ps gap at mid code.
      - clkgen prints ``gap_code0_ps`` and ``gap_code15_ps``. The gap at the chosen code comes with the trim procedure (pending).
+   * - 11
+     - The trim search can pick codes that make neighbouring phases overlap. A single tone sees only (t1 + t3) - (t0 + t2), so with lo3 13 ps late a search of phase 1 alone nulls the error at code 3 and leaves lo0/lo1 and lo3/lo0 overlapping by about 3 ps.
+     - high
+     - The search shares a correction between phases 1 and 3 in alternate steps and never takes a neighbouring code difference above n_max, the largest whose gap stays positive at slow and fast.
+     - A trim-procedure test with lo3 13 ps late, the clkgen gap at the worst permitted code pair as a row, and the gap at the chosen code from irr. All come with the trim procedure (pending).
+   * - 12
+     - No baseband load was defined, so the phase margin could be signed off unloaded. 10 pF more on each output moves the output pole from about 680 to 180 MHz and costs about 17 degrees.
+     - medium
+     - Each output drives at most 2 pF to ground and each pair at least 20 kohm across (port table). Every bench that holds a bbamp carries that load.
+     - ota_loop prints the worst margin of no load and full load. The receiver harness, startup and noise benches carry the full load.
+   * - 13
+     - rxctl had no load rule and no reset value for en, so a wake-up reset could run the receiver at mid code, untrimmed.
+     - medium
+     - Reset gives mid code, en low and loaded low. en is en_req and loaded, so the receiver runs only after the production code was loaded since reset.
+     - The logic bench runs reset, load and enable in order and the wrong orders, and the reset test fails on any unknown output. Both come with rxctl (pending).
+   * - 14
+     - The clk2x duty had no stated range. A 51.5% clock at 0.9 GHz gives an amplitude error near 4.7%, which limits rejection to 32.6 dB at every code.
+     - high
+     - clk2x duty 49.5 to 50.5% at the differential crossing (port table). A duty-correcting buffer is a later mode.
+     - clkgen records the I-pair less Q-pair width at 49.5, 50 and 50.5%. ``make duty`` records the receiver's rejection at both ends at tt on one seed.
+   * - 15
+     - The clock rows could not run, because the clkgen bench is fed from vddlo alone and uses no {vdd}.
+     - medium
+     - The locked clock rows carry the reason (clkgen is fed from vddlo, which each corner sets).
+     - The clock rows at every corner in ``signoff run``.
+   * - 16
+     - The loop-gain bench measured nothing. In ngspice's control language x$phase.name reads the variable phase.name, so every alter failed and no loop was injected.
+     - high
+     - The bench writes x{$phase}.name, and a failed alter or measure leaves no figure.
+     - ota_loop rows at every corner.
+   * - 17
+     - The loop-gain bench held vcm and the bias currents ideal, which hides the divider's impedance inside the common-mode loop.
+     - medium
+     - ota_loop uses the real bias block, and only the probes are ideal.
+     - ota_cm_pm with the real bias.
+   * - 18
+     - The clock measurement had no tests, although it turns the clkgen records into five locked figures.
+     - medium
+     - Known-answer tests of the clock measurement.
+     - ``tests/test_clock.py``: pulse trains of known width, gap and delay, widths unequal in both orders, a missing and a garbled record.

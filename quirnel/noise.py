@@ -8,6 +8,7 @@ from quirnel.spectrum import RecordError, read_table
 from quirnel.tones import need, read_params
 
 BOLTZMANN = 1.380649e-23
+WORKING_OFFSET = 0.1  # volts; an amplifier node farther from vcm is in the latched state
 
 # With the switches frozen, .noise sees one path for the whole period. Switching,
 # each path is on for a quarter of it: the differential output of one channel
@@ -21,7 +22,9 @@ FOLDING = math.pi ** 2 / 8
 
 def noise_figure(folder, temperature_c):
     record = read_table(os.path.join(folder, "noise.txt"))
-    (resistance,) = need(read_params(os.path.join(folder, "noise.par")), "rsource")
+    resistance, offset = need(read_params(os.path.join(folder, "noise.par")), "rsource", "offset")
+    if not offset < WORKING_OFFSET:
+        raise RecordError(f"an amplifier node sits {offset:.3f} V from vcm, so the operating point is not the working one")
     if "inoise_spectrum" not in record:
         raise RecordError("no input-referred noise in the record")
     density = record["inoise_spectrum"][0]

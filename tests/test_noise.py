@@ -6,9 +6,9 @@ from quirnel import noise
 from quirnel.spectrum import RecordError
 
 
-def write_noise(folder, density):
+def write_noise(folder, density, offset=0.013):
     (folder / "noise.txt").write_text(f"frequency inoise_spectrum onoise_spectrum\n1e7 {density:.9e} 1e-8\n")
-    (folder / "noise.par").write_text("rsource 50\n")
+    (folder / "noise.par").write_text(f"rsource 50\noffset {offset}\n")
 
 
 def test_known_noise_factor(tmp_path):
@@ -36,3 +36,13 @@ def test_bad_records_fail(tmp_path, monkeypatch):
         noise.noise_figure(str(tmp_path), 27.0)
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert noise.main(["noise", str(tmp_path)]) == 1
+
+
+def test_latched_operating_point_fails(tmp_path):
+    source = 4 * noise.BOLTZMANN * 300.15 * 50
+    write_noise(tmp_path, math.sqrt(2 * source), offset=0.92)
+    with pytest.raises(RecordError):
+        noise.noise_figure(str(tmp_path), 27.0)
+    (tmp_path / "noise.par").write_text("rsource 50\n")
+    with pytest.raises(RecordError):
+        noise.noise_figure(str(tmp_path), 27.0)
