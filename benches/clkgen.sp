@@ -1,9 +1,14 @@
-clkgen bench, codes 0 to 15 at fLO 1.0 GHz, duty 51% and power at fLO 0.9 GHz
+clkgen bench, codes 0 to 15 at fLO 1.0 GHz, clk2x duty 49.5 and 50.5% and power at fLO 0.9 GHz
 
 .include ../circuits/clkgen.sp
 
 .param code=8 fclk=2g duty=0.5
-.param period={1/fclk} edge=37.5p high={duty/fclk} swing=0.6
+.param period={1/fclk} edge=37.5p swing=0.6
+* Duty is set at the zero crossing of a zero-mean wave, so the DC blocks do not pull it towards 50%.
+* middle is the duty at the mid level of the trapezoid, centre its offset.
+.param middle={(duty*period-edge)/(period-2*edge)} centre={-swing*(2*middle-1)}
+.param top={centre+swing} bottom={centre-swing}
+.param lead={(1-middle)*edge} fall={middle*period+(1-2*middle)*edge/2} tail={period-middle*edge}
 .func bit(c,k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 
 * SUPPLY AND CONTROLS
@@ -27,13 +32,15 @@ vt14 trim14 0 {vddlo*bit(code,2)}
 vt15 trim15 0 {vddlo*bit(code,3)}
 
 * CLOCK SOURCE
-* The waveform starts at its mean in the middle of a rising edge, so the DC blocks start charged and need no settling
-vsp sp 0 pwl(0 0 {edge/2} {swing} {high-edge/2} {swing} {high+edge/2} {-swing} {period-edge/2} {-swing} {period} 0) r=0
-vsn sn 0 pwl(0 0 {edge/2} {-swing} {high-edge/2} {-swing} {high+edge/2} {swing} {period-edge/2} {swing} {period} 0) r=0
+* The waveform starts at its mean on a rising zero crossing, so the DC blocks start charged and need no settling
+vsp sp 0 pwl(0 0 {lead} {top} {fall-edge/2} {top} {fall+edge/2} {bottom} {tail} {bottom} {period} 0) r=0
+vsn sn 0 pwl(0 0 {lead} {-top} {fall-edge/2} {-top} {fall+edge/2} {-bottom} {tail} {-bottom} {period} 0) r=0
 rsp sp bp 50
 rsn sn bn 50
-cbp bp clk2x_p 10p
-cbn bn clk2x_n 10p
+* 1 nF blocks as in the application. With 10 pF the 1 ns time constant kept the clk2x duty and the
+* phase widths settling through the whole 6 ns record.
+cbp bp clk2x_p 1n
+cbn bn clk2x_n 1n
 
 * DEVICE UNDER TEST
 xdut clk2x_p clk2x_n en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11
@@ -71,12 +78,18 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy all
 end
 
-* clk2x duty 51% at mid code
+* clk2x duty at both ends of the port range, mid code; the 50% record is code8
 alterparam code = 8
-alterparam duty = 0.51
+alterparam duty = 0.495
 reset
 tran 1p 6n 0 2p
-wrdata duty51.txt v(clk2x_p) v(clk2x_n) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo)
+wrdata duty495.txt v(clk2x_p) v(clk2x_n) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo)
+destroy all
+
+alterparam duty = 0.505
+reset
+tran 1p 6n 0 2p
+wrdata duty505.txt v(clk2x_p) v(clk2x_n) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo)
 destroy all
 
 * supply power at fLO 0.9 GHz

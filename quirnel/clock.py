@@ -53,11 +53,17 @@ def crossings(time, value, level):
 def analyse(record):
     time = record["time"]
     half = np.mean(record["v(vddlo)"]) / 2
-    clock, _ = crossings(time, record["v(clk2x_p)"] - record["v(clk2x_n)"], 0.0)
+    clock, clock_falls = crossings(time, record["v(clk2x_p)"] - record["v(clk2x_n)"], 0.0)
     if len(clock) < 4:
         raise RecordError("clk2x does not toggle")
     period = 2 * np.median(np.diff(clock))
     start = time[0] + SETTLE_PERIODS * period
+
+    # clk2x duty at the differential crossing
+    highs = [clock_falls[clock_falls > r][0] - r for r in clock[clock >= start] if np.any(clock_falls > r)]
+    if len(highs) < 2 * MIN_PULSES:
+        raise RecordError(f"clk2x shows {len(highs)} complete pulses after settling, {2 * MIN_PULSES} needed")
+    clock_duty = 2 * float(np.mean(highs)) / period
 
     pulses, rises = [], []
     for k in range(PHASES):
@@ -74,20 +80,32 @@ def analyse(record):
 
     widths = [p[:, 1] - p[:, 0] for p in pulses]
 
-    # gap from each fall to the nearest rise of the next phase
+    # gap from each fall to the rise of the next phase within half an LO period
+    # A fall whose window runs past the end of the record is skipped, because the rise that
+    # belongs to it is not recorded and the one before it would read as an overlap of a period.
     gaps = []
     for k in range(PHASES):
         following = rises[(k + 1) % PHASES]
         for fall in pulses[k][:, 1]:
-            gaps.append(following[np.argmin(np.abs(following - fall))] - fall)
+            near = following[np.abs(following - fall) < period / 2]
+            if len(near):
+                gaps.append(near[0] - fall)
+            elif fall + period / 2 < time[-1]:
+                raise RecordError(f"lo{(k + 1) % PHASES} does not rise within half a period of a fall of lo{k}")
 
-    # pulse centre against the clk2x rising crossings, as a circular mean over one LO period
+    # clk2x phase from its rising crossings after settling, as a circular mean over one clk2x period,
+    # so a crossing that falls just before the first sample cannot move the reference
+    after = clock[clock >= start]
+    turn = np.angle(np.mean(np.exp(2j * np.pi * after / (period / 2))))
+    reference = turn / (2 * np.pi) * period / 2
+
+    # pulse centre against that phase, as a circular mean over one LO period
     delays = []
     for p in pulses:
-        angle = 2 * np.pi * ((p[:, 0] + p[:, 1]) / 2 - clock[0]) / period
+        angle = 2 * np.pi * ((p[:, 0] + p[:, 1]) / 2 - reference) / period
         delays.append(np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi) * period / (2 * np.pi))
 
-    return {"period": period, "half": half, "widths": [float(np.mean(w)) for w in widths],
+    return {"period": period, "half": half, "clock_duty": clock_duty, "widths": [float(np.mean(w)) for w in widths],
             "gap_min": float(min(gaps)), "delays": np.array(delays), "clock": clock, "start": start}
 
 
@@ -119,7 +137,8 @@ def figures(folder):
         return (w[0] + w[2]) / 2 - (w[1] + w[3]) / 2
 
     mid = codes[8]
-    duty51 = analyse(read_record(folder / "duty51.txt"))
+    low = analyse(read_record(folder / "duty495.txt"))
+    high = analyse(read_record(folder / "duty505.txt"))
     power_record = read_record(folder / "power.txt", extra=["i(vlo)"])
     power = supply_power(power_record, analyse(power_record))
 
@@ -132,7 +151,11 @@ def figures(folder):
         "gap_code0_ps": 1e12 * codes[0]["gap_min"],
         "gap_code15_ps": 1e12 * codes[15]["gap_min"],
         "iq_width_ps": 1e12 * iq_width(mid),
-        "iq_width_duty51_ps": 1e12 * iq_width(duty51),
+        "iq_width_duty495_ps": 1e12 * iq_width(low),
+        "iq_width_duty505_ps": 1e12 * iq_width(high),
+        "clk2x_duty_pct": 100 * mid["clock_duty"],
+        "clk2x_duty495_pct": 100 * low["clock_duty"],
+        "clk2x_duty505_pct": 100 * high["clock_duty"],
         "clk_power_mw": 1e3 * power,
     }
     return values, delays

@@ -1,0 +1,153 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CASES = ["ramp", "edge"]
+CURRENTS = ["ib_i", "ib_q"]
+OUTPUTS = ["out_ip", "out_in", "out_qp", "out_qn"]
+CURRENT_BAND = 0.02  # of the final value
+CURRENT_START = 5e-6  # amperes; a bias current that ends lower has not started (50 uA at tt)
+OUTPUT_BAND = 10e-3  # volts about the final value
+OUTPUT_OFFSET = 50e-3  # an output that ends farther from vcm has not started
+HOLD = 5e-6  # a signal must stay in its band this long before the record ends
+
+
+class RecordError(Exception):
+    pass
+
+
+# READING
+
+def read_record(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise RecordError(f"{path}: empty or too short")
+    names = lines[0].split()
+    wanted = ["time"] + list(columns)
+    if any(name not in names for name in wanted):
+        raise RecordError(f"{path}: columns {names} lack one of {wanted}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: ragged or non-finite rows")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise RecordError(f"{path}: time does not increase")
+    return {name: data[:, names.index(name)] for name in wanted}
+
+
+def read_settings(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    settings = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise RecordError(f"{path}: {line!r} is not a name and a number")
+        if words[0] in settings:
+            raise RecordError(f"{path}: {words[0]} is given twice")
+        try:
+            settings[words[0]] = float(words[1])
+        except ValueError:
+            raise RecordError(f"{path}: {line!r} is not a number") from None
+    for name in ["stop"] + [f"start_{case}" for case in CASES]:
+        if name not in settings:
+            raise RecordError(f"{path}: no {name}")
+    return settings
+
+
+# SETTLING
+
+def settling_time(time, value, band, origin, hold=0.0, target=None, relative=False):
+    """Time from origin to the last entry into the band around target (default: the final value).
+
+    With relative set, band is a fraction of the target. The signal must then stay in the band
+    for at least hold before the record ends."""
+    final = value[-1] if target is None else target
+    width = band * abs(final) if relative else band
+    if width <= 0:
+        raise RecordError("the band is empty")
+    after = time >= origin
+    if np.count_nonzero(after) < 2:
+        raise RecordError("the record ends before the origin")
+    t, v = time[after], value[after]
+    outside = np.abs(v - final) > width
+    if outside[-1]:
+        raise RecordError(f"ends {v[-1] - final:.4g} from its target, outside the band of {width:.4g}")
+    if not outside.any():
+        settled = t[0]
+    else:
+        n = np.nonzero(outside)[0][-1]
+        edge = final + np.sign(v[n] - final) * width
+        settled = t[n] + (edge - v[n]) * (t[n + 1] - t[n]) / (v[n + 1] - v[n])
+    if t[-1] - settled < hold:
+        raise RecordError(f"in its band only for the last {t[-1] - settled:.3g} s, {hold:.3g} s needed")
+    return settled - origin
+
+
+# FIGURES
+
+def figures(folder, hold=HOLD):
+    folder = Path(folder)
+    settings = read_settings(folder / "startup.par")
+    stop = settings["stop"]
+    table = []
+    for case in CASES:
+        origin = settings[f"start_{case}"]
+        columns = [f"{case}_{name}" for name in CURRENTS + OUTPUTS]
+        record = read_record(folder / f"startup_{case}.txt", columns)
+        time = record["time"]
+        if time[-1] < stop * (1 - 1e-6):
+            raise RecordError(f"startup_{case}.txt ends at {time[-1]:.4g} s, before {stop:.4g} s")
+        for name in CURRENTS:
+            value = record[f"{case}_{name}"]
+            if not value[-1] >= CURRENT_START:
+                raise RecordError(f"{case} {name}: ends at {value[-1]:.4g} A, so the bias has not started")
+            try:
+                seconds = settling_time(time, value, CURRENT_BAND, origin, hold, relative=True)
+            except RecordError as error:
+                raise RecordError(f"{case} {name}: {error}") from None
+            table.append((case, name, "bias", seconds, value[-1]))
+        for name in OUTPUTS:
+            value = record[f"{case}_{name}"]
+            if abs(value[-1]) > OUTPUT_OFFSET:
+                raise RecordError(f"{case} {name}: ends {value[-1]:.4g} V from vcm")
+            try:
+                seconds = settling_time(time, value, OUTPUT_BAND, origin, hold)
+            except RecordError as error:
+                raise RecordError(f"{case} {name}: {error}") from None
+            table.append((case, name, "bbamp", seconds, value[-1]))
+    values = {
+        "bias_us": 1e6 * max(row[3] for row in table if row[2] == "bias"),
+        "bbamp_us": 1e6 * max(row[3] for row in table if row[2] == "bbamp"),
+    }
+    return values, table
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m quirnel.settle RUN_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        values, table = figures(argv[1])
+    except RecordError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    print("case  signal   settling (us)  final (A, or V from vcm)")
+    for case, name, _, seconds, final in table:
+        print(f"{case:5s} {name:8s} {1e6 * seconds:10.3f}   {final: .4g}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

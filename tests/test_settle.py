@@ -1,0 +1,216 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from quirnel import settle
+
+CASES = Path(__file__).parent / "cases"
+STOP = 20e-6
+EDGE_START = 0.99e-6
+CURRENT = 50e-6
+US = 1e-6
+
+
+def current_wave(time, begin, end):
+    """0 A until begin, then linear to CURRENT at end: inside 2% at begin + 0.98 (end - begin)."""
+    return np.interp(time, [0, begin, end, STOP], [0, 0, CURRENT, CURRENT])
+
+
+def output_wave(time, begin, end, level, final=0.01, rise=None):
+    """level from rise (or from t = 0) to begin, then linear to final at end.
+
+    Inside 10 mV of final at begin + (end - begin) (1 - 0.01 / |level - final|)."""
+    if rise is None:
+        return np.interp(time, [0, begin, end, STOP], [level, level, final, final])
+    return np.interp(time, [0, rise, begin, end, STOP], [0, level, level, final, final])
+
+
+def write_case(folder, case, currents, outputs, length=STOP, name=None):
+    time = np.arange(0, length + 5e-9, 10e-9)
+    columns = {"time": time}
+    for signal, (begin, end) in zip(settle.CURRENTS, currents):
+        columns[f"{case}_{signal}"] = current_wave(time, begin, end)
+    for signal, wave in zip(settle.OUTPUTS, outputs):
+        columns[f"{case}_{signal}"] = wave(time)
+    columns[f"v(x{case}.vcm)"] = np.full_like(time, 0.2744)
+    columns[f"v(x{case}.rdyb)"] = np.zeros_like(time)
+    path = folder / (name or f"startup_{case}.txt")
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.10e", header=" ".join(columns), comments="")
+
+
+def write_settings(folder, text=None):
+    (folder / "startup.par").write_text(text if text is not None else
+                                        f"stop {STOP:.6E}\nstart_ramp 0\nstart_edge {EDGE_START:.6E}\n")
+
+
+# ramp: supply and en rise from t = 0, every output first follows the supply up to 0.51 V
+RAMP_CURRENTS = [(0.2 * US, 1.2 * US), (0.2 * US, 1.2 * US)]  # inside at 1.18 us
+
+
+def ramp_outputs(ends):
+    return [lambda t, end=end: output_wave(t, 2 * US, end, 0.51, rise=0.5 * US) for end in ends]
+
+
+# edge: the outputs start latched near 0.6 V from vcm and are let go at the en edge
+EDGE_CURRENTS = [(1.0 * US, 1.05 * US), (1.0 * US, 1.05 * US)]  # inside at 1.049 us
+
+
+def edge_outputs(ends):
+    return [lambda t, end=end: output_wave(t, 1.5 * US, end, 0.61) for end in ends]
+
+
+def write_folder(folder, ramp_currents=RAMP_CURRENTS, edge_currents=EDGE_CURRENTS,
+                 ramp_ends=(3 * US,) * 4, edge_ends=(3.5 * US,) * 4):
+    write_case(folder, "ramp", ramp_currents, ramp_outputs(ramp_ends))
+    write_case(folder, "edge", edge_currents, edge_outputs(edge_ends))
+    write_settings(folder)
+
+
+def rows(table):
+    return {(case, name): seconds / US for case, name, _, seconds, _ in table}
+
+
+# KNOWN ANSWERS
+
+def test_ramp_counts_from_its_start(tmp_path):
+    write_folder(tmp_path)
+    values, table = settle.figures(tmp_path)
+    times = rows(table)
+    assert times[("ramp", "ib_i")] == pytest.approx(1.18, abs=1e-6)
+    assert times[("ramp", "ib_q")] == pytest.approx(1.18, abs=1e-6)
+    assert times[("ramp", "out_ip")] == pytest.approx(2.98, abs=1e-6)
+    assert values["bias_us"] == pytest.approx(1.18, abs=1e-6)
+
+
+def test_edge_counts_from_the_en_edge(tmp_path):
+    write_folder(tmp_path, ramp_currents=[(0.01 * US, 0.03 * US)] * 2, edge_ends=(5.5 * US,) * 4)
+    values, table = settle.figures(tmp_path)
+    times = rows(table)
+    assert times[("edge", "ib_i")] == pytest.approx(1.049 - 0.99, abs=1e-6)
+    assert times[("edge", "out_qn")] == pytest.approx(1.5 + 4 * (1 - 0.01 / 0.6) - 0.99, abs=1e-6)
+    assert values["bias_us"] == pytest.approx(0.059, abs=1e-6)
+    assert values["bbamp_us"] == pytest.approx(4.44333, abs=1e-5)
+
+
+def test_output_from_below_vcm(tmp_path):
+    write_folder(tmp_path)
+    write_case(tmp_path, "ramp", RAMP_CURRENTS,
+               [lambda t: output_wave(t, 2 * US, 6 * US, -0.39, final=-0.014, rise=0.5 * US)] + ramp_outputs([3 * US] * 3))
+    values, table = settle.figures(tmp_path)
+    assert rows(table)[("ramp", "out_ip")] == pytest.approx(2 + 4 * (1 - 0.01 / 0.376), abs=1e-6)
+    assert values["bbamp_us"] == pytest.approx(2 + 4 * (1 - 0.01 / 0.376), abs=1e-6)
+
+
+def test_main_keeps_its_output(tmp_path, capsys):
+    write_folder(tmp_path)
+    assert settle.main(["settle", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split()[:2] == ["case", "signal"]
+    assert len(lines) == 1 + 12 + 2
+    assert lines[-2] == "bias_us = 1.18"
+    assert lines[-1].startswith("bbamp_us = ")
+
+
+# WORST CASES IN BOTH ORDERS
+
+@pytest.mark.parametrize("ramp_currents, edge_currents, expected", [
+    ([(0.2 * US, 1.2 * US), (0.2 * US, 2.2 * US)], EDGE_CURRENTS, 0.2 + 0.98 * 2.0),
+    ([(0.2 * US, 2.2 * US), (0.2 * US, 1.2 * US)], EDGE_CURRENTS, 0.2 + 0.98 * 2.0),
+    ([(0.01 * US, 0.03 * US)] * 2, [(1.0 * US, 3.0 * US), (1.0 * US, 1.05 * US)], 1.0 + 0.98 * 2.0 - 0.99),
+    ([(0.01 * US, 0.03 * US)] * 2, [(1.0 * US, 1.05 * US), (1.0 * US, 3.0 * US)], 1.0 + 0.98 * 2.0 - 0.99),
+])
+def test_bias_worst_in_either_order(tmp_path, ramp_currents, edge_currents, expected):
+    write_folder(tmp_path, ramp_currents=ramp_currents, edge_currents=edge_currents)
+    assert settle.figures(tmp_path)[0]["bias_us"] == pytest.approx(expected, abs=1e-6)
+
+
+SLOW = 2 + 5 * (1 - 0.01 / 0.5)  # a ramp output ending at 7 us
+SLOW_EDGE = 1.5 + 6.5 * (1 - 0.01 / 0.6) - 0.99  # an edge output ending at 8 us
+
+
+@pytest.mark.parametrize("ramp_ends, edge_ends, expected", [
+    ((7 * US, 3 * US, 3 * US, 3 * US), (3.5 * US,) * 4, SLOW),
+    ((3 * US, 3 * US, 3 * US, 7 * US), (3.5 * US,) * 4, SLOW),
+    ((3 * US,) * 4, (8 * US, 3.5 * US, 3.5 * US, 3.5 * US), SLOW_EDGE),
+    ((3 * US,) * 4, (3.5 * US, 3.5 * US, 3.5 * US, 8 * US), SLOW_EDGE),
+])
+def test_bbamp_worst_in_either_order(tmp_path, ramp_ends, edge_ends, expected):
+    write_folder(tmp_path, ramp_ends=ramp_ends, edge_ends=edge_ends)
+    assert settle.figures(tmp_path)[0]["bbamp_us"] == pytest.approx(expected, abs=1e-6)
+
+
+# CIRCUITS THAT DO NOT START
+
+def test_bias_that_never_starts_fails(tmp_path):
+    write_folder(tmp_path)
+    time = np.arange(0, STOP + 5e-9, 10e-9)
+    record = np.loadtxt(tmp_path / "startup_edge.txt", skiprows=1)
+    names = (tmp_path / "startup_edge.txt").read_text().splitlines()[0].split()
+    for signal in settle.CURRENTS:
+        record[:, names.index(f"edge_{signal}")] = 2e-12 + 1e-15 * np.sin(time / 1e-7)
+    np.savetxt(tmp_path / "startup_edge.txt", record, fmt="%.10e", header=" ".join(names), comments="")
+    with pytest.raises(settle.RecordError):
+        settle.figures(tmp_path)
+
+
+def test_latched_output_fails(tmp_path):
+    write_folder(tmp_path)
+    write_case(tmp_path, "edge", EDGE_CURRENTS,
+               [lambda t: output_wave(t, 1.5 * US, 3 * US, 0.61, final=0.92)] + edge_outputs([3.5 * US] * 3))
+    with pytest.raises(settle.RecordError):
+        settle.figures(tmp_path)
+
+
+def test_output_still_moving_at_the_end_fails(tmp_path):
+    write_folder(tmp_path, ramp_ends=(3 * US, 3 * US, 3 * US, 18 * US))
+    with pytest.raises(settle.RecordError):
+        settle.figures(tmp_path)
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("name", ["startup_ramp.txt", "startup_edge.txt", "startup.par"])
+def test_missing_file_fails(tmp_path, capsys, name):
+    write_folder(tmp_path)
+    (tmp_path / name).unlink()
+    assert settle.main(["settle", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["startup_ramp.txt", "startup_edge.txt"])
+def test_garbled_record_fails(tmp_path, capsys, name):
+    write_folder(tmp_path)
+    shutil.copy(CASES / f"startup_garbled_{name.split('_')[1]}", tmp_path / name)
+    assert settle.main(["settle", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", [
+    "stop 2E-05\nstart_ramp 0\n",
+    "stop 2E-05\nstart_ramp 0\nstart_edge 9.9u\n",
+    "stop 2E-05\nstart_ramp 0\nstart_edge 9.9E-07\nError: start_edge is not a parameter\n",
+    "stop 2E-05\nstart_ramp 0 9.9E-07\nstart_edge 9.9E-07\n",
+    "stop 2E-05\nstart_ramp 0\nstart_edge 9.9E-07\nstart_edge 0\n",
+    "origin 1E-06\nstop 2E-05\n",
+])
+def test_garbled_settings_fail(tmp_path, text):
+    write_folder(tmp_path)
+    write_settings(tmp_path, text)
+    with pytest.raises(settle.RecordError):
+        settle.figures(tmp_path)
+
+
+def test_record_that_ends_early_fails(tmp_path):
+    write_folder(tmp_path)
+    write_case(tmp_path, "ramp", RAMP_CURRENTS, ramp_outputs([3 * US] * 4), length=12 * US)
+    with pytest.raises(settle.RecordError):
+        settle.figures(tmp_path)
+
+
+def test_empty_record_fails(tmp_path):
+    write_folder(tmp_path)
+    (tmp_path / "startup_edge.txt").write_text("")
+    with pytest.raises(settle.RecordError):
+        settle.figures(tmp_path)
