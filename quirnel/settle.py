@@ -8,8 +8,7 @@ CURRENTS = ["ib_i", "ib_q"]
 OUTPUTS = ["out_ip", "out_in", "out_qp", "out_qn"]
 CURRENT_BAND = 0.02  # of the final value
 CURRENT_START = 5e-6  # amperes; a bias current that ends lower has not started (50 uA at tt)
-OUTPUT_BAND = 10e-3  # volts about the final value
-OUTPUT_OFFSET = 50e-3  # an output that ends farther from vcm has not started
+OUTPUT_BAND = 10e-3  # volts about vcm
 HOLD = 5e-6  # a signal must stay in its band this long before the record ends
 
 
@@ -118,10 +117,8 @@ def figures(folder, hold=HOLD):
             table.append((case, name, "bias", seconds, value[-1]))
         for name in OUTPUTS:
             value = record[f"{case}_{name}"]
-            if abs(value[-1]) > OUTPUT_OFFSET:
-                raise RecordError(f"{case} {name}: ends {value[-1]:.4g} V from vcm")
             try:
-                seconds = settling_time(time, value, OUTPUT_BAND, origin, hold)
+                seconds = settling_time(time, value, OUTPUT_BAND, origin, hold, target=0.0)
             except RecordError as error:
                 raise RecordError(f"{case} {name}: {error}") from None
             table.append((case, name, "bbamp", seconds, value[-1]))

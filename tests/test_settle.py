@@ -18,10 +18,10 @@ def current_wave(time, begin, end):
     return np.interp(time, [0, begin, end, STOP], [0, 0, CURRENT, CURRENT])
 
 
-def output_wave(time, begin, end, level, final=0.01, rise=None):
+def output_wave(time, begin, end, level, final=0.0, rise=None):
     """level from rise (or from t = 0) to begin, then linear to final at end.
 
-    Inside 10 mV of final at begin + (end - begin) (1 - 0.01 / |level - final|)."""
+    Inside 10 mV of vcm (0 here) at begin + (end - begin) (1 - 0.01 / |level - final|) while final is 0."""
     if rise is None:
         return np.interp(time, [0, begin, end, STOP], [level, level, final, final])
     return np.interp(time, [0, rise, begin, end, STOP], [0, level, level, final, final])
@@ -45,20 +45,20 @@ def write_settings(folder, text=None):
                                         f"stop {STOP:.6E}\nstart_ramp 0\nstart_edge {EDGE_START:.6E}\n")
 
 
-# ramp: supply and en rise from t = 0, every output first follows the supply up to 0.51 V
+# ramp: supply and en rise from t = 0, every output first follows the supply up to 0.5 V
 RAMP_CURRENTS = [(0.2 * US, 1.2 * US), (0.2 * US, 1.2 * US)]  # inside at 1.18 us
 
 
 def ramp_outputs(ends):
-    return [lambda t, end=end: output_wave(t, 2 * US, end, 0.51, rise=0.5 * US) for end in ends]
+    return [lambda t, end=end: output_wave(t, 2 * US, end, 0.5, rise=0.5 * US) for end in ends]
 
 
-# edge: the outputs start latched near 0.6 V from vcm and are let go at the en edge
+# edge: the outputs start latched 0.6 V from vcm and are let go at the en edge
 EDGE_CURRENTS = [(1.0 * US, 1.05 * US), (1.0 * US, 1.05 * US)]  # inside at 1.049 us
 
 
 def edge_outputs(ends):
-    return [lambda t, end=end: output_wave(t, 1.5 * US, end, 0.61) for end in ends]
+    return [lambda t, end=end: output_wave(t, 1.5 * US, end, 0.6) for end in ends]
 
 
 def write_folder(folder, ramp_currents=RAMP_CURRENTS, edge_currents=EDGE_CURRENTS,
@@ -97,10 +97,10 @@ def test_edge_counts_from_the_en_edge(tmp_path):
 def test_output_from_below_vcm(tmp_path):
     write_folder(tmp_path)
     write_case(tmp_path, "ramp", RAMP_CURRENTS,
-               [lambda t: output_wave(t, 2 * US, 6 * US, -0.39, final=-0.014, rise=0.5 * US)] + ramp_outputs([3 * US] * 3))
+               [lambda t: output_wave(t, 2 * US, 6 * US, -0.39, final=-0.004, rise=0.5 * US)] + ramp_outputs([3 * US] * 3))
     values, table = settle.figures(tmp_path)
-    assert rows(table)[("ramp", "out_ip")] == pytest.approx(2 + 4 * (1 - 0.01 / 0.376), abs=1e-6)
-    assert values["bbamp_us"] == pytest.approx(2 + 4 * (1 - 0.01 / 0.376), abs=1e-6)
+    assert rows(table)[("ramp", "out_ip")] == pytest.approx(2 + 4 * (1 - 0.006 / 0.386), abs=1e-6)
+    assert values["bbamp_us"] == pytest.approx(2 + 4 * (1 - 0.006 / 0.386), abs=1e-6)
 
 
 def test_main_keeps_its_output(tmp_path, capsys):
@@ -159,6 +159,14 @@ def test_latched_output_fails(tmp_path):
     write_folder(tmp_path)
     write_case(tmp_path, "edge", EDGE_CURRENTS,
                [lambda t: output_wave(t, 1.5 * US, 3 * US, 0.61, final=0.92)] + edge_outputs([3.5 * US] * 3))
+    with pytest.raises(settle.RecordError):
+        settle.figures(tmp_path)
+
+
+def test_output_settled_off_vcm_fails(tmp_path):
+    write_folder(tmp_path)
+    write_case(tmp_path, "ramp", RAMP_CURRENTS,
+               ramp_outputs([3 * US] * 3) + [lambda t: output_wave(t, 2 * US, 3 * US, 0.5, final=0.014, rise=0.5 * US)])
     with pytest.raises(settle.RecordError):
         settle.figures(tmp_path)
 
