@@ -6,46 +6,62 @@ XMb ib ib vdda vdda sg13_lv_pmos w=30u l=0.4u ng=6    ; 50 uA reference
 
 * INPUT STAGE
 XMt tail ib vdda vdda sg13_lv_pmos w=480u l=0.4u ng=96    ; 0.8 mA
-XM1p d1p vg_p tail tail sg13_lv_pmos w=120u l=0.2u ng=24
-XM1n d1n vg_n tail tail sg13_lv_pmos w=120u l=0.2u ng=24
-XM3fp d1p bfix vss vss sg13_lv_nmos w=28u l=1u ng=7    ; fixed part of the load, 0.19 mA
-XM3fn d1n bfix vss vss sg13_lv_nmos w=28u l=1u ng=7
-XM3cp d1p bcm vss vss sg13_lv_nmos w=32u l=1u ng=8    ; common-mode controlled part, 0.21 mA
-XM3cn d1n bcm vss vss sg13_lv_nmos w=32u l=1u ng=8
+XM1p d1p vg_p tail tail sg13_lv_pmos w=240u l=0.3u ng=48    ; near weak inversion, for headroom at slow
+XM1n d1n vg_n tail tail sg13_lv_pmos w=240u l=0.3u ng=48
+XM3fp d1p bfix vss vss sg13_lv_nmos w=48u l=0.5u ng=24    ; fixed part of the load, 0.3 mA
+XM3fn d1n bfix vss vss sg13_lv_nmos w=48u l=0.5u ng=24
+XM3cp d1p bcm vss vss sg13_lv_nmos w=16u l=0.5u ng=8    ; common-mode controlled part, 0.1 mA
+XM3cn d1n bcm vss vss sg13_lv_nmos w=16u l=0.5u ng=8
+
+* LATCH BREAKER
+* With the inputs near vdda the pair is off, and these take the tail current into d1, so the output
+* stage pulls the outputs and, through Rf, the inputs back down. They must outrun XM3f at slow; at
+* 10 um each the second state survives. In normal operation they carry 8% of the tail.
+XMxp d1p vcm tail tail sg13_lv_pmos w=20u l=0.3u ng=4
+XMxn d1n vcm tail tail sg13_lv_pmos w=20u l=0.3u ng=4
 
 * OUTPUT STAGE
-XMs sw soft vdda vdda sg13_lv_pmos w=160u l=0.13u ng=32    ; opens the loads while rdyb is high
+XMs sw soft vdda vdda sg13_lv_pmos w=320u l=0.13u ng=64    ; opens the loads while rdyb is high, 8 mV drop
 * Ramp the load current over about 200 ns after release, so the outputs start low, where the
 * PMOS pair and the error amplifier still work, and never race up into the state with the inputs high.
 XRd rdyb soft vss rppd w=0.5u l=192u    ; 100 kohm
 XCd soft vss cap_cmim w=37u l=37u    ; 2 pF
-XM4p out_p ib sw vdda sg13_lv_pmos w=480u l=0.4u ng=96
+XM4p out_p ib sw vdda sg13_lv_pmos w=480u l=0.4u ng=96    ; 0.73 mA
 XM4n out_n ib sw vdda sg13_lv_pmos w=480u l=0.4u ng=96
-XM2p out_p d1p vss vss sg13_lv_nmos w=40u l=0.15u ng=8
-XM2n out_n d1n vss vss sg13_lv_nmos w=40u l=0.15u ng=8
+* XM2 has the length and current density of XM3f, so d1 sits at the voltage of bfix at every corner.
+* The fixed load then mirrors exactly, which keeps the output common mode within 5 mV of vcm.
+XM2p out_p d1p vss vss sg13_lv_nmos w=112u l=0.5u ng=56
+XM2n out_n d1n vss vss sg13_lv_nmos w=112u l=0.5u ng=56
 
 * MILLER COMPENSATION
-XRzp d1p zp vss rsil w=1u l=36u
-XRzn d1n zn vss rsil w=1u l=36u
-XCcp zp out_p cap_cmim w=32u l=32u
-XCcn zn out_n cap_cmim w=32u l=32u
+* The zero of Rz (1.6 kohm) and Cc (0.87 pF) sits near 120 MHz, above the loop crossing, and
+* takes back the phase of the output pole and of the Rf-Cvg lag in the loop.
+XRzp d1p zp vss rsil w=1u l=230u
+XRzn d1n zn vss rsil w=1u l=230u
+XCcp zp out_p cap_cmim w=24u l=24u
+XCcn zn out_n cap_cmim w=24u l=24u
 
 * COMMON-MODE FEEDBACK
 XRsp fb_p cms vss rppd w=0.5u l=38u
 XRsn fb_n cms vss rppd w=0.5u l=38u
+XCsp fb_p cms cap_cmim w=14u l=14u    ; 0.3 pF, cancels the pole of the sense node
+XCsn fb_n cms cap_cmim w=14u l=14u
 XMet etail ib vdda vdda sg13_lv_pmos w=60u l=0.4u ng=12    ; 100 uA
 XMea bcm cms etail etail sg13_lv_pmos w=40u l=0.3u ng=8
 XMeb eb vcm etail etail sg13_lv_pmos w=40u l=0.3u ng=8
-XM7a bcm bcm vss vss sg13_lv_nmos w=8u l=1u ng=2
-XM7b eb eb vss vss sg13_lv_nmos w=8u l=1u ng=2
-XMf bfix ib vdda vdda sg13_lv_pmos w=30u l=0.4u ng=6    ; 50 uA for the fixed load
-XM7f bfix bfix vss vss sg13_lv_nmos w=8u l=1u ng=2
+XM7a bcm bcm vss vss sg13_lv_nmos w=8u l=0.5u ng=4    ; XM3c is 2 of these, which sets the CM loop gain
+XM7b eb eb vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+* XMq puts the drain of XMf where the tail sits (vcm plus a pair Vgs), so XMf and XMt see the same
+* Vds and the fixed load follows the tail current over the corners.
+XMf fq ib vdda vdda sg13_lv_pmos w=30u l=0.4u ng=6    ; 50 uA for the fixed load
+XMq bfix vcm fq fq sg13_lv_pmos w=30u l=0.3u ng=6    ; current density of XM1
+XM7f bfix bfix vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 
 * FEEDBACK NETWORK
 XRfp vg_p fb_n vss rsil w=2u l=256u
 XRfn vg_n fb_p vss rsil w=2u l=256u
-XCfp vg_p fb_n cap_cmim w=52u l=52u
-XCfn vg_n fb_p cap_cmim w=52u l=52u
+XCfp vg_p fb_n cap_cmim w=63u l=63u    ; 6 pF
+XCfn vg_n fb_p cap_cmim w=63u l=63u
 
 * START-UP CLAMPS
 XMkp vg_p rdyb vcm vss sg13_lv_nmos w=2u l=0.13u

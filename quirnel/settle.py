@@ -16,6 +16,10 @@ class RecordError(Exception):
     pass
 
 
+class NotSettled(RecordError):
+    """A readable signal that is not inside its band at the end of the record."""
+
+
 # READING
 
 def read_record(path, columns):
@@ -80,7 +84,7 @@ def settling_time(time, value, band, origin, hold=0.0, target=None, relative=Fal
     t, v = time[after], value[after]
     outside = np.abs(v - final) > width
     if outside[-1]:
-        raise RecordError(f"ends {v[-1] - final:.4g} from its target, outside the band of {width:.4g}")
+        raise NotSettled(f"ends {v[-1] - final:.4g} from its target, outside the band of {width:.4g}")
     if not outside.any():
         settled = t[0]
     else:
@@ -88,7 +92,7 @@ def settling_time(time, value, band, origin, hold=0.0, target=None, relative=Fal
         edge = final + np.sign(v[n] - final) * width
         settled = t[n] + (edge - v[n]) * (t[n + 1] - t[n]) / (v[n + 1] - v[n])
     if t[-1] - settled < hold:
-        raise RecordError(f"in its band only for the last {t[-1] - settled:.3g} s, {hold:.3g} s needed")
+        raise NotSettled(f"in its band only for the last {t[-1] - settled:.3g} s, {hold:.3g} s needed")
     return settled - origin
 
 
@@ -110,23 +114,31 @@ def figures(folder, hold=HOLD):
             value = record[f"{case}_{name}"]
             if not value[-1] >= CURRENT_START:
                 raise RecordError(f"{case} {name}: ends at {value[-1]:.4g} A, so the bias has not started")
-            try:
-                seconds = settling_time(time, value, CURRENT_BAND, origin, hold, relative=True)
-            except RecordError as error:
-                raise RecordError(f"{case} {name}: {error}") from None
+            seconds = measure(case, name, time, value, CURRENT_BAND, origin, hold, relative=True)
             table.append((case, name, "bias", seconds, value[-1]))
         for name in OUTPUTS:
             value = record[f"{case}_{name}"]
-            try:
-                seconds = settling_time(time, value, OUTPUT_BAND, origin, hold, target=0.0)
-            except RecordError as error:
-                raise RecordError(f"{case} {name}: {error}") from None
+            seconds = measure(case, name, time, value, OUTPUT_BAND, origin, hold, target=0.0)
             table.append((case, name, "bbamp", seconds, value[-1]))
-    values = {
-        "bias_us": 1e6 * max(row[3] for row in table if row[2] == "bias"),
-        "bbamp_us": 1e6 * max(row[3] for row in table if row[2] == "bbamp"),
-    }
+
+    # A group with a signal that never settled gets no figure, so its row fails unmeasured
+    # while the other group's figure still stands.
+    values = {}
+    for group in ("bias", "bbamp"):
+        times = [row[3] for row in table if row[2] == group]
+        if all(isinstance(seconds, float) for seconds in times):
+            values[f"{group}_us"] = 1e6 * max(times)
     return values, table
+
+
+def measure(case, name, time, value, band, origin, hold, **options):
+    """Settling time of one signal, or the reason why it did not settle."""
+    try:
+        return float(settling_time(time, value, band, origin, hold, **options))
+    except NotSettled as error:
+        return f"{case} {name}: {error}"
+    except RecordError as error:
+        raise RecordError(f"{case} {name}: {error}") from None
 
 
 def main(argv):
@@ -140,7 +152,11 @@ def main(argv):
         return 1
     print("case  signal   settling (us)  final (A, or V from vcm)")
     for case, name, _, seconds, final in table:
-        print(f"{case:5s} {name:8s} {1e6 * seconds:10.3f}   {final: .4g}")
+        if isinstance(seconds, float):
+            print(f"{case:5s} {name:8s} {1e6 * seconds:10.3f}   {final: .4g}")
+        else:
+            print(f"{case:5s} {name:8s}  not settled   {final: .4g}")
+            print(f"settle: {seconds}", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -155,26 +155,35 @@ def test_bias_that_never_starts_fails(tmp_path):
         settle.figures(tmp_path)
 
 
-def test_latched_output_fails(tmp_path):
+def test_latched_output_gives_no_bbamp_figure(tmp_path, capsys):
     write_folder(tmp_path)
     write_case(tmp_path, "edge", EDGE_CURRENTS,
                [lambda t: output_wave(t, 1.5 * US, 3 * US, 0.61, final=0.92)] + edge_outputs([3.5 * US] * 3))
-    with pytest.raises(settle.RecordError):
-        settle.figures(tmp_path)
+    values, _ = settle.figures(tmp_path)
+    assert "bbamp_us" not in values
+    assert values["bias_us"] == pytest.approx(1.18, abs=1e-6)
+    assert settle.main(["settle", str(tmp_path)]) == 0
+    assert "bbamp_us" not in capsys.readouterr().out
 
 
-def test_output_settled_off_vcm_fails(tmp_path):
+def test_output_settled_off_vcm_gives_no_bbamp_figure(tmp_path, capsys):
     write_folder(tmp_path)
     write_case(tmp_path, "ramp", RAMP_CURRENTS,
                ramp_outputs([3 * US] * 3) + [lambda t: output_wave(t, 2 * US, 3 * US, 0.5, final=0.014, rise=0.5 * US)])
-    with pytest.raises(settle.RecordError):
-        settle.figures(tmp_path)
+    values, _ = settle.figures(tmp_path)
+    assert "bbamp_us" not in values
+    assert values["bias_us"] == pytest.approx(1.18, abs=1e-6)
+    assert settle.main(["settle", str(tmp_path)]) == 0
+    assert "bbamp_us" not in capsys.readouterr().out
 
 
-def test_output_still_moving_at_the_end_fails(tmp_path):
+def test_output_still_moving_at_the_end_gives_no_bbamp_figure(tmp_path, capsys):
     write_folder(tmp_path, ramp_ends=(3 * US, 3 * US, 3 * US, 18 * US))
-    with pytest.raises(settle.RecordError):
-        settle.figures(tmp_path)
+    values, _ = settle.figures(tmp_path)
+    assert "bbamp_us" not in values
+    assert values["bias_us"] == pytest.approx(1.18, abs=1e-6)
+    assert settle.main(["settle", str(tmp_path)]) == 0
+    assert "bbamp_us" not in capsys.readouterr().out
 
 
 # BAD INPUT
