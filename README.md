@@ -21,6 +21,19 @@ A 4-bit delay trim on each LO phase sets the I/Q phase in production, for an ima
  bias (constant-gm reference, start-up, enable, vcm, start-up clamp) ─ both bbamps
 ```
 
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| rf | in | single-ended RF input from a 50 ohm source, DC blocked off chip (the benches use 1 nF) |
+| clk2x_p, clk2x_n | in | differential clock at 2 fLO (0.8 to 2.0 GHz), AC coupled, duty 49.5 to 50.5% at the differential crossing |
+| trim[15:0] | in | delay code of phase k on trim[4k+3:4k], mid code 8 |
+| en | in | high enables the bias and the clock buffer |
+| bbi_p, bbi_n, bbq_p, bbq_n | out | differential I and Q baseband at the common mode vcm = 0.23 VDD; each output drives at most 2 pF to ground, each pair at least 20 kohm across |
+| vdda, vddlo, vss | supply | analog supply, clock supply (both at VDD), ground |
+
+The outputs sit at vcm, about 0.28 V at 1.2 V, and the next stage must accept that common mode.
+
 ## Results
 
 RESULTS
@@ -36,6 +49,10 @@ The tests, which CI runs through `.ci/run`:
     make test
 
 `make test` runs the unit tests of the measurement code, prints the open items of `signoff/pending`, and runs `signoff run signoff/quirnel.toml` over every bench at the tt, slow and fast corners.
+
+The receiver's image rejection at the two ends of the clk2x duty range, at tt on two mismatch seeds, is a record outside CI:
+
+    make duty
 
 ## Tools
 
