@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from quirnel.spectrum import RecordError, read_columns
+
 CODES = 16
 PHASES = 4
 SETTLE_PERIODS = 2  # LO periods skipped at the start of every record
@@ -10,32 +12,10 @@ MIN_PULSES = 3  # complete pulses a phase must show after settling
 COLUMNS = ["time", "v(clk2x_p)", "v(clk2x_n)", "v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)", "v(vddlo)"]
 
 
-class RecordError(Exception):
-    pass
-
-
 # READING
 
 def read_record(path, extra=()):
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise RecordError(f"{path}: empty or too short")
-    names = lines[0].split()
-    wanted = COLUMNS + list(extra)
-    if any(name not in names for name in wanted):
-        raise RecordError(f"{path}: columns {names} lack one of {wanted}")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise RecordError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: ragged or non-finite rows")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
-    return {name: data[:, names.index(name)] for name in wanted}
+    return read_columns(path, COLUMNS + list(extra))
 
 
 # EDGES

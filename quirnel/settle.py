@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from quirnel.spectrum import RecordError, read_columns
+
 CASES = ["ramp", "edge"]
 CURRENTS = ["ib_i", "ib_q"]
 OUTPUTS = ["out_ip", "out_in", "out_qp", "out_qn"]
@@ -12,10 +14,6 @@ OUTPUT_BAND = 10e-3  # volts about vcm
 HOLD = 5e-6  # a signal must stay in its band this long before the record ends
 
 
-class RecordError(Exception):
-    pass
-
-
 class NotSettled(RecordError):
     """A readable signal that is not inside its band at the end of the record."""
 
@@ -23,25 +21,7 @@ class NotSettled(RecordError):
 # READING
 
 def read_record(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise RecordError(f"{path}: empty or too short")
-    names = lines[0].split()
-    wanted = ["time"] + list(columns)
-    if any(name not in names for name in wanted):
-        raise RecordError(f"{path}: columns {names} lack one of {wanted}")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise RecordError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: ragged or non-finite rows")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
-    return {name: data[:, names.index(name)] for name in wanted}
+    return read_columns(path, ["time"] + list(columns))
 
 
 def read_settings(path):

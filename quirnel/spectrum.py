@@ -12,7 +12,7 @@ class RecordError(ValueError):
 def read_table(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
-        with open(path) as handle:
+        with open(path, errors="replace") as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
@@ -31,6 +31,17 @@ def read_table(path):
     if np.any(np.diff(time) <= 0):
         raise RecordError(f"{path}: time does not increase")
     return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def read_columns(path, wanted):
+    """read_table, keeping only the wanted columns, each of which must be there."""
+    record = read_table(path)
+    missing = [name for name in wanted if name not in record]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)}")
+    if len(record["time"]) < 2:
+        raise RecordError(f"{path}: too short")
+    return {name: record[name] for name in wanted}
 
 
 def window(time, start, length):
