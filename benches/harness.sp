@@ -11,9 +11,14 @@ Ven en 0 {vdd}
 * CLOCK
 * 2 fLO from 50 ohm a side, 1.2 V peak to peak open circuit, 30 ps from 10 to 90%, off-chip DC blocks.
 * The including deck sets duty, the clk2x high time at the differential crossing over its period.
-.param tclk={0.5/flo} tedge=37.5p
-Vclkp clksrc_p 0 pulse(-0.6 0.6 0 {tedge} {tedge} {duty*tclk-tedge} {tclk})
-Vclkn clksrc_n 0 pulse(0.6 -0.6 0 {tedge} {tedge} {duty*tclk-tedge} {tclk})
+* The wave has zero mean and starts on a rising zero crossing, so the blocks start charged. A start
+* at one rail skews the clock for the first nanoseconds, with both latches transparent at once.
+.param tclk={0.5/flo} tedge=37.5p swing=0.6
+.param middle={(duty*tclk-tedge)/(tclk-2*tedge)} centre={-swing*(2*middle-1)}
+.param top={centre+swing} bottom={centre-swing}
+.param lead={(1-middle)*tedge} fall={middle*tclk+(1-2*middle)*tedge/2} tail={tclk-middle*tedge}
+Vclkp clksrc_p 0 pwl(0 0 {lead} {top} {fall-tedge/2} {top} {fall+tedge/2} {bottom} {tail} {bottom} {tclk} 0) r=0
+Vclkn clksrc_n 0 pwl(0 0 {lead} {-top} {fall-tedge/2} {-top} {fall+tedge/2} {-bottom} {tail} {-bottom} {tclk} 0) r=0
 Rclkp clksrc_p clkdc_p 50
 Rclkn clksrc_n clkdc_n 50
 Cclkp clkdc_p clk2x_p 10p
@@ -55,10 +60,13 @@ Cbqn bbq_n 0 2p
 Rbq bbq_p bbq_n 20k
 
 * START STATE
-* The operating point has two traps: the divider latches settle in a metastable middle with every
-* phase high, and each bbamp has a second stable state with its inputs and outputs at vdda. The
-* .ic lines hold the divider in one state and the amplifier nodes at vcm while the operating point
-* is solved, and let go at t = 0. The startup bench shows that a real start reaches this state.
+* The .ic lines hold these nodes while the operating point is solved and let go at t = 0. The
+* divider latches would otherwise settle in a metastable middle with every phase high. The C1 and
+* C2 nodes of the phases that are off float at DC, and at slow the operating point fails on them,
+* so they start at vcm, where switching leaves them. The amplifier nodes start at vcm with the
+* clamps released. The startup bench shows that a real start reaches this state.
 .ic v(xdut.xclk.m_q)=0 v(xdut.xclk.m_qb)={vddlo} v(xdut.xclk.s_q)=0 v(xdut.xclk.s_qb)={vddlo}
 .ic v(xdut.vgi_p)={0.23*vdd} v(xdut.vgi_n)={0.23*vdd} v(xdut.vgq_p)={0.23*vdd} v(xdut.vgq_n)={0.23*vdd}
+.ic v(xdut.c1_0)={0.23*vdd} v(xdut.c1_1)={0.23*vdd} v(xdut.c1_2)={0.23*vdd} v(xdut.c1_3)={0.23*vdd}
+.ic v(xdut.c2_0)={0.23*vdd} v(xdut.c2_1)={0.23*vdd} v(xdut.c2_2)={0.23*vdd} v(xdut.c2_3)={0.23*vdd}
 .ic v(bbi_p)={0.23*vdd} v(bbi_n)={0.23*vdd} v(bbq_p)={0.23*vdd} v(bbq_n)={0.23*vdd}

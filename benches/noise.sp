@@ -32,6 +32,19 @@ Cbqp bbq_p 0 2p
 Cbqn bbq_n 0 2p
 Rbq bbq_p bbq_n 20k
 
+* DC TIES OF THE BANK NODES
+* The C1 and C2 nodes of the phases that are off float at DC, and at slow the operating point fails
+* on them. Each is tied to vcm, where switching leaves it, through 1 Gohm, over 200 times the
+* impedance of its 37 pF at 1 kHz.
+Rhold1_0 c1_0 vcm 1g
+Rhold1_1 c1_1 vcm 1g
+Rhold1_2 c1_2 vcm 1g
+Rhold1_3 c1_3 vcm 1g
+Rhold2_0 c2_0 vcm 1g
+Rhold2_1 c2_1 vcm 1g
+Rhold2_2 c2_2 vcm 1g
+Rhold2_3 c2_3 vcm 1g
+
 * WORKING STATE
 * Each bbamp has a second operating point with its inputs and outputs at vdda, so the solver starts
 * from vcm on the amplifier nodes.

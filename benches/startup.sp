@@ -29,6 +29,19 @@ Xbias en ib_i ib_q vcm rdyb vdda vss bias
 Vsense_i ibi ib_i dc 0
 Vsense_q ibq ib_q dc 0
 
+* bank node ties
+* The C1 and C2 nodes of the phases that are off float at DC, and at slow the operating point fails
+* on them. Each is tied to vcm, where switching leaves it, through 1 Gohm, over 200 times the
+* impedance of its 37 pF at 1 kHz.
+Rhold1_0 c1_0 vcm 1g
+Rhold1_1 c1_1 vcm 1g
+Rhold1_2 c1_2 vcm 1g
+Rhold1_3 c1_3 vcm 1g
+Rhold2_0 c2_0 vcm 1g
+Rhold2_1 c2_1 vcm 1g
+Rhold2_2 c2_2 vcm 1g
+Rhold2_3 c2_3 vcm 1g
+
 * next stage
 Cload_ip bbi_p vss 2p
 Cload_in bbi_n vss 2p

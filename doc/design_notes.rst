@@ -186,3 +186,27 @@ These come from the ota_loop bench (schematic, ``signoff sim`` at each corner, w
 The gain-bandwidth of the open amplifier is about 500 MHz at tt (370 MHz at slow, 630 MHz at fast), short of the 600 MHz target, from |A| f at 30 MHz in an open-loop deck outside the benches.
 Raising it costs common-mode margin.
 The amplifier's power follows the bias current, which the constant-gm reference sets to 29, 50 and 77 uA at slow, tt and fast, so it draws 1.5, 3.0 and 5.1 mW.
+
+Divider stuck in a common-mode state at slow
+--------------------------------------------
+
+In the first whole CI run every receiver bench at slow gave no LO at all: the outputs were flat, and irr read 1.7 dB on the one sample that finished.
+Two faults met there.
+
+The operating point failed at slow (gmin and source stepping), because the C1 and C2 nodes of the phases that are off float at DC and the switches' leakage at -40 C no longer defines them.
+ngspice fell back to a transient operating point, which failed outright in most runs.
+The receiver harness now starts those nodes at vcm by ``.ic``, and the noise, startup and ota_loop benches tie them to vcm through 1 Gohm.
+With that, the operating point converges directly at slow.
+
+The divider then still stopped after two LO cycles.
+The harness's clock source started at one rail, so for the first nanoseconds the DC blocks skewed the clock and ck and ckb were high together.
+Both latches were transparent at once, and the ring settled with m_q and m_qb both near vddlo and s_q and s_qb both near ground.
+That common-mode state is stable at slow (ss, 1.08 V, -40 C, 1.8 GHz clock), because the clocked keepers are too weak to split the pair within a half period, while ck and ckb kept toggling.
+The harness now uses the clkgen bench's zero-mean source, which starts on a rising zero crossing, so the latches start from a clean differential state.
+The lock-up itself is a fault of the divider that a real start (en rising with the clock running, or a clock that starts with an offset) could meet.
+It stays on the pending list until the divider has a keeper that always acts, or another way out of the common-mode state, and a bench that starts it from that state.
+
+With both fixes, rx_gain at slow (schematic, ``signoff sim``) gives 11.7 dB of gain, 27.4 dB of rejection at 80 MHz and an I-to-Q phase of +90.2 degrees, against 16.4 dB, 23.3 dB and +90.0 degrees at tt.
+The gain misses the 12 dB row at slow.
+The clkgen bench gives 19.9% pulses at slow instead of 23 to 24%, which alone costs about 1.6 dB (sin(0.2 pi) against sin(0.25 pi)), and the switches have their least overdrive there.
+The row stays on the pending list until the clock generator is reworked for the corners.
