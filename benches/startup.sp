@@ -95,7 +95,7 @@ Xedge supply supplylo enedge 0 frontend
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n $&stop 0 50n
+tran 5n $&stop 0 20n
 let ramp_ib_i = i(v.xramp.vsense_i)
 let ramp_ib_q = i(v.xramp.vsense_q)
 let ramp_out_ip = v(xramp.bbi_p) - v(xramp.vcm)

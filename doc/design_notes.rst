@@ -210,3 +210,13 @@ With both fixes, rx_gain at slow (schematic, ``signoff sim``) gives 11.7 dB of g
 The gain misses the 12 dB row at slow.
 The clkgen bench gives 19.9% pulses at slow instead of 23 to 24%, which alone costs about 1.6 dB (sin(0.2 pi) against sin(0.25 pi)), and the switches have their least overdrive there.
 The row stays on the pending list until the clock generator is reworked for the corners.
+
+The startup bench then stopped at tt with 'timestep too small' on the first inverter of the bias's ready delay (xbias.s1), whose long-channel input rises slowly, at 2.7 us of the ramp case.
+A maximum step of 20 ns in place of 50 ns lets it through at tt, slow and fast, and the figures at tt moved by under 0.01 us.
+
+Untrimmed image rejection over the corners
+------------------------------------------
+
+The irr bench at mid code on three mismatch seeds (signoff run, schematic) gives 36.0 to 39.9 dB at tt and 35.6 to 39.6 dB at fast, but 19.8 to 28.3 dB at slow.
+At slow one seed shows an I/Q gain error of 1.8 dB and another a phase error of 7.2 degrees.
+The gain error is out of reach of the phase trim, so the trimmed row at slow depends on the clock generator's rework for the corners, where the pulses are near 20% wide.
