@@ -91,7 +91,7 @@ Frozen-phase noise estimate reads high
 With lo0 held on, the whole rf current enters one virtual ground.
 Half of it is common mode, and a fully differential amplifier with resistive feedback shows Rf/2 (450 ohm) to a common-mode current, because the common-mode feedback holds the outputs and not the inputs.
 The frozen conversion gain to the differential output is therefore only about 2 dB at 1 to 10 MHz, against 16.3 dB when switching, where the baseband currents of paths 0 and 2 are opposite and carry no common mode.
-The bbamp and Rf noise are then referred to the input through far too little gain, and the estimate at tt is 31.2 dB (30.3 dB frozen, noise bench, schematic).
+The bbamp and Rf noise are then referred to the input through far too little gain, and the estimate at tt was 31.2 dB with the first-cut bbamp (30.3 dB frozen, noise bench, schematic) and is 35.5 dB with the present one (CI's signoff run).
 The row is a stretch row, so the figure is printed and gates nothing.
 A frozen state that keeps the common mode of the switching circuit would need two paths on at once, which shorts the I pair through z, so we have not found a better single-phase estimate.
 

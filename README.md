@@ -36,7 +36,43 @@ The outputs sit at vcm, about 0.28 V at 1.2 V, and the next stage must accept th
 
 ## Results
 
-RESULTS
+The figures below come from one `signoff run` of CI on a clean clone (2026-12-22), on the schematics with estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet.
+Rows that are not met stand in `signoff/pending` with their reasons.
+
+| row | limit | tt | slow | fast | bench | state |
+|---|---|---|---|---|---|---|
+| conversion gain at fLO+10 MHz | 12 dB min | 16.4 dB | 11.7 dB | 17.3 dB | rx_gain | missed at slow, pending |
+| gain at +10 MHz less gain at +80 MHz | 15 dB min | 23.4 dB | 27.4 dB | 21.2 dB | rx_gain | met |
+| power at fLO 0.9 GHz | 18 mW max (tt) | 13.1 mW | 8.5 mW | 19.6 mW | rx_gain | met at tt |
+| blocker desense, -5 dBm at +80 MHz | 1 dB max (slow, fast) | | 0.29 dB | 0.03 dB | blocker | met on the schematic; the extracted core is pending |
+| image rejection, untrimmed, three seeds | printed | 36.0 to 39.9 dB | 19.8 to 28.3 dB | 35.6 to 39.6 dB | irr | stretch row, printed |
+| image rejection after trim | 35 dB min | | | | irr | pending: no model or trim procedure yet |
+| shortest phase duty, fLO 1.0 GHz | 22% min | 23.8% | 19.9% | 23.1% | clkgen | missed at slow, pending |
+| longest phase duty | 25% max | 23.8% | 20.0% | 23.1% | clkgen | met |
+| non-overlap gap, mid code | 0 ps min | 11.9 ps | 49.9 ps | 19.1 ps | clkgen | met |
+| smallest trim step | 1.7 ps min | 2.31 ps | 1.90 ps | 1.63 ps | clkgen | missed at fast, pending |
+| largest trim step | 4 ps max | 2.85 ps | 3.84 ps | 1.99 ps | clkgen | met |
+| differential loop phase margin | 55 deg min | 70.4 deg | 64.2 deg | 70.5 deg | ota_loop | met |
+| common-mode loop phase margin | 55 deg min | 70.7 deg | 72.7 deg | 64.7 deg | ota_loop | met |
+| bias start-up | 10 us max | 0.97 us | 0.98 us | 0.97 us | startup | met |
+| bbamp start-up, outputs within 10 mV of vcm | 10 us max | 4.27 us | 5.54 us | 3.56 us | startup | met |
+| noise figure, frozen-phase estimate | 8 dB (stretch) | 35.5 dB | 36.5 dB | 34.8 dB | noise | stretch row, printed; reads high, see the design notes |
+| model against transistors, 0.5 and 0.9 GHz | 1 dB max | | | | model | pending: no model yet |
+
+Each margin is the worst of both amplifiers, all four held phases, and no load against the full baseband load.
+At tt the I-to-Q phase is +89.9 degrees, so Q leads I for a tone above fLO as the phase order intends, and the power splits into 6.0 mW from vdda and 7.1 mW from vddlo.
+The clkgen bench also records the I-pair less Q-pair pulse width at mid code: -0.31 ps at 50% clk2x duty, -3.51 ps at 49.5% and +2.90 ps at 50.5% at tt.
+
+`make duty` (irr at mid code, tt, schematic, two mismatch seeds, with the first-cut bbamp) recorded an untrimmed image rejection of 33.9 and 32.8 dB at 49.5% clk2x duty, 43.9 and 57.6 dB at 50.5%, against 39.0 and 38.3 dB at 50% from the irr bench in the same state.
+The design notes give the details.
+
+### Cost
+
+One whole-receiver transient (rx_gain, 200 ns at a 1.8 GHz clock) takes 4.6 minutes of one core at tt and 5.0 minutes at slow (`signoff sim`, schematic).
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 14.3 minutes on this machine's 8 cores, of which `signoff run` took 14.0.
+Most of the time goes to the 15 receiver transients (rx_gain 3, irr 9, blocker 2 with two transients each).
+A run of 300 ns showed that the tones settle within 0.03 dB by 100 ns, so the benches keep 100 ns of settling ahead of the 100 ns window.
 
 ## Use
 
