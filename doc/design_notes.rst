@@ -220,3 +220,13 @@ Untrimmed image rejection over the corners
 The irr bench at mid code on three mismatch seeds (signoff run, schematic) gives 36.0 to 39.9 dB at tt and 35.6 to 39.6 dB at fast, but 19.8 to 28.3 dB at slow.
 At slow one seed shows an I/Q gain error of 1.8 dB and another a phase error of 7.2 degrees.
 The gain error is out of reach of the phase trim, so the trimmed row at slow depends on the clock generator's rework for the corners, where the pulses are near 20% wide.
+
+vcm during start-up
+-------------------
+
+In the startup bench's ramp case (tt, schematic, CI's signoff run) vcm reaches only 0.07 V at the end of the 1 us ramp and 0.13 V at 2 us, and jumps to 0.26 V when the clamps let go at 2.5 us.
+While rdyb is high, the clamps tie the virtual grounds to vcm, and with lo0 held on the path runs on through the mixer switch and Rm to rf, so vcm must charge the 1 nF off-chip DC block.
+Through the divider's 2.5 kohm that takes about 2.5 us.
+The rf tie then finishes the charge through 20 kohm, and the outputs settle within 10 mV of vcm at 4.3 us, inside the 10 us row.
+The divider is therefore not stiff against the clamps, as the plan asks, and the item stays on the pending list.
+A clamp that opens the mixer path, or a stiffer vcm during start-up, would remove it.
