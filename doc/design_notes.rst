@@ -99,7 +99,7 @@ Clock bench DC blocks and the clk2x duty
 ----------------------------------------
 
 The clkgen bench first fed clk2x through 10 pF blocks, whose 1 ns time constant kept the duty at the pins and every phase width moving through the whole 6 ns record.
-Its I-pair less Q-pair width read -6.1, -2.3, -0.8 and -0.3 ps in successive periods, and a source set to 51% gave about 50.85% at the pins.
+Its I-pair less Q-pair width read -6.1, -2.3, -0.8 and -0.3 ps in successive periods, and a source set to 51% gave about 50.85% at the pins (clkgen bench at tt, schematic, ``signoff sim``).
 The bench now uses 1 nF blocks as in the application, and a zero-mean source that crosses zero at exactly the set duty, so the record is flat from its second period.
 The measurement also prints the duty that it finds at the pins for each run.
 The receiver harness keeps 10 pF blocks, because its 100 ns of settling is a hundred of their time constants.
@@ -146,7 +146,7 @@ Started from the latched state, Newton's method now reaches the working point at
 Output common mode off vcm
 --------------------------
 
-The first cut's outputs settled 13 to 14 mV below vcm at tt and 31 mV off at fast.
+The first cut's outputs settled 13 to 14 mV below vcm at tt and 31 mV off at fast (startup bench, schematic, ``signoff sim`` at each corner).
 The fixed first-stage load XM3f mirrors from XMf, whose drain sat at a different voltage from the tail, so its share of the tail current moved over the corners and the common-mode loop had to absorb the difference.
 XMq now puts XMf's drain at the tail voltage, and XM2 has the length and current density of XM3f, so d1 sits at the voltage of bfix.
 The outputs now end 3.5 to 4.3 mV from vcm at tt and slow (startup bench, schematic), inside the 10 mV band of the start-up row, which the measurement takes about vcm itself.
