@@ -18,92 +18,153 @@ xp2 p a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 
 * Differential static latch, transparent while c is high
 .subckt clkgen_latch d db q qb c cb vdd vss
-xd d qb c cb vdd vss clkgen_tinv wn=3u wp=6u
-xdb db q c cb vdd vss clkgen_tinv wn=3u wp=6u
-xkq q qb cb c vdd vss clkgen_tinv wn=1u wp=2u
-xkqb qb q cb c vdd vss clkgen_tinv wn=1u wp=2u
+xd d qb c cb vdd vss clkgen_tinv wn=6u wp=12u           ; 4u, with the line drivers on q, cost 20 ps of pulse at slow
+xdb db q c cb vdd vss clkgen_tinv wn=6u wp=12u
+xkq q qb cb c vdd vss clkgen_tinv wn=4u wp=8u           ; regenerates within a half period at ss -40 C
+xkqb qb q cb c vdd vss clkgen_tinv wn=4u wp=8u
+
+* common-mode breaker
+* With q and qb both high the stack pulls q low, with both low the other stack pulls qb high. In
+* normal operation a stack conducts only while both nodes pass mid-supply together.
+xbn1 q qb breakn vss sg13_lv_nmos w=2u l=0.13u          ; 1u with 2u keepers held the state 3.5 ns at slow
+xbn2 breakn q vss vss sg13_lv_nmos w=2u l=0.13u
+xbp1 qb q breakp vdd sg13_lv_pmos w=4u l=0.13u
+xbp2 breakp qb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xwq q vss cparasitic c=4f
+xwqb qb vss cparasitic c=4f
 .ends
 
-* Unit trim cell, switched on its ground side so both edges see the whole capacitor
-.subckt clkgen_unit node bit vss
-xc node bottom cap_cmim w=1.2u l=1.2u
-xs bottom bit vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+* Binary bank of identical units, each bit switched on the ground side so both edges see the
+* whole capacitor. A finger of 0.5 um a unit keeps the off-state drain capacitance near a fifth
+* of the unit.
+.subckt clkgen_bank node t0 t1 t2 t3 vss
+xc0 node b0 cap_cmim w=1.14u l=1.14u                     ; smallest MIM, 2.1 fF
+xs0 b0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u           ; one 0.5u finger a unit
+xc1a node b1 cap_cmim w=1.14u l=1.14u
+xc1b node b1 cap_cmim w=1.14u l=1.14u
+xs1 b1 t1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+xc2a node b2 cap_cmim w=1.14u l=1.14u
+xc2b node b2 cap_cmim w=1.14u l=1.14u
+xc2c node b2 cap_cmim w=1.14u l=1.14u
+xc2d node b2 cap_cmim w=1.14u l=1.14u
+xs2 b2 t2 vss vss sg13_lv_nmos w=2u l=0.13u ng=4
+xc3a node b3 cap_cmim w=1.14u l=1.14u
+xc3b node b3 cap_cmim w=1.14u l=1.14u
+xc3c node b3 cap_cmim w=1.14u l=1.14u
+xc3d node b3 cap_cmim w=1.14u l=1.14u
+xc3e node b3 cap_cmim w=1.14u l=1.14u
+xc3f node b3 cap_cmim w=1.14u l=1.14u
+xc3g node b3 cap_cmim w=1.14u l=1.14u
+xc3h node b3 cap_cmim w=1.14u l=1.14u
+xs3 b3 t3 vss vss sg13_lv_nmos w=4u l=0.13u ng=8
 .ends
 
-* One phase: AND with skewed NAND3, trim, drivers
-.subckt clkgen_phase a b en lo t0 t1 t2 t3 vdd vss
+* Eleven units on one bottom plate
+.subckt clkgen_units11 node bottom
+xc0 node bottom cap_cmim w=1.14u l=1.14u
+xc1 node bottom cap_cmim w=1.14u l=1.14u
+xc2 node bottom cap_cmim w=1.14u l=1.14u
+xc3 node bottom cap_cmim w=1.14u l=1.14u
+xc4 node bottom cap_cmim w=1.14u l=1.14u
+xc5 node bottom cap_cmim w=1.14u l=1.14u
+xc6 node bottom cap_cmim w=1.14u l=1.14u
+xc7 node bottom cap_cmim w=1.14u l=1.14u
+xc8 node bottom cap_cmim w=1.14u l=1.14u
+xc9 node bottom cap_cmim w=1.14u l=1.14u
+xc10 node bottom cap_cmim w=1.14u l=1.14u
+.ends
 
-* skewed NAND3, the late input a next to the output
-xna nand a n1 vss sg13_lv_nmos w=3.5u l=0.13u
-xnb n1 b n2 vss sg13_lv_nmos w=3.5u l=0.13u
-xne n2 en vss vss sg13_lv_nmos w=3.5u l=0.13u
-xpa nand a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xpb nand b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xpe nand en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Delay line on one 50% signal, inverting
+* The bank hangs on the first node of a two-section RC. The second section (about 100 ps) sets the
+* slope that the receiver sees, so the bank shifts the edge without changing its shape and the
+* receiver's slope-dependent delay stays out of the step.
+.subckt clkgen_line in out node t0 t1 t2 t3 vdd vss
+xdrive in drive vdd vss clkgen_inv wn=12u wp=24u ng=4    ; on-resistance near a tenth of the rppd
+xr1 drive node vss rppd w=1u l=3.75u b=0      ; 1.0 kohm, about 2.5 ps a unit
+xbank node t0 t1 t2 t3 vss clkgen_bank
+xr2 node slope vss rppd w=0.5u l=15u b=0     ; 7.8 kohm into the receiver's gate
+xwn node vss cparasitic c=2f
+xrx slope rx vdd vss clkgen_inv wn=2u wp=4u    ; small gate on the slope node
+xsharp rx out vdd vss clkgen_inv wn=4u wp=8u ng=2   ; sharp edges into the gate
+.ends
 
-* balanced trim driver and rppd
-xdrive nand drive vdd vss clkgen_inv wn=4u wp=8u ng=2
-xr drive node vss rppd w=1u l=2u b=0
+* One phase
+* Both lines of a phase carry one code. The late input's line starts from the complement of the
+* signal, so the rising and the falling edge of lo both come from a rising edge on a line node and
+* the trim moves the whole pulse. The early side needs one more inversion, a falling edge, which
+* the gap units on the late line outweigh at every corner.
+.subckt clkgen_phase late_bar early en lo t0 t1 t2 t3 vdd vss
+xlate late_bar late late_node t0 t1 t2 t3 vdd vss clkgen_line
+xearly early early_bar early_node t0 t1 t2 t3 vdd vss clkgen_line
+xturn early_bar early_d vdd vss clkgen_inv wn=4u wp=8u ng=2   ; input load equal to the NAND's late input
 
-* binary trim, 1 2 4 8 units
-xu0 node t0 vss clkgen_unit
-xu1 node t1 vss clkgen_unit
-xu2 node t1 vss clkgen_unit
-xu3 node t2 vss clkgen_unit
-xu4 node t2 vss clkgen_unit
-xu5 node t2 vss clkgen_unit
-xu6 node t2 vss clkgen_unit
-xu7 node t3 vss clkgen_unit
-xu8 node t3 vss clkgen_unit
-xu9 node t3 vss clkgen_unit
-xu10 node t3 vss clkgen_unit
-xu11 node t3 vss clkgen_unit
-xu12 node t3 vss clkgen_unit
-xu13 node t3 vss clkgen_unit
-xu14 node t3 vss clkgen_unit
+* gap units, always switched in
+xgap late_node gap_bottom clkgen_units11
+xgs gap_bottom vdd vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11  ; same finger a unit as the bank
 
-* tapered drivers, first stage at mid-supply threshold to keep both trim edges equal
-xb1 node s1 vdd vss clkgen_inv wn=1u wp=1.8u
-xb2 s1 s2 vdd vss clkgen_inv wn=4u wp=8u ng=2
-xb3 s2 s3 vdd vss clkgen_inv wn=16u wp=32u ng=8
-xb4 s3 lo vdd vss clkgen_inv wn=64u wp=112u ng=16
+* NAND3, en at the bottom of the stack
+xna nand late n1 vss sg13_lv_nmos w=6u l=0.13u ng=2      ; stack of three against the 8u pull-up
+xnb n1 early_d n2 vss sg13_lv_nmos w=6u l=0.13u ng=2
+xne n2 en vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xpa nand late vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xpb nand early_d vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; fast rise, so the turn inverter is the only excess
+xpe nand en vdd vdd sg13_lv_pmos w=1u l=0.13u            ; holds nand high while en is low
+
+* tapered drivers
+xd1 nand s1 vdd vss clkgen_inv wn=4u wp=8u ng=2          ; fanout near four up to the switch gates
+xd2 s1 s2 vdd vss clkgen_inv wn=16u wp=32u ng=8
+xd3 s2 lo vdd vss clkgen_inv wn=64u wp=112u ng=16       ; about 1 pF of switch gates and line
 .ends
 
 * TERMINATION
-xtermp clk2x_p tap vss rppd w=10u l=1.65u b=0
+xtermp clk2x_p tap vss rppd w=10u l=1.65u b=0           ; 50 ohm a side
 xtermn clk2x_n tap vss rppd w=10u l=1.65u b=0
-xtap tap vss cap_cmim w=20u l=20u
+xtap tap vss cap_cmim w=20u l=20u                       ; 0.6 pF common-mode tap
 
 * INPUT BUFFER
-* Each first stage is self-biased through its own feedback resistor, so its input rests at its own threshold and the duty holds over process
-xfpa fp clk2x_p np vss sg13_lv_nmos w=3u l=0.13u
-xfpe np en vss vss sg13_lv_nmos w=3u l=0.13u
+* Each first stage is self-biased through its own feedback resistor, so its input rests at its own
+* threshold and the duty holds over process. en is kept out of this stack.
+xfpa fp clk2x_p vss vss sg13_lv_nmos w=3u l=0.13u       ; threshold near mid-supply with the 6u PMOS
 xfpp fp clk2x_p vddlo vddlo sg13_lv_pmos w=6u l=0.13u
-xfpq fp en vddlo vddlo sg13_lv_pmos w=1u l=0.13u
-xrfp fp clk2x_p vss rppd w=0.5u l=38u b=0
-xfna fn clk2x_n nn vss sg13_lv_nmos w=3u l=0.13u
-xfne nn en vss vss sg13_lv_nmos w=3u l=0.13u
+xrfp fp clk2x_p vss rppd w=0.5u l=38u b=0               ; 20 kohm, far above the 50 ohm source
+xfna fn clk2x_n vss vss sg13_lv_nmos w=3u l=0.13u
 xfnp fn clk2x_n vddlo vddlo sg13_lv_pmos w=6u l=0.13u
-xfnq fn en vddlo vddlo sg13_lv_pmos w=1u l=0.13u
 xrfn fn clk2x_n vss rppd w=0.5u l=38u b=0
 
-xbp1 fp gp vddlo vss clkgen_inv wn=2u wp=4u
-xbp2 gp ckb vddlo vss clkgen_inv wn=4u wp=8u ng=2
-xbn1 fn gn vddlo vss clkgen_inv wn=2u wp=4u
-xbn2 gn ck vddlo vss clkgen_inv wn=4u wp=8u ng=2
+* cross-coupled chains
+xbp1 fp gp vddlo vss clkgen_inv wn=4u wp=8u ng=2
+xbn1 fn gn vddlo vss clkgen_inv wn=4u wp=8u ng=2
+xxg1 gp gn vddlo vss clkgen_inv wn=1u wp=2u             ; a quarter of the chain, pulls the crossings together
+xxg2 gn gp vddlo vss clkgen_inv wn=1u wp=2u
+xbp2 gp ckb vddlo vss clkgen_inv wn=10u wp=20u ng=4     ; eight tristate clock gates of 6u and 4u
+xbn2 gn ck vddlo vss clkgen_inv wn=10u wp=20u ng=4
+xxc1 ckb ck vddlo vss clkgen_inv wn=3u wp=6u            ; a third of the last stage
+xxc2 ck ckb vddlo vss clkgen_inv wn=3u wp=6u
+xwck ck vss cparasitic c=10f
+xwckb ckb vss cparasitic c=10f
 
 * DIVIDER
 xmaster s_qb s_q m_q m_qb ck ckb vddlo vss clkgen_latch
 xslave m_q m_qb s_q s_qb ckb ck vddlo vss clkgen_latch
 
-xoi m_qb i vddlo vss clkgen_inv wn=4u wp=4u ng=2
-xoib m_q ib vddlo vss clkgen_inv wn=4u wp=4u ng=2
-xoq s_qb q vddlo vss clkgen_inv wn=4u wp=4u ng=2
-xoqb s_q qb vddlo vss clkgen_inv wn=4u wp=4u ng=2
+* two-stage output buffers keep the line drivers off the latch nodes
+xoi1 m_q i1 vddlo vss clkgen_inv wn=2u wp=4u            ; light load on the latch node
+xoi2 i1 i vddlo vss clkgen_inv wn=8u wp=16u ng=4        ; two line drivers of 36u
+xoib1 m_qb ib1 vddlo vss clkgen_inv wn=2u wp=4u
+xoib2 ib1 ib vddlo vss clkgen_inv wn=8u wp=16u ng=4
+xoq1 s_q q1 vddlo vss clkgen_inv wn=2u wp=4u
+xoq2 q1 q vddlo vss clkgen_inv wn=8u wp=16u ng=4
+xoqb1 s_qb qb1 vddlo vss clkgen_inv wn=2u wp=4u
+xoqb2 qb1 qb vddlo vss clkgen_inv wn=8u wp=16u ng=4
+xwi i vss cparasitic c=8f
+xwib ib vss cparasitic c=8f
+xwq q vss cparasitic c=8f
+xwqb qb vss cparasitic c=8f
 
 * PHASES
-xp0 i qb en lo0 trim0 trim1 trim2 trim3 vddlo vss clkgen_phase
-xp1 q i en lo1 trim4 trim5 trim6 trim7 vddlo vss clkgen_phase
-xp2 ib q en lo2 trim8 trim9 trim10 trim11 vddlo vss clkgen_phase
-xp3 qb ib en lo3 trim12 trim13 trim14 trim15 vddlo vss clkgen_phase
+* lo0 = i and qb, lo1 = q and i, lo2 = ib and q, lo3 = qb and ib; the first input is the late one
+xp0 ib qb en lo0 trim0 trim1 trim2 trim3 vddlo vss clkgen_phase
+xp1 qb i en lo1 trim4 trim5 trim6 trim7 vddlo vss clkgen_phase
+xp2 i q en lo2 trim8 trim9 trim10 trim11 vddlo vss clkgen_phase
+xp3 q ib en lo3 trim12 trim13 trim14 trim15 vddlo vss clkgen_phase
 .ends

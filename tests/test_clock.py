@@ -12,6 +12,7 @@ SUPPLY = 1.2
 LENGTH = 6e-9
 STEP = 1e-12
 FIRST = 0.1e-9  # first rising crossing of lo0
+LEVEL = 0.75  # vcm + Vt against the supply; the 20 ps rise and 60 ps fall lose 5 and 15 ps of width there
 
 WIDTHS = [236e-12, 229e-12, 234e-12, 231e-12]
 STEPS = [2.0e-12, 2.5e-12, 3.0e-12, 2.2e-12]
@@ -29,7 +30,9 @@ def pulses(time, rises, falls, rise_ramp, fall_ramp):
     return value
 
 
-def write_record(path, starts, widths, clock_duty=0.5, clock_shift=0.0, length=LENGTH, current=None):
+def write_record(path, starts, widths, clock_duty=0.5, clock_shift=0.0, length=LENGTH, current=None,
+                 level=LEVEL, enable=None, phases=None):
+    """One bench record. phases, if given, lists (phase, rise, fall) pulses in place of starts and widths."""
     time = np.arange(0, length + STEP / 2, STEP)
 
     # clk2x crossings at every half LO period, 0.3 V differential swing
@@ -39,11 +42,20 @@ def write_record(path, starts, widths, clock_duty=0.5, clock_shift=0.0, length=L
 
     # slow falls and fast rises, so a swapped edge moves the width
     for k in range(4):
-        rises = starts[k] + np.arange(-2, length / PERIOD + 2) * PERIOD
-        columns.append(SUPPLY * pulses(time, rises, rises + widths[k], 20e-12, 60e-12))
+        if phases is None:
+            rises = starts[k] + np.arange(-2, length / PERIOD + 2) * PERIOD
+            falls = rises + widths[k]
+        else:
+            rises = np.array([r for j, r, f in phases if j == k])
+            falls = np.array([f for j, r, f in phases if j == k])
+        columns.append(SUPPLY * pulses(time, rises, falls, 20e-12, 60e-12))
     columns.append(np.full_like(time, SUPPLY))
+    columns.append(np.full_like(time, level * SUPPLY))
 
     names = list(clock.COLUMNS)
+    if enable is not None:
+        columns.append(SUPPLY * np.clip((time - enable) / 50e-12 + 0.5, 0, 1))
+        names.append("v(en)")
     if current is not None:
         columns.append(current(time))
         names.append("i(vlo)")
@@ -74,6 +86,38 @@ def write_folder(folder, widths=WIDTHS, steps=STEPS, code_widths=None, extra=Non
     write_record(folder / "duty505.txt", mid, DUTY_WIDTHS["duty505"], clock_duty=0.505)
     write_record(folder / "power.txt", mid, widths,
                  current=lambda t: -power_ma * 1e-3 * (1 + 0.5 * np.sin(2 * np.pi * t / PERIOD)))
+    for n in clock.PAIRS:
+        for side, sign in (("even", 1), ("odd", -1)):
+            codes = [8 + sign * n * (-1) ** k for k in range(4)]
+            write_record(folder / f"pair{n}{side}.txt", starts_at([c * s for c, s in zip(codes, steps)]), widths)
+    write_start(folder / "start_common.txt", START_COMMON, enable=0.0)
+    write_start(folder / "start_enable.txt", START_ENABLE, enable=ENABLE)
+
+
+START_COMMON = 2.1e-9  # first lo0 rise of the ordered run
+START_ENABLE = 2.6e-9
+ENABLE = 1.0e-9  # en rising through VDD/2
+
+
+def write_start(path, ordered_from, enable, disorder=True, order=(0, 1, 2, 3)):
+    """A start record: lo2 alone until the ordered run begins at ordered_from with lo0."""
+    phases = []
+    if disorder:
+        phases += [(2, t, t + 0.2e-9) for t in np.arange(0.3e-9, ordered_from - 0.3e-9, 0.5e-9)]
+    for cycle, t in enumerate(np.arange(ordered_from, LENGTH + PERIOD, PERIOD)):
+        for slot, k in enumerate(order):
+            phases.append((k, t + slot * PERIOD / 4, t + slot * PERIOD / 4 + 0.235e-9))
+    write_record(path, None, None, phases=phases, enable=enable)
+
+
+def pair_gap(n, widths=WIDTHS, steps=STEPS):
+    """Smallest gap over both pair records at code difference n."""
+    result = []
+    for sign in (1, -1):
+        codes = [8 + sign * n * (-1) ** k for k in range(4)]
+        result += [PERIOD / 4 + codes[(k + 1) % 4] * steps[(k + 1) % 4] - codes[k] * steps[k] - widths[k]
+                   for k in range(4)]
+    return min(result)
 
 
 def gaps(widths, steps, code):
@@ -226,7 +270,8 @@ def test_end_code_gaps_are_their_own(tmp_path, code, smallest):
 
 # BAD INPUT
 
-@pytest.mark.parametrize("name", ["code7.txt", "duty495.txt", "duty505.txt", "power.txt"])
+@pytest.mark.parametrize("name", ["code7.txt", "duty495.txt", "duty505.txt", "power.txt", "pair2odd.txt",
+                                  "start_common.txt", "start_enable.txt"])
 def test_missing_record_fails(tmp_path, capsys, name):
     write_folder(tmp_path)
     (tmp_path / name).unlink()
@@ -234,7 +279,7 @@ def test_missing_record_fails(tmp_path, capsys, name):
     assert " = " not in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("name", ["code3.txt", "duty505.txt"])
+@pytest.mark.parametrize("name", ["code3.txt", "duty505.txt", "pair1even.txt", "start_enable.txt"])
 def test_garbled_record_fails(tmp_path, capsys, name):
     write_folder(tmp_path)
     shutil.copy(CASES / "clock_garbled.txt", tmp_path / name)
@@ -270,3 +315,152 @@ def test_stuck_phase_fails(tmp_path):
     (tmp_path / "one.txt").write_text("\n".join(stuck) + "\n")
     with pytest.raises(clock.RecordError):
         clock.analyse(clock.read_record(tmp_path / "one.txt"))
+
+
+# NEW FIGURES
+
+def test_conduction_width_above_the_switch_level(known):
+    values, _ = known
+    assert values["conduction_level_v"] == pytest.approx(LEVEL * SUPPLY, abs=1e-6)
+    assert values["conduction_min_pct"] == pytest.approx(20.9, abs=0.005)
+    assert values["conduction_max_pct"] == pytest.approx(21.6, abs=0.005)
+
+
+def test_step_mean_and_neighbours(tmp_path):
+    write_folder(tmp_path, steps=[2.0e-12] * 4, extra=[(0, 3, -0.8e-12)])
+    values, _ = clock.figures(tmp_path)
+    assert values["step_mean_ps"] == pytest.approx(2.0 - 0.8 / 60, abs=0.005)
+    assert values["step_neighbour_pct"] == pytest.approx(100 * 0.8 / (2.0 - 0.8 / 15), abs=0.2)
+
+
+@pytest.mark.parametrize("low, high", [([0, 0.6e-12, 0, 0], [-0.8e-12, 0, 0, 0.3e-12]),
+                                       ([0, 0, -0.6e-12, 0], [0.3e-12, 0.8e-12, 0, 0])])
+def test_width_change_against_mid_code(tmp_path, low, high):
+    widths = {0: [w + d for w, d in zip(WIDTHS, low)], 15: [w + d for w, d in zip(WIDTHS, high)]}
+    write_folder(tmp_path, code_widths=widths)
+    values, _ = clock.figures(tmp_path)
+    assert values["width_code0_ps"] == pytest.approx(1e12 * largest(low), abs=0.02)
+    assert values["width_code15_ps"] == pytest.approx(1e12 * largest(high), abs=0.02)
+
+
+def largest(values):
+    return max(values, key=abs)
+
+
+def test_worst_permitted_pair(known):
+    values, _ = known
+    expected = [pair_gap(n) for n in clock.PAIRS]
+    n_max = 0
+    while n_max < len(expected) and expected[n_max] >= 0:
+        n_max += 1
+    assert n_max == 1  # 4.6 ps at n = 1, -0.4 ps at n = 2
+    assert values["n_max"] == n_max
+    assert values["gap_nmax_ps"] == pytest.approx(1e12 * pair_gap(1), abs=0.01)
+    assert values["gap_pair2_ps"] == pytest.approx(1e12 * pair_gap(2), abs=0.01)
+
+
+def test_no_permitted_pair_reports_mid_code(tmp_path):
+    # 3 ps of gap at mid code, used up by n = 1
+    widths = [247e-12] * 4
+    write_folder(tmp_path, widths=widths, steps=[2.5e-12] * 4)
+    values, _ = clock.figures(tmp_path)
+    assert values["n_max"] == 0
+    assert values["gap_nmax_ps"] == pytest.approx(values["gap_min_ps"], abs=1e-9)
+    assert values["gap_nmax_ps"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_start_cycles(known):
+    values, _ = known
+    assert values["start_common_cycles"] == pytest.approx(2.1, abs=1e-3)
+    assert values["start_enable_cycles"] == pytest.approx(1.6, abs=1e-3)
+    assert values["start_cycles"] == pytest.approx(2.1, abs=1e-3)
+
+
+def test_slower_enable_start_is_the_figure(tmp_path):
+    write_folder(tmp_path)
+    write_start(tmp_path / "start_enable.txt", 2.9e-9, enable=ENABLE)
+    write_start(tmp_path / "start_common.txt", 1.2e-9, enable=0.0)
+    values, _ = clock.figures(tmp_path)
+    assert values["start_cycles"] == pytest.approx(1.9, abs=1e-3)
+    assert values["start_common_cycles"] == pytest.approx(1.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 3, 2, 1), (0, 2, 1, 3)])
+def test_start_out_of_order_fails(tmp_path, order):
+    write_start(tmp_path / "start.txt", START_COMMON, enable=0.0, order=order)
+    with pytest.raises(clock.RecordError):
+        clock.start_cycles(clock.read_record(tmp_path / "start.txt", extra=["v(en)"]), from_enable=False)
+
+
+def test_start_that_never_runs_fails(tmp_path):
+    write_start(tmp_path / "start.txt", LENGTH + PERIOD, enable=0.0)
+    with pytest.raises(clock.RecordError):
+        clock.start_cycles(clock.read_record(tmp_path / "start.txt", extra=["v(en)"]), from_enable=False)
+
+
+def test_start_record_without_enable_fails(tmp_path):
+    write_record(tmp_path / "start.txt", starts_at([0, 0, 0, 0]), WIDTHS)
+    with pytest.raises(clock.RecordError):
+        clock.read_record(tmp_path / "start.txt", extra=["v(en)"])
+
+
+# EDGE WEIGHTS
+
+CROSSING = 5e-12  # the falling clk2x crossing moves 1% of 500 ps from the 49.5 to the 50.5% record
+OWN = [(0, "rise", False), (0, "fall", True), (1, "rise", True), (1, "fall", False),
+       (2, "rise", False), (2, "fall", True), (3, "rise", True), (3, "fall", False)]
+
+
+def write_duty_pair(folder, weights):
+    """Duty records whose edges move as the weights say: an edge on the falling crossing by
+    weight * CROSSING, one on the rising crossing by (1 - weight) * CROSSING."""
+    base = starts_at(code_delays(8, STEPS))
+    for name, sign, duty in (("duty495.txt", -0.5, 0.495), ("duty505.txt", 0.5, 0.505)):
+        phases = []
+        for k in range(4):
+            shift = {}
+            for phase, edge, falling in OWN:
+                if phase == k:
+                    w = weights[(k, edge)]
+                    shift[edge] = sign * CROSSING * (w if falling else 1 - w)
+            for t in base[k] + np.arange(-2, LENGTH / PERIOD + 2) * PERIOD:
+                phases.append((k, t + shift["rise"], t + WIDTHS[k] + shift["fall"]))
+        write_record(folder / name, None, None, clock_duty=duty, phases=phases)
+
+
+@pytest.mark.parametrize("worst", [(0, "rise"), (3, "fall"), (1, "rise")])
+def test_edge_weights(tmp_path, worst):
+    write_folder(tmp_path)
+    weights = {(k, edge): 0.9 - 0.02 * k for k, edge, _ in OWN}
+    weights[worst] = 0.6
+    write_duty_pair(tmp_path, weights)
+    values, _ = clock.figures(tmp_path)
+    for (k, edge), weight in weights.items():
+        assert values[f"weight_lo{k}_{edge}"] == pytest.approx(weight, abs=0.01)
+    assert values["weight_min"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_edges_on_the_wrong_crossing_read_zero(tmp_path):
+    write_folder(tmp_path)
+    write_duty_pair(tmp_path, {(k, edge): 0.0 for k, edge, _ in OWN})
+    values, _ = clock.figures(tmp_path)
+    assert values["weight_min"] == pytest.approx(0.0, abs=0.01)
+    assert values["weight_lo0_fall"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_clock_duty_that_does_not_move_fails(tmp_path):
+    write_folder(tmp_path)
+    write_record(tmp_path / "duty505.txt", starts_at(code_delays(8, STEPS)), WIDTHS, clock_duty=0.495)
+    with pytest.raises(clock.RecordError):
+        clock.figures(tmp_path)
+
+
+def test_every_new_figure_is_printed(tmp_path, capsys):
+    write_folder(tmp_path)
+    assert clock.main(["clock", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    names = ["n_max", "gap_nmax_ps", "start_cycles", "weight_min", "conduction_min_pct", "width_code0_ps",
+             "width_code15_ps", "step_neighbour_pct", "rail_min_pct"] + [f"weight_lo{k}_{e}" for k in range(4)
+                                                                        for e in ("rise", "fall")]
+    assert all(name in printed for name in names)
+    assert float(printed["rail_min_pct"]) == pytest.approx(100.0, abs=0.1)
