@@ -2,20 +2,31 @@ SIGNOFF ?= signoff
 CONFIG := signoff/quirnel.toml
 PYTHON ?= python3
 
-.PHONY: test unit signoff typical duty pending clean
+.PHONY: test unit layout picture signoff typical duty pending clean
 
 test: unit pending signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout: build/layout/swbank.gds
+
+build/layout/%.gds: layout/draw.py
+	$(PYTHON) layout/draw.py
+
+picture: doc/swbank.png
+
+doc/swbank.png: build/layout/swbank.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
+
+signoff: layout
+	$(SIGNOFF) run signoff/swbank.toml
 	$(SIGNOFF) run $(CONFIG)
 
-typical:
+typical: layout
 	$(SIGNOFF) sim $(CONFIG) rx_gain --corner tt
 
-duty:
+duty: layout
 	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 --out build/duty
 
 pending:

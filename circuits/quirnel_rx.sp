@@ -22,12 +22,14 @@ Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm ib_q rdyb vdda vss bbamp
 Xbias en ib_i ib_q vcm rdyb vdda vss bias
 
 * WIRE LOADS
-* phase lines, equal and neighbouring, about 300 um each
+* Lines between the blocks, none of them drawn yet. The wiring inside swbank comes from its extraction.
+* phase lines from clkgen to swbank, equal and neighbouring, about 300 um each, until clkgen is drawn
 XClo0 lo0 vss cparasitic c=60f
 XClo1 lo1 vss cparasitic c=60f
 XClo2 lo2 vss cparasitic c=60f
 XClo3 lo3 vss cparasitic c=60f
-XCrf rf vss cparasitic c=80f      ; pad to the switch group centre
+XCrf rf vss cparasitic c=80f      ; pad to the edge of swbank
+* C1 and C2 lines from swbank to capbank
 XCc10 c1_0 vss cparasitic c=30f
 XCc11 c1_1 vss cparasitic c=30f
 XCc12 c1_2 vss cparasitic c=30f
@@ -36,10 +38,12 @@ XCc20 c2_0 vss cparasitic c=30f
 XCc21 c2_1 vss cparasitic c=30f
 XCc22 c2_2 vss cparasitic c=30f
 XCc23 c2_3 vss cparasitic c=30f
+* virtual grounds from swbank and capbank to the bbamps
 XCvgip vgi_p vss cparasitic c=50f
 XCvgin vgi_n vss cparasitic c=50f
 XCvgqp vgq_p vss cparasitic c=50f
 XCvgqn vgq_n vss cparasitic c=50f
+* outputs to the pads
 XCbip bbi_p vss cparasitic c=30f
 XCbin bbi_n vss cparasitic c=30f
 XCbqp bbq_p vss cparasitic c=30f

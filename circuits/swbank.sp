@@ -30,7 +30,6 @@ XMc2_2 y lo2 c2_2 vss sg13_lv_nmos w=112u l=0.13u ng=16
 XMc2_3 y lo3 c2_3 vss sg13_lv_nmos w=112u l=0.13u ng=16
 
 * WIRE LOADS
-XCwz z vss cparasitic c=40f    ; Rm to four mixer drains
-XCwy y vss cparasitic c=40f    ; Rn to four C2 switch drains
+* None are estimated here. The receiver benches simulate the drawn cell, whose extraction carries them.
 
 .ends swbank
