@@ -130,41 +130,50 @@ Switch bank in the receiver
 The estimated wire loads on z and y were taken out of ``circuits/swbank.sp``, because the drawing now carries them.
 The wire loads in ``circuits/quirnel_rx.sp`` stay, because each is a line between blocks that is not drawn yet: the phase lines from clkgen, rf from the pad, the C1, C2 and virtual-ground lines to capbank and the bbamps, and the outputs.
 
-The rx_gain bench was run once at tt and once at slow on each netlist (``signoff sim signoff/quirnel.toml rx_gain``, one transient each, clkgen on its schematic in both).
+The rx_gain bench was run once at each corner on each netlist (``signoff sim signoff/quirnel.toml rx_gain --corner C``, with and without ``--schematic``, clkgen on its schematic in both).
+The schematic runs are without the old z and y estimates.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - tt, swbank extracted
-     - tt, swbank schematic
-     - slow, swbank extracted
-     - slow, swbank schematic
-   * - gain at fLO+10 MHz
+   * - corner
+     - gain, extracted
+     - gain, schematic
+     - rejection, extracted
+     - rejection, schematic
+     - power, extracted
+     - power, schematic
+   * - tt
      - 16.26 dB
      - 16.39 dB
-     - 11.48 dB
-     - 11.56 dB
-   * - rejection at fLO+80 MHz
      - 23.24 dB
      - 23.43 dB
+     - 13.44 mW
+     - 13.12 mW
+   * - slow
+     - 11.48 dB
+     - 11.56 dB
      - 27.29 dB
      - 27.41 dB
-   * - I-to-Q phase
-     - 90.02 deg
-     - 89.90 deg
-     - 90.30 deg
-     - 90.19 deg
-   * - power (vddlo part)
-     - 13.44 mW (7.40 mW)
-     - 13.12 mW (7.08 mW)
-     - 8.78 mW (5.72 mW)
-     - 8.48 mW (5.42 mW)
+     - 8.78 mW
+     - 8.48 mW
+   * - fast
+     - 17.22 dB
+     - 17.29 dB
+     - 21.11 dB
+     - 21.20 dB
+     - 19.93 mW
+     - 19.62 mW
 
-The schematic runs are without the old z and y estimates.
-Before they were taken out, the schematic gave 16.41 dB and 23.39 dB at tt.
-The drawing costs 0.13 dB of gain at tt and 0.08 dB at slow.
-Of the 0.32 mW more on vddlo at tt, 0.26 mW is the 50 fF of wiring on each phase line inside swbank, charged once per LO cycle.
+The drawing costs 0.07 to 0.13 dB of gain and 0.1 to 0.2 dB of rejection, and the I-to-Q phase stays within 0.3 degree of 90.
+Before the z and y estimates were taken out, the schematic gave 16.41 dB and 23.39 dB at tt.
+All of the added power is on vddlo.
+Of the 0.32 mW at tt, 0.26 mW is the 50 fF of wiring on each phase line inside swbank, charged once per LO cycle.
+The blocker bench with swbank extracted gives a desense of 0.41 dB at slow (``signoff sim signoff/quirnel.toml blocker --corner slow``).
+There the blocker reaches rf with 0.10 V peak, and with its products at 4 fLO less and plus the blocker (0.043 and 0.038 V) and the LO ripple, rf swings from 0.02 to 0.50 V.
+
+A whole-receiver transient takes about twice as long with swbank extracted (15 to 25 minutes of one core here, against about 10), because Magic gives every finger its own device.
+The blocker deck runs two transients and passed 30 minutes at fast, so rx_gain, irr and blocker now have 60 minutes each in ``signoff/quirnel.toml``.
 
 Placing clkgen
 --------------
