@@ -19,9 +19,9 @@ Vlo3 lo3 vss dc {(phase == 3) ? vddlo : 0}
 Xsw rf lo0 lo1 lo2 lo3 vgi_p vgi_n vgq_p vgq_n c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vcm vss swbank
 Xcap c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vgi_p vgi_n vgq_p vgq_n vss capbank
 
-Xbias vdda ib_i ib_q vcm rdyb vdda vss bias    ; en high
-Xbbi vgi_p vgi_n bbi_p bbi_n fbi_p fbi_n vcm ib_i rdyb vdda vss bbamp
-Xbbq vgq_p vgq_n bbq_p bbq_n fbq_p fbq_n vcm ib_q rdyb vdda vss bbamp
+Xbias vdda ib_i ib_q vcm vclamp rdyb vdda vss bias    ; en high
+Xbbi vgi_p vgi_n bbi_p bbi_n fbi_p fbi_n vcm vclamp ib_i rdyb vdda vss bbamp
+Xbbq vgq_p vgq_n bbq_p bbq_n fbq_p fbq_n vcm vclamp ib_q rdyb vdda vss bbamp
 
 * probes
 Vprobe_ip fbi_p bbi_p dc 0 ac 0

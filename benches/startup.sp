@@ -23,9 +23,9 @@ Vlo3 lo3 vss dc 0
 Xsw rf lo0 lo1 lo2 lo3 vgi_p vgi_n vgq_p vgq_n c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vcm vss swbank
 Xcap c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vgi_p vgi_n vgq_p vgq_n vss capbank
 
-Xbbi vgi_p vgi_n bbi_p bbi_n bbi_p bbi_n vcm ibi rdyb vdda vss bbamp
-Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm ibq rdyb vdda vss bbamp
-Xbias en ib_i ib_q vcm rdyb vdda vss bias
+Xbbi vgi_p vgi_n bbi_p bbi_n bbi_p bbi_n vcm vclamp ibi rdyb vdda vss bbamp
+Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm vclamp ibq rdyb vdda vss bbamp
+Xbias en ib_i ib_q vcm vclamp rdyb vdda vss bias
 Vsense_i ibi ib_i dc 0
 Vsense_q ibq ib_q dc 0
 
@@ -91,6 +91,8 @@ Xedge supply supplylo enedge 0 frontend
 + v(xramp.bbi_p) v(xramp.bbi_n) v(xramp.bbq_p) v(xramp.bbq_n)
 + i(v.xedge.vsense_i) i(v.xedge.vsense_q) v(xedge.vcm) v(xedge.rdyb)
 + v(xedge.bbi_p) v(xedge.bbi_n) v(xedge.bbq_p) v(xedge.bbq_n)
++ v(xramp.vclamp) v(xramp.rf) v(xramp.vgi_p) v(xramp.vgi_n) v(xramp.vgq_p) v(xramp.vgq_n) v(ramp)
++ v(xedge.vclamp) v(xedge.rf) v(xedge.vgi_p) v(xedge.vgi_n) v(xedge.vgq_p) v(xedge.vgq_n)
 
 .control
 set wr_singlescale
@@ -108,8 +110,8 @@ let edge_out_ip = v(xedge.bbi_p) - v(xedge.vcm)
 let edge_out_in = v(xedge.bbi_n) - v(xedge.vcm)
 let edge_out_qp = v(xedge.bbq_p) - v(xedge.vcm)
 let edge_out_qn = v(xedge.bbq_n) - v(xedge.vcm)
-wrdata startup_ramp.txt ramp_ib_i ramp_ib_q ramp_out_ip ramp_out_in ramp_out_qp ramp_out_qn v(xramp.vcm) v(xramp.rdyb)
-wrdata startup_edge.txt edge_ib_i edge_ib_q edge_out_ip edge_out_in edge_out_qp edge_out_qn v(xedge.vcm) v(xedge.rdyb)
+wrdata startup_ramp.txt ramp_ib_i ramp_ib_q ramp_out_ip ramp_out_in ramp_out_qp ramp_out_qn v(xramp.vcm) v(xramp.rdyb) v(xramp.vclamp) v(xramp.rf) v(xramp.vgi_p) v(xramp.vgi_n) v(xramp.vgq_p) v(xramp.vgq_n) v(ramp)
+wrdata startup_edge.txt edge_ib_i edge_ib_q edge_out_ip edge_out_in edge_out_qp edge_out_qn v(xedge.vcm) v(xedge.rdyb) v(xedge.vclamp) v(xedge.rf) v(xedge.vgi_p) v(xedge.vgi_n) v(xedge.vgq_p) v(xedge.vgq_n)
 echo "stop $&stop" > startup.par
 echo "start_ramp 0" >> startup.par
 echo "start_edge $&enstart" >> startup.par

@@ -1,5 +1,5 @@
 * bbamp
-.subckt bbamp vg_p vg_n out_p out_n fb_p fb_n vcm ib rdyb vdda vss
+.subckt bbamp vg_p vg_n out_p out_n fb_p fb_n vcm vclamp ib rdyb vdda vss
 
 * BIAS MIRROR
 XMb ib ib vdda vdda sg13_lv_pmos w=30u l=0.4u ng=6    ; 50 uA reference
@@ -64,10 +64,10 @@ XCfp vg_p fb_n cap_cmim w=63u l=63u    ; 6 pF
 XCfn vg_n fb_p cap_cmim w=63u l=63u
 
 * START-UP CLAMPS
-XMkp vg_p rdyb vcm vss sg13_lv_nmos w=2u l=0.13u
-XMkn vg_n rdyb vcm vss sg13_lv_nmos w=2u l=0.13u
-XMop out_p rdyb vcm vss sg13_lv_nmos w=2u l=0.13u
-XMon out_n rdyb vcm vss sg13_lv_nmos w=2u l=0.13u
+XMkp vg_p rdyb vclamp vss sg13_lv_nmos w=8u l=0.13u ng=2    ; charges the rf block through the held mixer switch
+XMkn vg_n rdyb vclamp vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMop out_p rdyb vclamp vss sg13_lv_nmos w=2u l=0.13u
+XMon out_n rdyb vclamp vss sg13_lv_nmos w=2u l=0.13u
 XMhp d1p rdyb vss vss sg13_lv_nmos w=2u l=0.13u
 XMhn d1n rdyb vss vss sg13_lv_nmos w=2u l=0.13u
 

@@ -1,5 +1,5 @@
 * bias
-.subckt bias en ib_i ib_q vcm rdyb vdda vss
+.subckt bias en ib_i ib_q vcm vclamp rdyb vdda vss
 
 * ENABLE
 XMenp enb en vdda vdda sg13_lv_pmos w=1u l=0.13u
@@ -32,7 +32,7 @@ XMoq ib_q na vss vss sg13_lv_nmos w=20u l=1u ng=10
 XMvs vt enb vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2
 XRt vt vcm vss rppd w=1u l=40u
 XRb vcm vss vss rppd w=1u l=12u
-XCv vcm vss cap_cmim w=100u l=100u    ; 15 pF takes the charge of the bbamp clamps
+XCv vcm vss cap_cmim w=100u l=100u    ; 15 pF against kickback through the rf tie
 
 * READY DELAY
 * A 1/8 copy of the reference current charges XCd, so the delay runs only once the reference is up.
@@ -45,5 +45,17 @@ XMi2p s2 s1 vdda vdda sg13_lv_pmos w=1u l=0.13u
 XMi2n s2 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMi3p rdyb s2 vdda vdda sg13_lv_pmos w=4u l=0.13u    ; drives the clamp gates of both bbamps
 XMi3n rdyb s2 vss vss sg13_lv_nmos w=2u l=0.13u
+
+* CLAMP LEVEL
+* With the LO held, the clamps charge the 1 nF off-chip rf block through the mixer switch and Rm.
+* They take that charge from this divider of a tenth of the impedance, on from en until ready, so
+* vcm stays unloaded. The switch opens only after rdyb falls, so the clamps never see vclamp move.
+XMga g en gm vss sg13_lv_nmos w=1u l=0.13u    ; NAND of en and rdyb
+XMgb gm rdyb vss vss sg13_lv_nmos w=1u l=0.13u
+XMgc g en vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMgd g rdyb vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMcs ct g vdda vdda sg13_lv_pmos w=80u l=0.13u ng=16    ; 27 ohm at tt, 0.9 mA
+XRct ct vclamp vss rppd w=10u l=39u    ; XRt over 10, less the switch
+XRcb vclamp vss vss rppd w=10u l=12u    ; XRb over 10
 
 .ends bias

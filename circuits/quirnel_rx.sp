@@ -17,9 +17,9 @@ Xcap c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vgi_p vgi_n vgq_p vgq_n vss capbank
 
 * BASEBAND
 * The feedback pins are tied to the outputs here, so a loop probe can break them in ota_loop.
-Xbbi vgi_p vgi_n bbi_p bbi_n bbi_p bbi_n vcm ib_i rdyb vdda vss bbamp
-Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm ib_q rdyb vdda vss bbamp
-Xbias en ib_i ib_q vcm rdyb vdda vss bias
+Xbbi vgi_p vgi_n bbi_p bbi_n bbi_p bbi_n vcm vclamp ib_i rdyb vdda vss bbamp
+Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm vclamp ib_q rdyb vdda vss bbamp
+Xbias en ib_i ib_q vcm vclamp rdyb vdda vss bias
 
 * WIRE LOADS
 * phase lines, equal and neighbouring, about 300 um each

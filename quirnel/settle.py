@@ -12,6 +12,7 @@ CURRENT_BAND = 0.02  # of the final value
 CURRENT_START = 5e-6  # amperes; a bias current that ends lower has not started (50 uA at tt)
 OUTPUT_BAND = 10e-3  # volts about vcm
 HOLD = 5e-6  # a signal must stay in its band this long before the record ends
+VCM_ALLOWANCE = 0.3e-6  # after the bias settles, for vcm's own rise on its bypass (36 ns at tt)
 
 
 class NotSettled(RecordError):
@@ -76,6 +77,32 @@ def settling_time(time, value, band, origin, hold=0.0, target=None, relative=Fal
     return settled - origin
 
 
+# VCM UNDER THE CLAMPS
+
+def clamp_release(time, rdyb, begin):
+    """First fall of rdyb through half of its highest level after begin."""
+    after = time >= begin
+    if np.count_nonzero(after) < 2:
+        raise RecordError("the record ends before the clamp interval")
+    level = 0.5 * np.max(rdyb[after])
+    low = np.nonzero(after & (rdyb < level))[0]
+    if level <= 0 or not low.size:
+        raise NotSettled("rdyb never falls, so the clamps are never released")
+    return time[low[0]]
+
+
+def vcm_extremes(time, vcm, rdyb, begin):
+    """Lowest and highest vcm from begin to the clamp release, in % of the final vcm."""
+    final = vcm[-1]
+    if not final > 0:
+        raise RecordError(f"vcm ends at {final:.4g} V")
+    release = clamp_release(time, rdyb, begin)
+    inside = (time >= begin) & (time <= release)
+    if np.count_nonzero(inside) < 2:
+        raise NotSettled(f"the clamps let go at {release:.4g} s, before {begin:.4g} s")
+    return 100 * np.min(vcm[inside]) / final, 100 * np.max(vcm[inside]) / final, release
+
+
 # FIGURES
 
 def figures(folder, hold=HOLD):
@@ -83,9 +110,10 @@ def figures(folder, hold=HOLD):
     settings = read_settings(folder / "startup.par")
     stop = settings["stop"]
     table = []
+    clamps = []
     for case in CASES:
         origin = settings[f"start_{case}"]
-        columns = [f"{case}_{name}" for name in CURRENTS + OUTPUTS]
+        columns = [f"{case}_{name}" for name in CURRENTS + OUTPUTS] + [f"v(x{case}.vcm)", f"v(x{case}.rdyb)"]
         record = read_record(folder / f"startup_{case}.txt", columns)
         time = record["time"]
         if time[-1] < stop * (1 - 1e-6):
@@ -101,6 +129,16 @@ def figures(folder, hold=HOLD):
             seconds = measure(case, name, time, value, OUTPUT_BAND, origin, hold, target=0.0)
             table.append((case, name, "bbamp", seconds, value[-1]))
 
+        # vcm is judged once the bias is up, so a bias that never settles gives no vcm figure
+        bias = [row[3] for row in table if row[0] == case and row[2] == "bias"]
+        if all(isinstance(seconds, float) for seconds in bias):
+            begin = origin + max(bias) + VCM_ALLOWANCE
+            try:
+                clamps.append((case, begin) + vcm_extremes(time, record[f"v(x{case}.vcm)"],
+                                                           record[f"v(x{case}.rdyb)"], begin))
+            except NotSettled as error:
+                clamps.append((case, begin, f"{case} vcm: {error}"))
+
     # A group with a signal that never settled gets no figure, so its row fails unmeasured
     # while the other group's figure still stands.
     values = {}
@@ -108,7 +146,10 @@ def figures(folder, hold=HOLD):
         times = [row[3] for row in table if row[2] == group]
         if all(isinstance(seconds, float) for seconds in times):
             values[f"{group}_us"] = 1e6 * max(times)
-    return values, table
+    if len(clamps) == len(CASES) and all(len(row) == 5 for row in clamps):
+        values["vcm_min_pct"] = min(row[2] for row in clamps)
+        values["vcm_max_pct"] = max(row[3] for row in clamps)
+    return values, table, clamps
 
 
 def measure(case, name, time, value, band, origin, hold, **options):
@@ -126,7 +167,7 @@ def main(argv):
         print("usage: python3 -m quirnel.settle RUN_FOLDER", file=sys.stderr)
         return 2
     try:
-        values, table = figures(argv[1])
+        values, table, clamps = figures(argv[1])
     except RecordError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
@@ -137,6 +178,14 @@ def main(argv):
         else:
             print(f"{case:5s} {name:8s}  not settled   {final: .4g}")
             print(f"settle: {seconds}", file=sys.stderr)
+    print("case  vcm under the clamps (% of final)  from (us)  release (us)")
+    for row in clamps:
+        if len(row) == 5:
+            case, begin, lowest, highest, release = row
+            print(f"{case:5s} {lowest:7.2f} to {highest:7.2f}             {1e6 * begin:8.3f}  {1e6 * release:8.3f}")
+        else:
+            print(f"{row[0]:5s} not measured")
+            print(f"settle: {row[2]}", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -6,7 +6,9 @@ import sys
 
 import numpy as np
 
-from quirnel.spectrum import RecordError, amplitude, db, image_rejection_db, mean_value, read_table
+from quirnel.spectrum import RecordError, db, fit_tones, image_rejection_db, mean_value, read_table
+
+NEIGHBOURS = 16  # window lines fitted beside each tone and above DC, 160 MHz each way in 100 ns
 
 
 def read_params(path):
@@ -36,23 +38,40 @@ def need(params, *names):
     return [params[name] for name in names]
 
 
-def channels(record, offset, start, length):
-    """Complex baseband amplitudes of differential I and Q at one offset."""
+def fitted(record, name, frequencies, start, length):
+    """One fit of the listed tones with the drift; the differential pairs go by their base name."""
     time = record["time"]
-    a_i = amplitude(time, record["v(bbi_p)"] - record["v(bbi_n)"], offset, start, length)
-    a_q = amplitude(time, record["v(bbq_p)"] - record["v(bbq_n)"], offset, start, length)
-    return a_i, a_q
+    if name in ("i", "q"):
+        value = record[f"v(bb{name}_p)"] - record[f"v(bb{name}_n)"]
+    else:
+        value = record[name]
+    return fit_tones(time, value, frequencies, start, length, neighbours=NEIGHBOURS)
 
 
-def tone_gains(record, flo, offset, start, length):
-    """Gains of I and Q at flo + offset against that component of the rf pin voltage."""
-    pin = amplitude(record["time"], record["v(rf)"], flo + offset, start, length)
-    if abs(pin) == 0:
-        raise RecordError(f"no tone at {flo + offset:.6g} Hz on rf")
-    a_i, a_q = channels(record, offset, start, length)
-    if abs(a_i) == 0 or abs(a_q) == 0:
-        raise RecordError("no baseband tone on I or Q")
-    return a_i / pin, a_q / pin
+def channels(record, offsets, start, length):
+    """Complex baseband amplitudes (I, Q) at each offset, all offsets and the drift fitted together."""
+    fit_i = fitted(record, "i", offsets, start, length)
+    fit_q = fitted(record, "q", offsets, start, length)
+    return list(zip(fit_i.amplitudes, fit_q.amplitudes)), (fit_i, fit_q)
+
+
+def tone_gains(record, flo, offsets, start, length):
+    """Gains (I, Q) at each flo + offset against that component of the rf pin voltage."""
+    pins = fitted(record, "v(rf)", [flo + offset for offset in offsets], start, length).amplitudes
+    baseband, fits = channels(record, offsets, start, length)
+    gains = []
+    for offset, pin, (a_i, a_q) in zip(offsets, pins, baseband):
+        if abs(pin) == 0:
+            raise RecordError(f"no tone at {flo + offset:.6g} Hz on rf")
+        if abs(a_i) == 0 or abs(a_q) == 0:
+            raise RecordError(f"no baseband tone at {offset:.6g} Hz on I or Q")
+        gains.append((a_i / pin, a_q / pin))
+    return gains, fits
+
+
+def phase_deg(gain):
+    """I-to-Q phase, positive when Q leads."""
+    return math.degrees(np.angle(gain[1] / gain[0]))
 
 
 def mean_power(record, supplies, start, length):
@@ -72,17 +91,23 @@ def mean_power(record, supplies, start, length):
 def rx_gain(folder):
     record = read_table(os.path.join(folder, "rx_gain.txt"))
     params = read_params(os.path.join(folder, "rx_gain.par"))
-    flo, near, far, start, length = need(params, "flo", "near", "far", "start", "length")
-    gain_near = tone_gains(record, flo, near, start, length)
-    gain_far = tone_gains(record, flo, far, start, length)
+    flo, near, far, start, early, length = need(params, "flo", "near", "far", "start", "early", "length")
+    (gain_near, gain_far), fits = tone_gains(record, flo, (near, far), start, length)
+    (early_near, _), _ = tone_gains(record, flo, (near, far), early, length)
     powers = mean_power(record, ("vdda", "vddlo"), start, length)
-    phase = math.degrees(np.angle(gain_near[1] / gain_near[0]))
+    gain = min(db(value) for value in gain_near)
+    early_gain = min(db(value) for value in early_near)
     return {
-        "gain_db": min(db(gain) for gain in gain_near),
+        "gain_db": gain,
         "gain_i_db": db(gain_near[0]),
         "gain_q_db": db(gain_near[1]),
         "rejection_db": min(db(gain_near[k]) - db(gain_far[k]) for k in (0, 1)),
-        "iq_phase_deg": phase,
+        "iq_phase_deg": phase_deg(gain_near),
+        "early_gain_db": early_gain,
+        "early_iq_phase_deg": phase_deg(early_near),
+        "window_gain_delta_db": gain - early_gain,
+        "window_phase_delta_deg": phase_deg(gain_near) - phase_deg(early_near),
+        "drift_mv": 1e3 * max(abs(fit.drift_across()) for fit in fits),
         "power_mw": 1e3 * sum(powers.values()),
         "power_vdda_mw": 1e3 * powers["vdda"],
         "power_vddlo_mw": 1e3 * powers["vddlo"],
@@ -93,7 +118,7 @@ def irr(folder):
     record = read_table(os.path.join(folder, "irr.txt"))
     params = read_params(os.path.join(folder, "irr.par"))
     near, start, length = need(params, "near", "start", "length")
-    a_i, a_q = channels(record, near, start, length)
+    [(a_i, a_q)], _ = channels(record, (near,), start, length)
     return {
         "irr_untrimmed_db": image_rejection_db(a_i, a_q),
         "iq_phase_deg": math.degrees(np.angle(a_q / a_i)),
@@ -104,8 +129,8 @@ def irr(folder):
 def blocker(folder):
     params = read_params(os.path.join(folder, "blocker.par"))
     flo, near, start, length = need(params, "flo", "near", "start", "length")
-    quiet = tone_gains(read_table(os.path.join(folder, "quiet.txt")), flo, near, start, length)
-    blocked = tone_gains(read_table(os.path.join(folder, "blocked.txt")), flo, near, start, length)
+    [quiet], _ = tone_gains(read_table(os.path.join(folder, "quiet.txt")), flo, (near,), start, length)
+    [blocked], _ = tone_gains(read_table(os.path.join(folder, "blocked.txt")), flo, (near,), start, length)
     drops = [db(quiet[k]) - db(blocked[k]) for k in (0, 1)]
     return {
         "desense_db": max(drops),

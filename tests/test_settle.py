@@ -27,15 +27,24 @@ def output_wave(time, begin, end, level, final=0.0, rise=None):
     return np.interp(time, [0, rise, begin, end, STOP], [0, level, level, final, final])
 
 
-def write_case(folder, case, currents, outputs, length=STOP, name=None):
+VCM = 0.2744
+RELEASE = {"ramp": 2.5 * US, "edge": 2.8 * US}
+
+
+def flat_vcm(time):
+    return np.full_like(time, VCM)
+
+
+def write_case(folder, case, currents, outputs, length=STOP, name=None, vcm=flat_vcm, release=None):
     time = np.arange(0, length + 5e-9, 10e-9)
     columns = {"time": time}
     for signal, (begin, end) in zip(settle.CURRENTS, currents):
         columns[f"{case}_{signal}"] = current_wave(time, begin, end)
     for signal, wave in zip(settle.OUTPUTS, outputs):
         columns[f"{case}_{signal}"] = wave(time)
-    columns[f"v(x{case}.vcm)"] = np.full_like(time, 0.2744)
-    columns[f"v(x{case}.rdyb)"] = np.zeros_like(time)
+    columns[f"v(x{case}.vcm)"] = vcm(time)
+    fall = RELEASE[case] if release is None else release
+    columns[f"v(x{case}.rdyb)"] = np.interp(time, [0, fall, fall + 20e-9, STOP], [1.2, 1.2, 0, 0])
     path = folder / (name or f"startup_{case}.txt")
     np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.10e", header=" ".join(columns), comments="")
 
@@ -76,7 +85,7 @@ def rows(table):
 
 def test_ramp_counts_from_its_start(tmp_path):
     write_folder(tmp_path)
-    values, table = settle.figures(tmp_path)
+    values, table, _ = settle.figures(tmp_path)
     times = rows(table)
     assert times[("ramp", "ib_i")] == pytest.approx(1.18, abs=1e-6)
     assert times[("ramp", "ib_q")] == pytest.approx(1.18, abs=1e-6)
@@ -86,7 +95,7 @@ def test_ramp_counts_from_its_start(tmp_path):
 
 def test_edge_counts_from_the_en_edge(tmp_path):
     write_folder(tmp_path, ramp_currents=[(0.01 * US, 0.03 * US)] * 2, edge_ends=(5.5 * US,) * 4)
-    values, table = settle.figures(tmp_path)
+    values, table, _ = settle.figures(tmp_path)
     times = rows(table)
     assert times[("edge", "ib_i")] == pytest.approx(1.049 - 0.99, abs=1e-6)
     assert times[("edge", "out_qn")] == pytest.approx(1.5 + 4 * (1 - 0.01 / 0.6) - 0.99, abs=1e-6)
@@ -98,7 +107,7 @@ def test_output_from_below_vcm(tmp_path):
     write_folder(tmp_path)
     write_case(tmp_path, "ramp", RAMP_CURRENTS,
                [lambda t: output_wave(t, 2 * US, 6 * US, -0.39, final=-0.004, rise=0.5 * US)] + ramp_outputs([3 * US] * 3))
-    values, table = settle.figures(tmp_path)
+    values, table, _ = settle.figures(tmp_path)
     assert rows(table)[("ramp", "out_ip")] == pytest.approx(2 + 4 * (1 - 0.006 / 0.386), abs=1e-6)
     assert values["bbamp_us"] == pytest.approx(2 + 4 * (1 - 0.006 / 0.386), abs=1e-6)
 
@@ -108,9 +117,11 @@ def test_main_keeps_its_output(tmp_path, capsys):
     assert settle.main(["settle", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].split()[:2] == ["case", "signal"]
-    assert len(lines) == 1 + 12 + 2
-    assert lines[-2] == "bias_us = 1.18"
-    assert lines[-1].startswith("bbamp_us = ")
+    assert len(lines) == 1 + 12 + 1 + 2 + 4
+    assert lines[-4] == "bias_us = 1.18"
+    assert lines[-3].startswith("bbamp_us = ")
+    assert lines[-2] == "vcm_min_pct = 100"
+    assert lines[-1] == "vcm_max_pct = 100"
 
 
 # WORST CASES IN BOTH ORDERS
@@ -141,6 +152,61 @@ def test_bbamp_worst_in_either_order(tmp_path, ramp_ends, edge_ends, expected):
     assert settle.figures(tmp_path)[0]["bbamp_us"] == pytest.approx(expected, abs=1e-6)
 
 
+# VCM UNDER THE CLAMPS
+
+def vcm_dip(bottom, at):
+    """VCM flat but for a dip (or bump) to bottom at the given time, 0.2 us wide at its foot."""
+    return lambda time: np.interp(time, [0, at - 0.1 * US, at, at + 0.1 * US, STOP], [VCM, VCM, bottom, VCM, VCM])
+
+
+@pytest.mark.parametrize("ramp_vcm, edge_vcm", [
+    (vcm_dip(0.25, 1.8 * US), vcm_dip(0.30, 2.2 * US)),
+    (vcm_dip(0.30, 1.8 * US), vcm_dip(0.25, 2.2 * US)),
+])
+def test_vcm_extremes_in_either_case(tmp_path, ramp_vcm, edge_vcm):
+    write_folder(tmp_path)
+    write_case(tmp_path, "ramp", RAMP_CURRENTS, ramp_outputs([3 * US] * 4), vcm=ramp_vcm)
+    write_case(tmp_path, "edge", EDGE_CURRENTS, edge_outputs([3.5 * US] * 4), vcm=edge_vcm)
+    values, _, clamps = settle.figures(tmp_path)
+    assert values["vcm_min_pct"] == pytest.approx(100 * 0.25 / VCM, abs=1e-6)
+    assert values["vcm_max_pct"] == pytest.approx(100 * 0.30 / VCM, abs=1e-6)
+    begins = {row[0]: row[1] for row in clamps}
+    assert begins["ramp"] == pytest.approx(1.18 * US + settle.VCM_ALLOWANCE, abs=1e-12)
+    assert begins["edge"] == pytest.approx(0.99 * US + 0.059 * US + settle.VCM_ALLOWANCE, abs=1e-12)
+
+
+@pytest.mark.parametrize("at", [1.3 * US, 2.7 * US])
+def test_vcm_outside_the_clamp_interval_is_not_counted(tmp_path, at):
+    # 1.3 us falls before the bias settles and vcm has risen, 2.7 us after the release at 2.5 us
+    write_folder(tmp_path)
+    write_case(tmp_path, "ramp", RAMP_CURRENTS, ramp_outputs([3 * US] * 4), vcm=vcm_dip(0.1, at))
+    values, _, _ = settle.figures(tmp_path)
+    assert values["vcm_min_pct"] == pytest.approx(100, abs=1e-6)
+
+
+def test_clamps_never_released_give_no_vcm_figure(tmp_path, capsys):
+    write_folder(tmp_path)
+    write_case(tmp_path, "edge", EDGE_CURRENTS, edge_outputs([3.5 * US] * 4), release=2 * STOP)
+    values, _, _ = settle.figures(tmp_path)
+    assert "vcm_min_pct" not in values and "vcm_max_pct" not in values
+    assert values["bias_us"] == pytest.approx(1.18, abs=1e-6)
+    assert settle.main(["settle", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert "vcm_min_pct" not in captured.out
+    assert "never released" in captured.err
+
+
+def test_missing_vcm_column_fails(tmp_path, capsys):
+    write_folder(tmp_path)
+    path = tmp_path / "startup_ramp.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    keep = [k for k, name in enumerate(names) if name != "v(xramp.vcm)"]
+    path.write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines) + "\n")
+    assert settle.main(["settle", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
 # CIRCUITS THAT DO NOT START
 
 def test_bias_that_never_starts_fails(tmp_path):
@@ -159,7 +225,7 @@ def test_latched_output_gives_no_bbamp_figure(tmp_path, capsys):
     write_folder(tmp_path)
     write_case(tmp_path, "edge", EDGE_CURRENTS,
                [lambda t: output_wave(t, 1.5 * US, 3 * US, 0.61, final=0.92)] + edge_outputs([3.5 * US] * 3))
-    values, _ = settle.figures(tmp_path)
+    values, _, _ = settle.figures(tmp_path)
     assert "bbamp_us" not in values
     assert values["bias_us"] == pytest.approx(1.18, abs=1e-6)
     assert settle.main(["settle", str(tmp_path)]) == 0
@@ -170,7 +236,7 @@ def test_output_settled_off_vcm_gives_no_bbamp_figure(tmp_path, capsys):
     write_folder(tmp_path)
     write_case(tmp_path, "ramp", RAMP_CURRENTS,
                ramp_outputs([3 * US] * 3) + [lambda t: output_wave(t, 2 * US, 3 * US, 0.5, final=0.014, rise=0.5 * US)])
-    values, _ = settle.figures(tmp_path)
+    values, _, _ = settle.figures(tmp_path)
     assert "bbamp_us" not in values
     assert values["bias_us"] == pytest.approx(1.18, abs=1e-6)
     assert settle.main(["settle", str(tmp_path)]) == 0
@@ -179,7 +245,7 @@ def test_output_settled_off_vcm_gives_no_bbamp_figure(tmp_path, capsys):
 
 def test_output_still_moving_at_the_end_gives_no_bbamp_figure(tmp_path, capsys):
     write_folder(tmp_path, ramp_ends=(3 * US, 3 * US, 3 * US, 18 * US))
-    values, _ = settle.figures(tmp_path)
+    values, _, _ = settle.figures(tmp_path)
     assert "bbamp_us" not in values
     assert values["bias_us"] == pytest.approx(1.18, abs=1e-6)
     assert settle.main(["settle", str(tmp_path)]) == 0

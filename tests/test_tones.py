@@ -6,7 +6,7 @@ import pytest
 from quirnel import tones
 
 FLO = 0.9e9
-PARAMS = "flo 9e8\nnear 1e7\nfar 8e7\nstart 1e-7\nlength 1e-7\n"
+PARAMS = "flo 9e8\nnear 1e7\nfar 8e7\nstart 1e-7\nearly 7.5e-8\nlength 1e-7\n"
 
 
 def write_record(path, columns):
@@ -17,8 +17,8 @@ def write_record(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def receiver_record(gain_i, gain_q, far_i, far_q, q_lead=math.pi / 2):
-    time = np.linspace(0, 200e-9, 40001)
+def receiver_record(gain_i, gain_q, far_i, far_q, q_lead=math.pi / 2, drift_i=None, drift_q=None):
+    time = np.linspace(0, 200e-9, 20001)
     near_pin, far_pin = 1e-3, 2e-3
 
     def tone(amplitude, frequency, phase=0.0):
@@ -27,6 +27,10 @@ def receiver_record(gain_i, gain_q, far_i, far_q, q_lead=math.pi / 2):
     rf = tone(near_pin, FLO + 10e6) + tone(far_pin, FLO + 80e6) + 0.28
     i_diff = tone(gain_i * near_pin, 10e6) + tone(far_i * far_pin, 80e6)
     q_diff = tone(gain_q * near_pin, 10e6, q_lead) + tone(far_q * far_pin, 80e6, q_lead)
+    if drift_i is not None:
+        i_diff = i_diff + drift_i(time)
+    if drift_q is not None:
+        q_diff = q_diff + drift_q(time)
     return {
         "time": time,
         "v(rf)": rf,
@@ -52,6 +56,42 @@ def test_rx_gain_known_answer(tmp_path, gain_i, gain_q):
     assert figures["iq_phase_deg"] == pytest.approx(90.0, abs=0.1)
     assert figures["power_mw"] == pytest.approx(10.8, rel=1e-4)
     assert figures["power_vdda_mw"] == pytest.approx(6.0, rel=1e-4)
+
+
+def settling(size, constant):
+    return lambda time: size * np.exp(-time / constant)
+
+
+@pytest.mark.parametrize("drift_i, drift_q", [
+    (settling(20e-3, 40e-9), settling(-5e-3, 60e-9)),
+    (settling(-5e-3, 60e-9), settling(20e-3, 40e-9)),
+])
+def test_rx_gain_under_settling_drift(tmp_path, drift_i, drift_q):
+    write_record(tmp_path / "rx_gain.txt", receiver_record(8.0, 6.0, 0.8, 0.4, drift_i=drift_i, drift_q=drift_q))
+    (tmp_path / "rx_gain.par").write_text(PARAMS)
+    figures = tones.rx_gain(str(tmp_path))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(6.0), abs=0.05)
+    assert figures["iq_phase_deg"] == pytest.approx(90.0, abs=0.2)
+    assert figures["early_gain_db"] == pytest.approx(20 * math.log10(6.0), abs=0.05)
+    assert figures["window_gain_delta_db"] == pytest.approx(0, abs=0.05)
+    assert figures["window_phase_delta_deg"] == pytest.approx(0, abs=0.2)
+    assert figures["drift_mv"] > 0.1
+
+
+@pytest.mark.parametrize("lead, delta", [(math.radians(95), -5.0), (math.radians(85), 5.0)])
+def test_rx_gain_window_delta_sign(tmp_path, lead, delta):
+    # Q leads by 90 degrees in the main window and by another angle before 100 ns
+    record = receiver_record(8.0, 8.0, 0.8, 0.8)
+    time = record["time"]
+    early = receiver_record(8.0, 8.0, 0.8, 0.8, q_lead=lead)
+    before = time < 100e-9
+    for name in ("v(bbq_p)", "v(bbq_n)"):
+        record[name] = np.where(before, early[name], record[name])
+    write_record(tmp_path / "rx_gain.txt", record)
+    (tmp_path / "rx_gain.par").write_text(PARAMS)
+    figures = tones.rx_gain(str(tmp_path))
+    assert figures["iq_phase_deg"] == pytest.approx(90.0, abs=0.1)
+    assert figures["window_phase_delta_deg"] * delta > 0
 
 
 def test_rx_gain_phase_sign_when_q_lags(tmp_path):
@@ -84,6 +124,8 @@ def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
     (tmp_path / "rx_gain.par").write_text("flo 9e8\nnear ten\n")
     assert tones.main(["tones", "rx_gain", str(tmp_path)]) == 1
     (tmp_path / "rx_gain.par").write_text("flo 9e8\nnear 1e7\n")
+    assert tones.main(["tones", "rx_gain", str(tmp_path)]) == 1
+    (tmp_path / "rx_gain.par").write_text(PARAMS.replace("early 7.5e-8\n", ""))
     assert tones.main(["tones", "rx_gain", str(tmp_path)]) == 1
     (tmp_path / "rx_gain.par").write_text(PARAMS)
     record = receiver_record(8.0, 8.0, 0.8, 0.8)
