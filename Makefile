@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/quirnel.toml
 PYTHON ?= python3
 
-.PHONY: test unit signoff typical duty pending clean
+.PHONY: test unit signoff typical duty crossings pending clean
 
 test: unit pending signoff
 
@@ -17,6 +17,9 @@ typical:
 
 duty:
 	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 --out build/duty
+
+crossings:
+	$(SIGNOFF) sim benches/crossings.toml ota_loop startup --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 2 --out build/crossings
 
 pending:
 	@echo "Open items (signoff/pending):"

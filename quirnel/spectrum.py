@@ -78,11 +78,15 @@ def amplitude(time, value, frequency, start, length):
 # A record that has not settled carries a decay from the recharge of the DC block and the bank
 # capacitors on top of its tones. The fit models it as an offset, a slope and one exponential
 # whose time constant is searched, because a one-cycle DFT reads a ramp of dV as j dV/pi of tone.
-# Beyond four windows the decay is a curvature that the slope and offset nearly cover.
+# Beyond four windows the decay is a curvature that the slope and offset nearly cover. A decay whose
+# time constant ends at either end of the search, or that leaves most of the residual, is fitting
+# ripple and not drift, and is dropped: on receiver records at fast it moved the I/Q phase by 1 degree
+# from one window start to the next.
 DECAY_CANDIDATES = 32  # time constants on a log grid from SHORTEST to LONGEST times the window
 DECAY_SHORTEST = 0.1
 DECAY_LONGEST = 4.0
 DECAY_REFINEMENTS = 40  # golden-section steps about the best candidate
+DECAY_GAIN = 0.5  # share of the straight-line residual that a decay must remove to be kept
 
 
 class ToneFit:
@@ -205,10 +209,14 @@ def fit_tones(time, value, frequencies, start, length, neighbours=0, decay=True)
                 low, left, left_score = left, right, right_score
                 right = low + ratio * (high - low)
                 right_score = score(math.exp(right))
-        for candidate, trial in ((candidates[index], scores[index]),
-                                 (math.exp(left), left_score), (math.exp(right), right_score)):
-            if trial < best:
-                best_constant, best = float(candidate), trial
+        straight = best
+        if 0 < index < len(candidates) - 1:
+            for candidate, trial in ((candidates[index], scores[index]),
+                                     (math.exp(left), left_score), (math.exp(right), right_score)):
+                if trial < best:
+                    best_constant, best = float(candidate), trial
+        if best_constant and best > (1 - DECAY_GAIN) * straight:
+            best_constant, best = 0.0, straight
     if best_constant:
         columns.append(np.exp(-(grid - grid[0]) / best_constant))
     coefficients, best = _solve(columns, samples, root_weight)

@@ -149,3 +149,13 @@ def test_fit_rejects_bad_input():
     sparse = np.linspace(0, 200e-9, 9)
     with pytest.raises(RecordError):
         fit_tones(sparse, tone(sparse, 5e-3, 0.0), [10e6], 100e-9, 100e-9)
+
+
+def test_ripple_takes_no_decay():
+    # LO ripple at 3.6 GHz is outside the fitted lines and must not be taken for a drift
+    time = uneven_grid(200e-9, points=40000)
+    value = tone(time, 8e-3, 0.9) + tone(time, 1e-3, 0.2, 3.6e9) + 0.3e-3 * (time - 100e-9) / 100e-9
+    fit = fit_tones(time, value, [10e6], 100e-9, 100e-9, neighbours=16)
+    assert fit.time_constant == 0
+    assert fit.decay == 0
+    assert_recovered(fit.amplitudes[0], 8e-3, 0.9, 0.01, 0.05)
