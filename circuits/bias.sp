@@ -50,7 +50,7 @@ XMi3n rdyb s2 vss vss sg13_lv_nmos w=2u l=0.13u
 * With the LO held, the clamps charge the 1 nF off-chip rf block through the mixer switch and Rm.
 * They take that charge from this divider of a tenth of the impedance, on from en until ready, so
 * vcm stays unloaded. The switch opens only after rdyb falls, so the clamps never see vclamp move.
-XMga g en gm vss sg13_lv_nmos w=1u l=0.13u    ; NAND of en and rdyb
+XMga g en gm vss sg13_lv_nmos w=1u l=0.13u    ; NAND of en and rdyb, small because it drives one gate
 XMgb gm rdyb vss vss sg13_lv_nmos w=1u l=0.13u
 XMgc g en vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 XMgd g rdyb vdda vdda sg13_lv_pmos w=0.5u l=0.13u

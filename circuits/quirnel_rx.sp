@@ -44,5 +44,6 @@ XCbip bbi_p vss cparasitic c=30f
 XCbin bbi_n vss cparasitic c=30f
 XCbqp bbq_p vss cparasitic c=30f
 XCbqn bbq_n vss cparasitic c=30f
+XCvclamp vclamp vss cparasitic c=60f    ; bias to both amplifiers' clamps
 
 .ends quirnel_rx

@@ -75,13 +75,12 @@ def amplitude(time, value, frequency, start, length):
 
 # TONE FIT
 
-# A record that has not settled carries a decay from the recharge of the DC block and the bank
-# capacitors on top of its tones. The fit models it as an offset, a slope and one exponential
-# whose time constant is searched, because a one-cycle DFT reads a ramp of dV as j dV/pi of tone.
-# Beyond four windows the decay is a curvature that the slope and offset nearly cover. A decay whose
-# time constant ends at either end of the search, or that leaves most of the residual, is fitting
-# ripple and not drift, and is dropped: on receiver records at fast it moved the I/Q phase by 1 degree
-# from one window start to the next.
+# A one-cycle DFT reads a ramp of dV across its window as j dV/pi of tone, so the fit takes an
+# offset and a slope beside the tones, and one exponential whose time constant is searched where a
+# settling decay is left in the record. Beyond four windows a decay is a curvature that the slope
+# and offset nearly cover. A decay whose time constant ends at either end of the search, or that
+# removes less than half of the residual, is fitting LO ripple and not drift, so it is dropped. Kept
+# on receiver records at fast, it moved the I/Q phase by 1 degree from one window start to the next.
 DECAY_CANDIDATES = 32  # time constants on a log grid from SHORTEST to LONGEST times the window
 DECAY_SHORTEST = 0.1
 DECAY_LONGEST = 4.0
@@ -147,9 +146,9 @@ def fit_tones(time, value, frequencies, start, length, neighbours=0, decay=True)
 
     Every frequency must be a whole number of cycles in the window, so that the tones are
     orthogonal to one another there. The sum of squares is weighted by the trapezoid rule on the
-    simulator's own time points, the same integral that amplitude() takes. The lines of the window
-    (multiples of 1/length) next to each tone and above DC, neighbours of them on each side, are
-    fitted as well, because a strong line left out of the model leaks into the drift terms and
+    simulator's own time points, the same integral that amplitude() takes. The window's own lines
+    (multiples of 1/length) are fitted too, the first neighbours above DC and neighbours on each
+    side of every tone, because a strong line left out of the model leaks into the drift terms and
     from there into the tones.
     """
     frequencies = [float(frequency) for frequency in frequencies]
