@@ -70,3 +70,7 @@ Rbq bbq_p bbq_n 20k
 .ic v(xdut.c1_0)={0.23*vdd} v(xdut.c1_1)={0.23*vdd} v(xdut.c1_2)={0.23*vdd} v(xdut.c1_3)={0.23*vdd}
 .ic v(xdut.c2_0)={0.23*vdd} v(xdut.c2_1)={0.23*vdd} v(xdut.c2_2)={0.23*vdd} v(xdut.c2_3)={0.23*vdd}
 .ic v(bbi_p)={0.23*vdd} v(bbi_n)={0.23*vdd} v(bbq_p)={0.23*vdd} v(bbq_n)={0.23*vdd}
+* The clock inputs start where the running clock holds them (557 mV at slow, 616 mV at tt). From
+* their self-biased rest they take over 100 ns to get there, charging the 10 pF blocks through the
+* 20 kohm bias resistors, and at slow the LO pulses narrowed from 258 to 240 ps on the way.
+.ic v(clk2x_p)={0.516*vddlo} v(clk2x_n)={0.516*vddlo}
