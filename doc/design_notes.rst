@@ -204,7 +204,7 @@ Both latches were transparent at once, and the ring settled with m_q and m_qb bo
 That common-mode state is stable at slow (ss, 1.08 V, -40 C, 1.8 GHz clock), because the clocked keepers are too weak to split the pair within a half period, while ck and ckb kept toggling.
 The harness now uses the clkgen bench's zero-mean source, which starts on a rising zero crossing, so the latches start from a clean differential state.
 The lock-up itself is a fault of the divider that a real start (en rising with the clock running, or a clock that starts with an offset) could meet.
-It stays on the pending list until the divider has a keeper that always acts, or another way out of the common-mode state, and a bench that starts it from that state.
+The reworked divider leaves that state by itself (see the clock generator for the corners below), and the clkgen bench now starts it from there.
 
 With both fixes, rx_gain at slow (schematic, ``signoff sim``) gives 11.7 dB of gain, 27.4 dB of rejection at 80 MHz and an I-to-Q phase of +90.2 degrees, against 16.4 dB, 23.3 dB and +90.0 degrees at tt.
 The gain misses the 12 dB row at slow.
@@ -228,5 +228,274 @@ In the startup bench's ramp case (tt, schematic, CI's signoff run) vcm reaches o
 While rdyb is high, the clamps tie the virtual grounds to vcm, and with lo0 held on the path runs on through the mixer switch and Rm to rf, so vcm must charge the 1 nF off-chip DC block.
 Through the divider's 2.5 kohm that takes about 2.5 us.
 The rf tie then finishes the charge through 20 kohm, and the outputs settle within 10 mV of vcm at 4.3 us, inside the 10 us row.
-The divider is therefore not stiff against the clamps, as the plan asks, and the item stays on the pending list.
-A clamp that opens the mixer path, or a stiffer vcm during start-up, would remove it.
+The divider was therefore not stiff against the clamps, as the plan asks.
+
+The clamps now draw from their own level, vclamp, a divider of a tenth of vcm's impedance in the bias block.
+A NAND of en and rdyb switches it on from en until ready, so it costs 0.9 mA at tt only during start-up, and it opens after rdyb falls, so the clamps never see it move.
+The input clamps are 8 um wide to charge the rf block through the held mixer path.
+vcm now stays at 96 to 97% of its final value or better while the clamps act, and the bbamp start-up at tt fell from 4.3 to 2.5 us (startup bench, schematic, ``signoff sim`` at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcm_min_pct
+     - vcm_max_pct
+     - bbamp_us
+     - bias_us
+   * - tt
+     - 96.98
+     - 99.92
+     - 2.53
+     - 0.975
+   * - slow
+     - 95.96
+     - 100.0
+     - 4.10
+     - 0.979
+   * - fast
+     - 97.30
+     - 99.41
+     - 2.59
+     - 0.970
+
+The rows vcm_under_clamps_min (95% at least) and vcm_under_clamps_max (105% at most) in ``signoff/quirnel.toml`` keep it.
+At slow the margin to 95% is about one point.
+The remaining sag comes from rf lagging behind vcm through the 20 kohm tie.
+
+Clock generator for the corners
+-------------------------------
+
+The first cut's trim node sat after the AND and saw a 25% pulse, which it could not follow at slow, so the code narrowed the pulse instead of delaying it.
+The trim now sits on the AND's 50% inputs.
+Each phase has a delay line on each of its two inputs, and both lines carry the phase's code.
+A line is a strong inverter (12u/24u) into about 1 kohm of rppd, a binary bank of minimum MIM units (1, 2, 4 and 8 units of about 2.1 fF, each bit switched on its ground side), then a second rppd section of 7.8 kohm into a small receiver and a sharpening inverter.
+The trim node swings from 0.007 to 1.093 V at code 15 at slow, with a 219 ps rise, well inside the 500 ps before the next edge.
+
+We met these failures on the way (clkgen bench, schematic, ``signoff sim`` and plain ngspice on its decks):
+
+- With one RC section between the driver and the receiver, the step was 2.7 ps at tt but 1.5 times that at slow.
+  The node's own crossing moved by the passive amount, but the receiver switched only when the node had swung to 0.26 VDD falling and 0.71 VDD rising, and that lag follows the node's slope and the MOS corner.
+  The second RC section sets the slope that the receiver sees, so the bank only shifts the edge, and the step ratio against tt fell to 1.34 at slow and 0.79 at fast.
+- With the rise and the fall of a pulse taken from opposite edges on the two lines, the receiver's threshold set the width, which moved with code and corner.
+  The late input's line is now fed from the complement of its signal, so both LO edges come from a rising edge on identical lines, and the width moves 0.1 to 2.0 ps from mid code to codes 0 and 15.
+- The one inversion that this needs first sat on the late side, where its PMOS-driven edge slows at ss and -40 C, and the gap was 11 ps at tt against 31 to 42 ps at slow.
+  It now sits on the early side, and 11 fixed units on the late line with an 8u NAND pull-up set the gap: 11.8, 21.9 and 9.0 ps at tt, slow and fast.
+  A gap capacitor on the second section was tried and dropped, because it made the slow widths move 10 ps over the codes.
+- With 2u keepers the master could not regenerate within a half period at ss and -40 C, so the divider stayed in its common-mode state for about 3.5 ns from an .ic start.
+  4u keepers and a breaker stack on each latch (an NMOS stack that pulls q low when q and qb are both high, a PMOS stack that pulls qb high when both are low) leave the state within 1.7 LO cycles at slow.
+  The breaker delays one direction of each latch transition, which costs an 8 to 11 ps width difference between lo1 and lo3, while the I-pair less Q-pair width at 50% clk2x duty stays under 0.8 ps.
+- With the line drivers hung on the latch outputs the slow pulses were about 20 ps short (21.5%).
+  Two-stage output buffers and 6u data devices brought slow to 22.2 to 23.3%.
+
+The clock rows and the project's rows at the CI corners (clkgen bench, schematic, ``signoff sim`` at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - duty min / max
+     - 23.40 / 24.26%
+     - 22.24 / 23.34%
+     - 23.62 / 24.59%
+   * - gap at mid code / code 0 / code 15
+     - 11.8 / 11.8 / 10.9 ps
+     - 21.9 / 20.8 / 21.1 ps
+     - 9.0 / 9.0 / 8.4 ps
+   * - step min / mean / max
+     - 2.32 / 2.51 / 2.84 ps
+     - 3.08 / 3.35 / 3.78 ps
+     - 1.83 / 1.98 / 2.26 ps
+   * - neighbouring steps differ by
+     - 18.7%
+     - 17.8%
+     - 20.0%
+   * - n_max / gap at n_max
+     - 2 / 1.53 ps
+     - 3 (largest run) / 1.17 ps
+     - 2 / 0.89 ps
+   * - start from the common-mode state or en, LO cycles
+     - 0.80
+     - 2.31
+     - 0.59
+   * - weakest edge weight
+     - 0.73
+     - 0.18
+     - 0.87
+   * - conduction level / duty above it
+     - 0.675 V / 22.8 to 23.7%
+     - 0.743 V / 19.8 to 20.9%
+     - 0.612 V / 23.9 to 24.9%
+   * - clk_power_mw at fLO 0.9 GHz
+     - 10.47
+     - 8.04
+     - 13.89
+
+The conduction level is a replica sg13_lv NMOS (10u/0.13u, diode-connected at 100 nA per square) with its source at 0.23 VDD.
+At slow it reads 0.743 V, below the 0.88 V that the plan estimates, so the conduction duty printed there may read high.
+
+Several budget targets are still missed, and each stands on the pending list:
+
+- The edges do not follow their own clk2x crossings at slow (weights down to 0.18).
+  Each ck edge depends on the crossing before it, from the self-biased first stage onward, and the cross-coupled second stage adds to it.
+  A first stage three times larger and a second stage twice as large improved the first stage at slow but left ck near 2.4 / 2.6 ps of shift against the ideal 0 / 5 ps, so it was not adopted.
+- clkgen draws 10.5 mW at tt against the 9 mW budget.
+- Neighbouring steps differ by 18 to 21% against 5%, with the steps into odd codes about 10% smaller.
+  We suspect the shared multi-finger bit switches, whose drain area per unit differs from bit 0's single finger, and one switch a unit is the next trial.
+- The step spreads by +34% at slow and -22% at ff and -40 C against the 25% target, and the width moves up to 2.0 ps at ss and 85 C against 1 ps.
+
+Clock inputs drifting through the receiver window
+--------------------------------------------------
+
+The clk2x inputs self-bias through 20 kohm behind the harness's 10 pF blocks.
+From the operating point they climbed to their running level with a time constant near 100 ns, and at slow the LO pulses narrowed from 258 to 240 ps across the transient (rx_gain at slow, plain ngspice with the LO nodes saved, first-cut clock generator).
+The 100 to 200 ns window therefore read the slow gain 0.56 dB high, 11.67 against 11.11 dB.
+The harness now starts both inputs at 0.516 vddlo, where they run, and the pulses are steady from 20 ns at tt and slow.
+
+Tone fit with offset and drift
+------------------------------
+
+``quirnel.spectrum.fit_tones`` fits the tones, an offset and a linear slope by weighted least squares on the simulator's own time points, together with the window's other lines (multiples of 10 MHz, 16 above DC and 16 on each side of every tone), so a blocker or a harmonic cannot leak into the drift terms.
+A decaying exponential is added only when its time constant, searched from 10 to 400 ns, lands inside that range and it removes at least half of what the straight line leaves.
+A free exponential chased the LO ripple, and the fitted I/Q phase jumped by about 1 degree between window starts at fast.
+rx_gain, irr and blocker use the fit, and rx_gain also prints its gain and I-to-Q phase for a window starting at 75 ns beside the 100 ns one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain
+     - I-to-Q phase
+     - gain, 100 less 75 ns window
+     - phase, 100 less 75 ns window
+   * - tt
+     - 16.41 dB
+     - 90.02 deg
+     - +0.014 dB
+     - +0.022 deg
+   * - slow
+     - 11.11 dB
+     - 90.29 deg
+     - -0.018 dB
+     - +0.75 deg
+   * - fast
+     - 17.30 dB
+     - 90.19 deg
+     - -0.009 dB
+     - +0.034 deg
+
+These runs (rx_gain, schematic, ``signoff sim`` at slow and fast, plain ngspice at tt) used the first-cut clock generator with the clock inputs started at their running level.
+At slow the phase still settles after the tones start, with a time constant of about 23 ns (88.0, 89.55 and 90.29 degrees for windows from 50, 75 and 100 ns), so the windows disagree by 0.75 degrees against the 0.5 degree aim.
+With the reworked clock generator and swbank extracted, the same comparison gives 0.08, 0.08 and 0.04 degrees and 0.005, 0.044 and 0.009 dB at tt, slow and fast (rx_gain, ``signoff sim`` at each corner), inside the 0.2 dB and 0.5 degree aim.
+The gain at slow is then 12.57 dB, against 16.26 dB at tt and 17.44 dB at fast, and the receiver draws 16.8 mW at tt (10.8 mW of it from vddlo).
+The amplifier's loop gain at 10 MHz is 14.3 to 14.8 dB at -111 degrees at slow (ota_loop records), so the closed loop adds about 0.5 dB there and costs no gain.
+
+Drawn switch bank
+-----------------
+
+The first LVS of swbank failed because the schematic still held the estimated wire loads of z and y, which are ideal capacitors that cannot be drawn.
+They went out of the schematic, since the extraction now carries those loads.
+Contacting the fingers at both ends brought the C2 switch's top via stack 1.04 um from the mixer switch's bottom one (TopVia2 needs 1.06 um), so the row pitch went from 10 to 11 um, and a TopMetal1 bridge closes the 0.14 um notch that this left between the two stacks.
+Magic extracts every finger as a device of its own (224 against 12), so a whole-receiver transient on the extracted swbank takes about twice as long as on the schematic, and the receiver benches carry 60 minutes.
+The blocker deck at fast took 42 minutes of one core in that state.
+
+Mismatch at tt
+--------------
+
+The irr bench at tt on the three seeds, before the clock generator's rework (schematic, ``signoff sim``), gives I/Q gain ratios of +0.11, +0.21 and -0.18 dB and I-to-Q phases of 91.4, 90.3 and 91.4 degrees, with the one-cycle DFT.
+Refitted with offset and drift from the same records, the ratios are +0.11, +0.22 and -0.18 dB, so drift does not explain them.
+Without mismatch, rx_gain at tt gives Q 0.016 dB above I.
+The +0.15 dB of Q over I that the first-cut duty record showed on both seeds is therefore not a systematic offset of the present design, and the spread of about 0.2 dB either way is mismatch.
+The split by block (mismatch on one block's devices, the others nominal) has not been run yet.
+
+Corner crossings
+----------------
+
+Each block's shortest bench ran once at the crossings that CI does not run, on the schematics, with swbank drawn and extracted where its own bench runs (``signoff sim benches/crossings.toml BENCH --corner ...``, which ``make crossings`` repeats).
+The crossings are ss at 1.08 V and 85 C with wcs passives (ss_hot), ff at 1.32 V and -40 C with bcs (ff_cold), ff at 1.08 V and 85 C with bcs (ff_low_hot), ss at 1.08 V and -40 C with bcs (ss_bcs) and ff at 1.32 V and 85 C with wcs (ff_wcs).
+The clkgen, ota_loop and startup figures come from the netlists just before their last small changes (the clock generator's final sizes, and the bbamp and bias before a 60 fF wire load on vclamp, which sits at 0 V through about 300 ohm in normal operation).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+     - ff_cold
+     - ff_low_hot
+     - ss_bcs
+     - ff_wcs
+   * - clkgen duty min / max
+     - 22.40 / 23.77%
+     - 23.65 / 24.32%
+     - 23.67 / 24.76%
+     - 23.54 / 24.56%
+     - 22.66 / 23.66%
+   * - clkgen gap at mid code
+     - 18.6 ps
+     - 10.3 ps
+     - 8.0 ps
+     - 9.5 ps
+     - 18.4 ps
+   * - clkgen step min / max
+     - 2.98 / 3.67 ps
+     - 1.80 / 2.23 ps
+     - 1.93 / 2.38 ps
+     - 2.17 / 2.74 ps
+     - 2.56 / 3.16 ps
+   * - clkgen width change at codes 0 / 15
+     - -0.83 / 1.99 ps
+     - 0.39 / 0.53 ps
+     - -0.19 / 0.71 ps
+     - 1.06 / -0.25 ps
+     - -0.61 / 1.74 ps
+   * - clkgen n_max / gap there
+     - 2 / 5.23 ps
+     - 2 / 2.27 ps
+     - 1 / 3.58 ps
+     - 1 / 4.47 ps
+     - 3 / 1.31 ps
+   * - clkgen start, LO cycles
+     - 1.64
+     - 0.57
+     - 0.78
+     - 2.05
+     - 0.63
+   * - clkgen weakest edge weight
+     - 0.46
+     - 0.86
+     - 0.79
+     - 0.01
+     - 0.89
+   * - ota_loop pm / cm_pm
+     - 75.2 / 75.7 deg
+     - 63.1 / 65.2 deg
+     - 70.2 / 68.1 deg
+     - 55.4 / 64.2 deg
+     - 75.7 / 65.8 deg
+   * - startup bias / bbamp
+     - 0.977 / 3.69 us
+     - 0.972 / 2.21 us
+     - 0.973 / 2.77 us
+     - 0.981 / 2.88 us
+     - 0.968 / 2.37 us
+   * - startup vcm_min_pct
+     - 95.9
+     - 97.3
+     - 97.1
+     - 96.5
+     - 97.8
+   * - swbank path through Rm or Rn
+     - 62.7 ohm
+     - 31.3 ohm
+     - 47.5 ohm
+     - 39.2 ohm
+     - 56.0 ohm
+
+Every locked clock row, the start and worst-pair rows, both margins and both start-up rows hold at every crossing.
+The differential margin at ss with bcs passives is 55.4 degrees, within half a degree of its row, in the amplifier whose own phases are held off with the full load.
+The edge weights keep the open clock_edge_timing item, which reaches 0.01 at ss with bcs.
+swbank's own path_resistance row (40 to 55 ohm) misses at four crossings, because the CI corners' pairing of wcs with -40 C and bcs with 85 C no longer cancels rsil's 3100 ppm/K there.
+Rf is rsil too, so the receiver's gain follows the ratio, and rx_gain at the crossings decides whether it matters; it has not been run there yet.

@@ -10,6 +10,8 @@ Where the cover is later work, the item stands in ``signoff/pending``.
 Cases 11 to 18 come from a second reading, after the first cut had landed.
 Cases 11 to 14 were worked out from the plan and the specification in the same way.
 Cases 15 to 18 came from reading the first netlists, benches and clkgen waveforms (clkgen simulated at tt through ``signoff sim``).
+Cases 19 to 25 come from a third reading, of the first cut's netlists against the plan and of the records that one whole ``signoff run`` at the corners left behind.
+No new simulation was run for them, and where a cause was inferred rather than shown, the case says so.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +112,38 @@ Cases 15 to 18 came from reading the first netlists, benches and clkgen waveform
      - medium
      - Known-answer tests of the clock measurement.
      - ``tests/test_clock.py``: pulse trains of known width, gap and delay, widths unequal in both orders, a missing and a garbled record.
+   * - 19
+     - At slow the trim cell narrowed and shrank the pulse instead of delaying it. Its node sat after the AND, saw a 25% pulse and did not settle within it, so lo0 was 222, 199 and 143 ps wide at codes 0, 8 and 15.
+     - high
+     - The trim sits on the AND's 50% inputs, a line on each input with one code, both LO edges from a rising edge on identical lines, and a second RC section that fixes the slope the receiver sees.
+     - The clkgen bench prints ``width_code0_ps``, ``width_code15_ps``, every step, ``step_neighbour_pct`` and ``rail_min_pct`` at every corner, and ``make crossings`` runs it at the crossings. Width change and step linearity still miss their budget (pending).
+   * - 20
+     - At slow the divider's edges were not timed by the clk2x crossings meant to time them (lo0 fall weight 0.08), so the I/Q width split became a difference of MOS delays.
+     - high
+     - ck and ckb come from cross-coupled chains, en is out of the first stage's stack, and the latches have stronger keepers and a common-mode breaker.
+     - The clkgen bench prints each edge's weight (``weight_min``) from its 49.5 and 50.5% runs. The weight is 0.73 at tt, 0.18 at slow and 0.87 at fast, so the case stays open (pending, clock_edge_timing). The divider's start from its common-mode state is the row clk_start.
+   * - 21
+     - The one-cycle coherent DFT read a drift of the records across the window as a quadrature component, so the slow corner's phase error was largely a measurement artefact.
+     - high
+     - The measurement fits the tones with an offset and a drift. The clock inputs start at their running level, which removed the main drift at slow.
+     - ``tests/test_spectrum.py`` recovers a tone plus a 5 mV exponential of 50 ns within 0.05 dB and 0.2 degree. rx_gain prints the gain and phase of a window from 75 ns beside the 100 ns one; at slow the phase still differs by 0.75 degree (pending, rx_settling_slow).
+   * - 22
+     - The extraction is capacitance only, so it cannot show the phase lines' resistance, which at slow could cost 1.2 to 2.7 dB of gain while the VDD/2 rows stay put.
+     - high
+     - Phase lines on 6 um of TopMetal2 (about 0.17 ohm) with fingers contacted at both ends in swbank. clkgen's last driver is to sit at its switch group when it is drawn.
+     - The clkgen bench prints the duty above the conduction level. swbank is drawn and the receiver benches run it extracted. clkgen's drawing and the extracted check at slow are pending.
+   * - 23
+     - A model fed the VDD/2 duty reads about 2 dB high at slow, because the switches conduct only above vcm + Vt.
+     - medium
+     - The model takes each phase's conduction width or the conductance from its recorded gate waveform.
+     - The model rows at slow and a model unit case with a known gate waveform, which come with the model (pending).
+   * - 24
+     - CI passes 30 minutes once the trim and the model run (31 minutes measured on one machine).
+     - medium
+     - The mid-code and chosen-code transients of a sample share one deck, the model's LO timing comes from that deck, and faults go on short benches only.
+     - Both planted faults sit on short benches (ota_loop and swbank's LVS). The CI time and the unit transient are in the README.
+   * - 25
+     - The noise estimate reads 35 dB, because a frozen phase shows half of the rf current to the amplifier as common mode.
+     - low
+     - The estimate states its method, corrects for the 4-path operation and the frozen common mode, and is set beside the first-order floor.
+     - The noise bench's corrected figure comes with the model's work (pending). The row is a stretch row.

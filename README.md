@@ -84,15 +84,23 @@ The tests, which CI runs through `.ci/run`:
 
     make test
 
-`make test` runs the unit tests of the measurement code, prints the open items of `signoff/pending`, and runs `signoff run signoff/quirnel.toml` over every bench at the tt, slow and fast corners.
+`make test` runs the unit tests of the measurement code, prints the open items of `signoff/pending`, draws the layout, runs `signoff run signoff/swbank.toml` (DRC, LVS and the drawn switch bank's own row) and then `signoff run signoff/quirnel.toml` over every bench at the tt, slow and fast corners.
 
 The receiver's image rejection at the two ends of the clk2x duty range, at tt on two mismatch seeds, is a record outside CI:
 
     make duty
 
+The drawn core (swbank so far) is written to `build/layout/` by a klayout.db script, and `make picture` redraws its picture in `doc/`:
+
+    make layout
+
+Each block's shortest bench (clkgen, ota_loop, startup) at the corner crossings that CI does not run (ss at 85 C, ff at -40 C, ff at 1.08 V and 85 C, and each process with the opposite passives) is a record outside CI:
+
+    make crossings
+
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`.
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Python 3 with numpy, pytest and the klayout module, and the sign-off command `signoff`.
 Sign-off judges every figure against the specification's locked limits.
 Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of this release.
@@ -105,5 +113,6 @@ Only a run whose last line is `SIGNOFF PASS` is signed off.
 | benches | ngspice testbenches, one a figure group |
 | quirnel | Python measurement code that turns bench records into figures |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests | unit tests of the measurement code |
-| doc | design review and design notes |
+| layout | klayout.db drawing of the core and the script that draws its picture |
+| tests | unit tests of the measurement code, and the planted faults in `tests/faults` |
+| doc | design review, design notes and the layout note |
