@@ -411,6 +411,37 @@ Without mismatch, rx_gain at tt gives Q 0.016 dB above I.
 The +0.15 dB of Q over I that the first-cut duty record showed on both seeds is therefore not a systematic offset of the present design, and the spread of about 0.2 dB either way is mismatch.
 The split by block (mismatch on one block's devices, the others nominal) has not been run yet.
 
+Pulse widths over mismatch in the reworked clock generator
+----------------------------------------------------------
+
+With the reworked clock generator, CI's irr (``signoff run`` on a clean clone, swbank extracted) reads I/Q gain ratios of +0.41, +0.34 and -0.61 dB at tt and +1.16, +0.48 and -1.34 dB at slow on the three seeds, and an untrimmed rejection of 27.2 to 33.4 dB at tt and 20.7 to 31.0 dB at slow, worse than the first cut's 36 to 40 dB at tt.
+The clkgen deck of the same run, rerun alone in plain ngspice with the kit's mismatch libraries at mid code (tt, seeds 1, 2 and 3, one 6 ns transient each), gives these widths at fLO 1.0 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - lo0, lo1, lo2, lo3
+     - I-pair less Q-pair width
+     - Q less I path gain, from sin(pi width / T)
+   * - 1
+     - 232.9, 240.5, 232.7, 246.0 ps
+     - -10.4 ps
+     - +0.31 dB
+   * - 2
+     - 234.7, 243.2, 235.4, 247.2 ps
+     - -10.2 ps
+     - +0.30 dB
+   * - 3
+     - 246.1, 226.0, 244.9, 242.2 ps
+     - +11.4 ps
+     - -0.33 dB
+
+Without mismatch the split is -0.38 ps.
+Each pulse's width is now the difference of two independent delay lines (its late and its early input), so the mismatch of their small rppd sections, 2 fF MIM units and receiving inverters moves each width by several ps, where the first cut took both edges of a pulse from one node.
+That is an amplitude error that no delay trim reaches, and it is twice the 0.15 dB budget.
+The fix must keep the trim on the 50% inputs while the lines of a pair match far better, for example with larger units and resistors in the lines and the width-setting gap from one shared source; this stands on the pending list as iq_balance.
+
 Corner crossings
 ----------------
 

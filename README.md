@@ -36,43 +36,51 @@ The outputs sit at vcm, about 0.28 V at 1.2 V, and the next stage must accept th
 
 ## Results
 
-The figures below come from one `signoff run` of CI on a clean clone (2026-12-22), on the schematics with estimated wire loads, at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
-No block is drawn yet, so no figure comes from an extracted layout, and the real-number model does not exist yet.
-Rows that are not met stand in `signoff/pending` with their reasons.
+The figures below are at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
+The receiver benches simulate swbank extracted from its drawing (capacitance only) and every other block on its schematic with estimated wire loads.
+The clock rows come from the clkgen bench on the schematic, the margins and start-up from the schematics with swbank extracted.
+The real-number model does not exist yet.
+Each row names its run in the last column, and rows that are not met stand in `signoff/pending` with their reasons.
 
-| row | limit | tt | slow | fast | bench | state |
+| row | limit | tt | slow | fast | run | state |
 |---|---|---|---|---|---|---|
-| conversion gain at fLO+10 MHz | 12 dB min | 16.4 dB | 11.7 dB | 17.3 dB | rx_gain | missed at slow, pending |
-| gain at +10 MHz less gain at +80 MHz | 15 dB min | 23.4 dB | 27.4 dB | 21.2 dB | rx_gain | met |
-| power at fLO 0.9 GHz | 18 mW max (tt) | 13.1 mW | 8.5 mW | 19.6 mW | rx_gain | met at tt |
-| blocker desense, -5 dBm at +80 MHz | 1 dB max (slow, fast) | | 0.29 dB | 0.03 dB | blocker | met on the schematic; the extracted core is pending |
-| image rejection, untrimmed, three seeds | printed | 36.0 to 39.9 dB | 19.8 to 28.3 dB | 35.6 to 39.6 dB | irr | stretch row, printed |
+| conversion gain at fLO+10 MHz | 12 dB min | 16.26 dB | 12.57 dB | 17.44 dB | rx_gain, `signoff sim` | met |
+| gain at +10 MHz less gain at +80 MHz | 15 dB min | 23.28 dB | 26.75 dB | 20.78 dB | rx_gain, `signoff sim` | met |
+| power at fLO 0.9 GHz | 18 mW max (tt) | 16.8 mW | 11.4 mW | 24.5 mW | rx_gain, `signoff sim` | met at tt |
+| blocker desense, -5 dBm at +80 MHz | 1 dB max (slow, fast) | | 0.25 dB | -0.003 dB | blocker, CI | met with swbank extracted; clkgen's drawing is pending |
+| image rejection, untrimmed, three seeds | printed | 27.2 to 33.4 dB | 20.7 to 31.0 dB | 30.8 to 36.3 dB | irr, CI | stretch row, printed; I/Q gain errors of up to 1.34 dB from the clock generator's width mismatch (pending, iq_balance) |
 | image rejection after trim | 35 dB min | | | | irr | pending: no model or trim procedure yet |
-| shortest phase duty, fLO 1.0 GHz | 22% min | 23.8% | 19.9% | 23.1% | clkgen | missed at slow, pending |
-| longest phase duty | 25% max | 23.8% | 20.0% | 23.1% | clkgen | met |
-| non-overlap gap, mid code | 0 ps min | 11.9 ps | 49.9 ps | 19.1 ps | clkgen | met |
-| smallest trim step | 1.7 ps min | 2.31 ps | 1.90 ps | 1.63 ps | clkgen | missed at fast, pending |
-| largest trim step | 4 ps max | 2.85 ps | 3.84 ps | 1.99 ps | clkgen | met |
-| differential loop phase margin | 55 deg min | 70.4 deg | 64.2 deg | 70.5 deg | ota_loop | met |
-| common-mode loop phase margin | 55 deg min | 70.7 deg | 72.7 deg | 64.7 deg | ota_loop | met |
-| bias start-up | 10 us max | 0.97 us | 0.98 us | 0.97 us | startup | met |
-| bbamp start-up, outputs within 10 mV of vcm | 10 us max | 4.27 us | 5.54 us | 3.56 us | startup | met |
-| noise figure, frozen-phase estimate | 8 dB (stretch) | 35.5 dB | 36.5 dB | 34.8 dB | noise | stretch row, printed; reads high, see the design notes |
+| shortest phase duty, fLO 1.0 GHz | 22% min | 23.40% | 22.24% | 23.62% | clkgen, `signoff sim` | met |
+| longest phase duty | 25% max | 24.26% | 23.34% | 24.59% | clkgen, `signoff sim` | met |
+| non-overlap gap, mid code | 0 ps min | 11.8 ps | 21.9 ps | 9.0 ps | clkgen, `signoff sim` | met |
+| smallest trim step | 1.7 ps min | 2.32 ps | 3.08 ps | 1.83 ps | clkgen, `signoff sim` | met |
+| largest trim step | 4 ps max | 2.84 ps | 3.78 ps | 2.26 ps | clkgen, `signoff sim` | met |
+| divider start, own row | 4 LO cycles max | 0.80 | 2.31 | 0.59 | clkgen, `signoff sim` | met |
+| gap at the worst permitted code pair, own row | 0 ps min | 1.53 ps | 1.17 ps | 0.89 ps | clkgen, `signoff sim` | met |
+| differential loop phase margin | 55 deg min | 70.4 deg | 64.2 deg | 70.5 deg | ota_loop, `signoff sim` | met |
+| common-mode loop phase margin | 55 deg min | 70.7 deg | 72.7 deg | 64.7 deg | ota_loop, `signoff sim` | met |
+| bias start-up | 10 us max | 0.975 us | 0.979 us | 0.970 us | startup, `signoff sim` | met |
+| bbamp start-up, outputs within 10 mV of vcm | 10 us max | 2.53 us | 4.10 us | 2.59 us | startup, `signoff sim` | met |
+| lowest vcm under the start-up clamps, own row | 95% min | 97.0% | 96.0% | 97.3% | startup, `signoff sim` | met |
+| noise figure, frozen-phase estimate | 8 dB (stretch) | 35.5 dB | 36.5 dB | 34.8 dB | noise, CI | stretch row, printed; reads high, see the design notes |
 | model against transistors, 0.5 and 0.9 GHz | 1 dB max | | | | model | pending: no model yet |
 
+The drawn switch bank passes its own sign-off (`signoff run signoff/swbank.toml`: DRC, LVS, and a path through Rm or Rn and its switch of 45.1, 47.0 and 44.5 ohm at tt, slow and fast, with Rm and Rn paths within 0.54% of each other over five mismatch seeds).
 Each margin is the worst of both amplifiers, all four held phases, and no load against the full baseband load.
-At tt the I-to-Q phase is +89.9 degrees, so Q leads I for a tone above fLO as the phase order intends, and the power splits into 6.0 mW from vdda and 7.1 mW from vddlo.
-The clkgen bench also records the I-pair less Q-pair pulse width at mid code: -0.31 ps at 50% clk2x duty, -3.51 ps at 49.5% and +2.90 ps at 50.5% at tt.
+At tt the I-to-Q phase is +89.8 degrees, so Q leads I for a tone above fLO as the phase order intends, and the power splits into 6.0 mW from vdda and 10.8 mW from vddlo.
+The 75 ns and 100 ns windows of rx_gain agree within 0.05 dB and 0.08 degrees at every corner.
 
-`make duty` (irr at mid code, tt, schematic, two mismatch seeds, with the first-cut bbamp) recorded an untrimmed image rejection of 33.9 and 32.8 dB at 49.5% clk2x duty, 43.9 and 57.6 dB at 50.5%, against 39.0 and 38.3 dB at 50% from the irr bench in the same state.
-The design notes give the details.
+`make duty` (irr at mid code, tt, schematic, two mismatch seeds, with the first-cut bbamp and clock generator) recorded an untrimmed image rejection of 33.9 and 32.8 dB at 49.5% clk2x duty, 43.9 and 57.6 dB at 50.5%, against 39.0 and 38.3 dB at 50% from the irr bench in the same state.
+It has not been run again on the present design.
+The design notes give the details, the crossings and the open design faults.
 
 ### Cost
 
-One whole-receiver transient (rx_gain, 200 ns at a 1.8 GHz clock) takes 4.6 minutes of one core at tt and 5.0 minutes at slow (`signoff sim`, schematic).
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 14.3 minutes on this machine's 8 cores, of which `signoff run` took 14.0.
-Most of the time goes to the 15 receiver transients (rx_gain 3, irr 9, blocker 2 with two transients each).
-A run of 300 ns showed that the tones settle within 0.03 dB by 100 ns, so the benches keep 100 ns of settling ahead of the 100 ns window.
+One whole-receiver transient (rx_gain, 200 ns at a 1.8 GHz clock) takes 15 to 25 minutes of one core with swbank extracted, about twice the schematic's 4.6 minutes, because Magic gives every finger of a switch its own device.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) took 68.5 minutes on this machine's 8 cores, of which the receiver configuration's spec check took 65 minutes, against the 30 minutes that we aim at.
+Most of it goes to the 16 receiver transients (rx_gain 3, irr 9, blocker 2 decks of two), which now run on the extracted swbank.
+On a machine with 2 cores the same run would pass the 120-minute limit, so fewer devices in the extracted netlist or fewer receiver transients are needed before the model and the trimmed irr add theirs.
+The same CI run reproduced every rx_gain, clkgen, ota_loop and startup figure in the table above to the printed digits.
 
 ## Use
 
