@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/quirnel.toml
 PYTHON ?= python3
 
-.PHONY: test unit layout picture signoff typical duty crossings pending clean
+.PHONY: test unit layout extracted picture signoff typical duty crossings pending clean
 
 test: unit pending signoff
 
@@ -14,22 +14,29 @@ layout: build/layout/swbank.gds
 build/layout/%.gds: layout/draw.py
 	$(PYTHON) layout/draw.py
 
+# The receiver benches simulate Magic's extraction with each device's fingers merged back into one.
+extracted: build/extracted/swbank_merged.spice
+
+build/extracted/%_merged.spice: build/layout/%.gds layout/merge.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+
 picture: doc/swbank.png
 
 doc/swbank.png: build/layout/swbank.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
-signoff: layout
+signoff: layout extracted
 	$(SIGNOFF) run signoff/swbank.toml
 	$(SIGNOFF) run $(CONFIG)
 
-typical: layout
+typical: extracted
 	$(SIGNOFF) sim $(CONFIG) rx_gain --corner tt
 
-duty: layout
+duty: extracted
 	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 --out build/duty
 
-crossings:
+crossings: extracted
 	$(SIGNOFF) sim benches/crossings.toml clkgen ota_loop startup swbank_ron --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 2 --out build/crossings
 
 pending:

@@ -399,8 +399,44 @@ Drawn switch bank
 The first LVS of swbank failed because the schematic still held the estimated wire loads of z and y, which are ideal capacitors that cannot be drawn.
 They went out of the schematic, since the extraction now carries those loads.
 Contacting the fingers at both ends brought the C2 switch's top via stack 1.04 um from the mixer switch's bottom one (TopVia2 needs 1.06 um), so the row pitch went from 10 to 11 um, and a TopMetal1 bridge closes the 0.14 um notch that this left between the two stacks.
-Magic extracts every finger as a device of its own (224 against 12), so a whole-receiver transient on the extracted swbank takes about twice as long as on the schematic, and the receiver benches carry 60 minutes.
+Magic extracts every finger as a device of its own (224 against 12), so a whole-receiver transient on the extracted swbank took about twice as long as on the schematic, and the receiver benches carry 60 minutes.
 The blocker deck at fast took 42 minutes of one core in that state.
+
+Extracted netlists for simulation
+---------------------------------
+
+Magic writes every finger of a drawn device as a device of its own with one finger.
+The kit models a multi-finger device as one instance with ng fingers, which is how the schematics pass it.
+``make extracted`` therefore merges the fingers that share gate, bulk, length and channel nets back into one device, sums their widths and junction areas and perimeters, and keeps Magic's capacitances as they are (``layout/merge.py``).
+The receiver configuration simulates that netlist, so a mismatch sample draws once per device, as on the schematic.
+
+On rx_gain at tt (swbank drawn, clkgen on its schematic, the design as landed before this change, one thread with seven other runs on the machine) the two forms compare as follows.
+The merged row is plain ngspice on one ``signoff sim`` run folder whose swbank netlist was merged.
+The finger-by-finger row is an earlier ``signoff sim`` of the same bench and design under a similar load, with the power from the whole CI run that the README's results name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - swbank netlist
+     - wall time
+     - gain
+     - rejection at 80 MHz
+     - power
+   * - finger by finger, as Magic writes it
+     - 22.3 min
+     - 16.26 dB
+     - 23.28 dB
+     - 16.8 mW
+   * - fingers merged
+     - 7.1 min
+     - 16.47 dB
+     - 23.23 dB
+     - 16.0 mW
+
+The wiring is the same, so the difference is in the model.
+The clkgen deck alone with its switch-gate load written as 56 one-finger devices instead of three multi-finger ones draws 12.50 mW against 11.62 mW and gives lo0 a 10 to 90% rise of 61.6 ps against 53.6 ps (tt, mid code, plain ngspice).
+The kit's finger-by-finger form thus carries about 15% more gate capacitance, which slows the LO edges and costs 0.2 dB of gain.
+We keep the merged form because it is the kit's own model of a drawn multi-finger device, and because three times the cost would not fit the receiver benches into CI.
 
 Mismatch at tt
 --------------
