@@ -30,48 +30,46 @@ xbn1 q qb breakn vss sg13_lv_nmos w=2u l=0.13u          ; 1u with 2u keepers hel
 xbn2 breakn q vss vss sg13_lv_nmos w=2u l=0.13u
 xbp1 qb q breakp vdd sg13_lv_pmos w=4u l=0.13u
 xbp2 breakp qb vdd vdd sg13_lv_pmos w=4u l=0.13u
-xwq q vss cparasitic c=4f
-xwqb qb vss cparasitic c=4f
 .ends
 
 * Binary bank of identical units, each bit switched on the ground side so both edges see the
 * whole capacitor. A finger of 0.5 um a unit keeps the off-state drain capacitance near a fifth
 * of the unit.
 .subckt clkgen_bank node t0 t1 t2 t3 vss
-xc0 node b0 cap_cmim w=1.14u l=1.14u                     ; smallest MIM, 2.1 fF
+xc0 node b0 cap_cmim w=1.15u l=1.15u                     ; smallest unit over the kit's 1.3 um2 MIM area, 2.1 fF
 xs0 b0 t0 vss vss sg13_lv_nmos w=0.5u l=0.13u           ; one 0.5u finger a unit
-xc1a node b1 cap_cmim w=1.14u l=1.14u
-xc1b node b1 cap_cmim w=1.14u l=1.14u
+xc1a node b1 cap_cmim w=1.15u l=1.15u
+xc1b node b1 cap_cmim w=1.15u l=1.15u
 xs1 b1 t1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2
-xc2a node b2 cap_cmim w=1.14u l=1.14u
-xc2b node b2 cap_cmim w=1.14u l=1.14u
-xc2c node b2 cap_cmim w=1.14u l=1.14u
-xc2d node b2 cap_cmim w=1.14u l=1.14u
+xc2a node b2 cap_cmim w=1.15u l=1.15u
+xc2b node b2 cap_cmim w=1.15u l=1.15u
+xc2c node b2 cap_cmim w=1.15u l=1.15u
+xc2d node b2 cap_cmim w=1.15u l=1.15u
 xs2 b2 t2 vss vss sg13_lv_nmos w=2u l=0.13u ng=4
-xc3a node b3 cap_cmim w=1.14u l=1.14u
-xc3b node b3 cap_cmim w=1.14u l=1.14u
-xc3c node b3 cap_cmim w=1.14u l=1.14u
-xc3d node b3 cap_cmim w=1.14u l=1.14u
-xc3e node b3 cap_cmim w=1.14u l=1.14u
-xc3f node b3 cap_cmim w=1.14u l=1.14u
-xc3g node b3 cap_cmim w=1.14u l=1.14u
-xc3h node b3 cap_cmim w=1.14u l=1.14u
+xc3a node b3 cap_cmim w=1.15u l=1.15u
+xc3b node b3 cap_cmim w=1.15u l=1.15u
+xc3c node b3 cap_cmim w=1.15u l=1.15u
+xc3d node b3 cap_cmim w=1.15u l=1.15u
+xc3e node b3 cap_cmim w=1.15u l=1.15u
+xc3f node b3 cap_cmim w=1.15u l=1.15u
+xc3g node b3 cap_cmim w=1.15u l=1.15u
+xc3h node b3 cap_cmim w=1.15u l=1.15u
 xs3 b3 t3 vss vss sg13_lv_nmos w=4u l=0.13u ng=8
 .ends
 
 * Eleven units on one bottom plate
 .subckt clkgen_units11 node bottom
-xc0 node bottom cap_cmim w=1.14u l=1.14u
-xc1 node bottom cap_cmim w=1.14u l=1.14u
-xc2 node bottom cap_cmim w=1.14u l=1.14u
-xc3 node bottom cap_cmim w=1.14u l=1.14u
-xc4 node bottom cap_cmim w=1.14u l=1.14u
-xc5 node bottom cap_cmim w=1.14u l=1.14u
-xc6 node bottom cap_cmim w=1.14u l=1.14u
-xc7 node bottom cap_cmim w=1.14u l=1.14u
-xc8 node bottom cap_cmim w=1.14u l=1.14u
-xc9 node bottom cap_cmim w=1.14u l=1.14u
-xc10 node bottom cap_cmim w=1.14u l=1.14u
+xc0 node bottom cap_cmim w=1.15u l=1.15u
+xc1 node bottom cap_cmim w=1.15u l=1.15u
+xc2 node bottom cap_cmim w=1.15u l=1.15u
+xc3 node bottom cap_cmim w=1.15u l=1.15u
+xc4 node bottom cap_cmim w=1.15u l=1.15u
+xc5 node bottom cap_cmim w=1.15u l=1.15u
+xc6 node bottom cap_cmim w=1.15u l=1.15u
+xc7 node bottom cap_cmim w=1.15u l=1.15u
+xc8 node bottom cap_cmim w=1.15u l=1.15u
+xc9 node bottom cap_cmim w=1.15u l=1.15u
+xc10 node bottom cap_cmim w=1.15u l=1.15u
 .ends
 
 * Delay line on one 50% signal, inverting
@@ -83,7 +81,6 @@ xdrive in drive vdd vss clkgen_inv wn=12u wp=24u ng=4    ; on-resistance near a 
 xr1 drive node vss rppd w=1u l=3.75u b=0      ; 1.0 kohm, about 2.5 ps a unit
 xbank node t0 t1 t2 t3 vss clkgen_bank
 xr2 node slope vss rppd w=0.5u l=15u b=0     ; 7.8 kohm into the receiver's gate
-xwn node vss cparasitic c=2f
 xrx slope rx vdd vss clkgen_inv wn=2u wp=4u    ; small gate on the slope node
 xsharp rx out vdd vss clkgen_inv wn=4u wp=8u ng=2   ; sharp edges into the gate
 .ends
@@ -140,8 +137,6 @@ xbp2 gp ckb vddlo vss clkgen_inv wn=10u wp=20u ng=4     ; eight tristate clock g
 xbn2 gn ck vddlo vss clkgen_inv wn=10u wp=20u ng=4
 xxc1 ckb ck vddlo vss clkgen_inv wn=3u wp=6u            ; a third of the last stage
 xxc2 ck ckb vddlo vss clkgen_inv wn=3u wp=6u
-xwck ck vss cparasitic c=10f
-xwckb ckb vss cparasitic c=10f
 
 * DIVIDER
 xmaster s_qb s_q m_q m_qb ck ckb vddlo vss clkgen_latch
@@ -156,10 +151,6 @@ xoq1 s_q q1 vddlo vss clkgen_inv wn=2u wp=4u
 xoq2 q1 q vddlo vss clkgen_inv wn=8u wp=16u ng=4
 xoqb1 s_qb qb1 vddlo vss clkgen_inv wn=2u wp=4u
 xoqb2 qb1 qb vddlo vss clkgen_inv wn=8u wp=16u ng=4
-xwi i vss cparasitic c=8f
-xwib ib vss cparasitic c=8f
-xwq q vss cparasitic c=8f
-xwqb qb vss cparasitic c=8f
 
 * PHASES
 * lo0 = i and qb, lo1 = q and i, lo2 = ib and q, lo3 = qb and ib; the first input is the late one

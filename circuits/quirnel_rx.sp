@@ -22,12 +22,8 @@ Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm vclamp ib_q rdyb vdda vss bbamp
 Xbias en ib_i ib_q vcm vclamp rdyb vdda vss bias
 
 * WIRE LOADS
-* Lines between the blocks, none of them drawn yet. The wiring inside swbank comes from its extraction.
-* phase lines from clkgen to swbank, equal and neighbouring, about 300 um each, until clkgen is drawn
-XClo0 lo0 vss cparasitic c=60f
-XClo1 lo1 vss cparasitic c=60f
-XClo2 lo2 vss cparasitic c=60f
-XClo3 lo3 vss cparasitic c=60f
+* Lines to and between the blocks that are not drawn yet. The phase lines from clkgen to swbank and
+* the wiring inside both come from their extractions.
 XCrf rf vss cparasitic c=80f      ; pad to the edge of swbank
 * C1 and C2 lines from swbank to capbank
 XCc10 c1_0 vss cparasitic c=30f

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
@@ -8,13 +9,17 @@ sys.path += [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 
-OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "layout")
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+OUT = os.path.join(ROOT, "build", "layout")
 
 # LAYERS
 GATPOLY, CONT = (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+METAL4, METAL5, NWELL = (50, 0), (67, 0), (31, 0)
 TOPMETAL1, TOPMETAL2 = (126, 0), (134, 0)
 PIN = 2
+STACK = [("Metal1", METAL1), ("Metal2", METAL2), ("Metal3", METAL3), ("Metal4", METAL4), ("Metal5", METAL5),
+         ("TopMetal1", TOPMETAL1), ("TopMetal2", TOPMETAL2)]
 
 # RULES
 VIA = 0.19            # Via1 and Via2
@@ -55,6 +60,19 @@ class Drawing:
                 x = left + column * pitch_x
                 y = bottom + row * pitch_y
                 self.box(layer, x, y, x + VIA, y + VIA)
+
+    def via(self, x, y, bottom, top, columns=1, rows=1):
+        self.pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
+                                 "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}, x, y)
+
+        # The stack's pads on the layers it passes through are under the minimum metal area.
+        names = [name for name, _ in STACK]
+        for name, layer in STACK[names.index(bottom) + 1:names.index(top)]:
+            if layer in (METAL2, METAL3, METAL4):
+                self.box(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def place(self, cell, x, y, flip=db.DTrans.R0):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(flip, db.DVector(x, y))))
 
     def label(self, layer, name, x1, y1, x2, y2):
         self.box((layer[0], PIN), x1, y1, x2, y2)
@@ -186,7 +204,772 @@ def draw_swbank(layout):
     return cell
 
 
-CELLS = [draw_swbank]
+# CLOCK GENERATOR SIZES
+# Widths and lengths come from the schematic, so a size change there is redrawn as it stands.
+# The drawn finger count is the schematic's ng unless FINGERS gives another, which LVS merges.
+
+SCHEMATIC = os.path.join(ROOT, "circuits", "clkgen.sp")
+FINGERS = {
+    ("clkgen_bank", "xs3", "n"): 2,  # one shared drain strip, the drain area of eight 0.5 um fingers
+    ("clkgen_bank", "xs2", "n"): 2,
+    ("clkgen_phase", "xgs", "n"): 2,
+    ("clkgen_phase", "xd2", "n"): 4,  # 4 um fingers
+    ("clkgen_phase", "xd2", "p"): 4,
+}  # (subcircuit, instance, "n" or "p"): drawn fingers
+
+
+def read_sizes(path):
+    sizes, scope = {}, ["clkgen"]
+    for raw in open(path):
+        line = raw.split(";")[0].strip()
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            scope.append(words[1])
+        elif keyword == ".ends":
+            scope.pop()
+        elif keyword.startswith("x"):
+            sizes[(scope[-1], keyword)] = {key.lower(): value for key, value in re.findall(r"(\w+)=([\w.]+)", line)}
+    return sizes
+
+
+def microns(text):
+    return round(float(text[:-1]) if text.endswith("u") else float(text) * 1e6, 4)
+
+
+SIZES = read_sizes(SCHEMATIC)
+
+
+def device(subcircuit, instance, side="n"):
+    """Finger width and drawn finger count of a MOS, or of one side of an inverter-like instance."""
+    params = SIZES[(subcircuit, instance)]
+    width = microns(params["w" if "w" in params else "w" + side])
+    fingers = FINGERS.get((subcircuit, instance, side), int(params.get("ng", "1")))
+    finger = round(width / fingers, 4)
+    if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise ValueError(f"{subcircuit} {instance}: finger of {finger} um cannot be drawn")
+    return finger, fingers
+
+
+def inverter(subcircuit, instance):
+    return device(subcircuit, instance, "n"), device(subcircuit, instance, "p")
+
+
+def dimensions(subcircuit, instance):
+    params = SIZES[(subcircuit, instance)]
+    return microns(params["w"]), microns(params["l"])
+
+
+# MOS TILE
+# A PCell with its fingers tied on a poly bar above the active, a Metal1 gate strap that runs out to a
+# via pad at the left, the drain strips on a Metal2 band over the active and the source strips on a
+# Metal1 bar below it.
+
+PITCH = 0.51
+GAP = 1.98  # nmos active top to pmos active bottom in a column
+PAD = 0.45  # gate pad left of a column
+SPACE = 0.8  # between columns
+TILES = {}
+
+
+def span(fingers):
+    return fingers * PITCH + 0.3
+
+
+def tile(layout, kind, finger, fingers):
+    key = (kind, finger, fingers)
+    if key in TILES:
+        return TILES[key]
+    cell = layout.create_cell(f"{kind}_{finger:g}x{fingers}".replace(".", "p"))
+    drawing = Drawing(layout, cell)
+    width = span(fingers)
+    drawing.pcell(kind, {"w": f"{round(finger * fingers, 4):g}u", "l": "0.13u", "ng": str(fingers)}, 0, 0)
+
+    # GATE
+    drawing.box(GATPOLY, 0.25, finger + 0.18, width - 0.25, finger + 0.62)
+    for index in range(fingers):
+        x = 0.405 + index * PITCH
+        drawing.box(CONT, x - CONT_SIZE / 2, finger + 0.32, x + CONT_SIZE / 2, finger + 0.48)
+    drawing.box(METAL1, -PAD - 0.3, finger + 0.27, width - 0.25, finger + 0.71)
+    drawing.via(-PAD, finger + 0.49, "Metal1", "Metal2")
+    drawing.box(METAL2, -PAD - 0.15, finger + 0.24, -PAD + 0.15, finger + 0.74)
+
+    # DRAIN BAND AND SOURCE BAR
+    for strip in range(fingers + 1):
+        x = 0.15 + strip * PITCH
+        if strip % 2:
+            drawing.box(METAL1, x - 0.105, 0, x + 0.105, finger)
+            drawing.vias(VIA1, x - 0.1, 0.05, x + 0.1, finger - 0.05, 1, VIA + VIA_SPACE)
+        else:
+            drawing.box(METAL1, x - 0.08, -0.8, x + 0.08, 0)
+    drawing.box(METAL2, 0.045, 0, width - 0.045, finger)
+    drawing.box(METAL1, 0.07, -0.8, width - 0.07, -0.4)
+    TILES[key] = cell
+    return cell
+
+
+class Column:
+    """An nmos below a mirrored pmos on one x, either side optional, gates facing across the gap at G."""
+
+    def __init__(self, drawing, x, G, n=None, p=None, joined=True, output=True, vss=None, vdd=None):
+        self.x, self.G = x, G
+        self.n, self.p = n, p
+        self.span = max(span(side[1]) for side in (n, p) if side)
+        layout = drawing.layout
+        if n:
+            drawing.place(tile(layout, "nmos", *n), x, G - n[0])
+            self.nband = (x + 0.045, G - n[0], x + span(n[1]) - 0.045, G)
+            self.nbar = (x + 0.07, G - n[0] - 0.8, x + span(n[1]) - 0.07, G - n[0] - 0.4)
+            if vss is not None:
+                drawing.box(METAL1, x + 0.07, vss, x + span(n[1]) - 0.07, G - n[0] - 0.6)
+        if p:
+            drawing.place(tile(layout, "pmos", *p), x, G + GAP + p[0], db.DTrans.M0)
+            self.pband = (x + 0.045, G + GAP, x + span(p[1]) - 0.045, G + GAP + p[0])
+            self.pbar = (x + 0.07, G + GAP + p[0] + 0.4, x + span(p[1]) - 0.07, G + GAP + p[0] + 0.8)
+            if vdd is not None:
+                drawing.box(METAL1, x + 0.07, G + GAP + p[0] + 0.6, x + span(p[1]) - 0.07, vdd)
+        self.pad = (x - PAD, G + 0.49)  # nmos gate, or both when joined
+        self.pad_p = (x - PAD, G + 1.49)
+        narrow = min(span(side[1]) for side in (n, p) if side)
+        if n and p and joined:
+            drawing.box(METAL1, x - PAD - 0.3, G + 0.71, x + narrow - 0.25, G + 1.27)
+        if n and p and output:
+            drawing.box(METAL2, x + 0.045, G - n[0], x + narrow - 0.045, G + GAP + p[0])
+        self.right = x + self.span
+        top = G + GAP + p[0] if p else G
+        bottom = G - n[0] if n else G
+        self.box = (x + 0.045, bottom, x + narrow - 0.045, top)
+
+
+def jumper(drawing, source, target):
+    """Metal2 from a column's output to the gate pad of the column to its right."""
+    drawing.box(METAL2, source.right - 0.3, source.G + 0.39, target.x - PAD, source.G + 0.59)
+
+
+def link(drawing, source, band, side="n"):
+    """Source bar of one column to the drain band of its neighbour, on Metal2 at the bar's level."""
+    bar = source.nbar if side == "n" else source.pbar
+    target = band.nband if side == "n" else band.pband
+    middle = (bar[1] + bar[3]) / 2
+    if source.x > band.x:
+        via_x, left, right = bar[0] + 0.23, target[2] - 0.45, bar[0] + 0.375
+        riser = (target[2] - 0.45, target[2])
+    else:
+        via_x, left, right = bar[2] - 0.23, bar[2] - 0.375, target[0] + 0.45
+        riser = (target[0], target[0] + 0.45)
+    drawing.via(via_x, middle, "Metal1", "Metal2")
+    drawing.box(METAL2, left, bar[1], right, bar[3])
+    if side == "n":
+        drawing.box(METAL2, riser[0], bar[1], riser[1], target[1] + 0.2)
+    else:
+        drawing.box(METAL2, riser[0], target[3] - 0.2, riser[1], bar[3])
+
+
+def rails(drawing, x1, x2, G, n_finger, p_finger=None, ties=(-7.0, 7.0)):
+    """vss rail under a row and vdd rail over it, with substrate and well ties; returns their inner edges."""
+    vss = G - n_finger - 1.2
+    drawing.box(METAL1, x1, vss - 1.0, x2, vss)
+    drawing.pcell("ptap1", {"w": f"{round(ties[1] - ties[0], 3):g}u", "l": "1u"}, ties[0], vss - 1.0)
+    if p_finger is None:
+        return vss, None
+    vdd = G + GAP + p_finger + 1.2
+    drawing.box(METAL1, x1, vdd, x2, vdd + 1.0)
+    drawing.pcell("ntap1", {"w": f"{round(ties[1] - ties[0], 3):g}u", "l": "1u"}, ties[0], vdd)
+    return vss, vdd
+
+
+def well(drawing, x1, x2, G, vdd):
+    drawing.box(NWELL, x1, G + 1.6, x2, vdd + 1.0)
+
+
+def wire(drawing, layer, points, width=0.3):
+    """Manhattan path through points, each leg a box of the given width."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        drawing.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+# TRIM LINE
+# One clkgen_line, and for the late line of a phase its gap units as well. Switch row at the bottom,
+# then the drive, receive and sharpening inverters, then the MIM units with the two rppd beside
+# them. The bank's bottom plates rise from the switches on Metal5. Signals leave on Metal3 tracks
+# that run the height of the slice, so the two lines stack.
+
+UNIT = 2.6  # MIM unit pitch, bottom plates of different bits 0.25 um apart
+ARRAY_X = -5.4
+LINE_RIGHT = 7.6
+SLICE_STRAP = 7.5  # vss strap on the left, vdd on the right
+
+
+def unit_size():
+    params = SIZES[("clkgen_bank", "xc0")]
+    return microns(params["w"]), microns(params["l"])
+
+
+def draw_line(layout, name, gap, tracks):
+    cell = layout.create_cell(name)
+    drawing = Drawing(layout, cell)
+    pins = {}
+
+    # SWITCH ROW
+    # bit 3 on the left under its eight units, bit 0 on the right, where its plate is reached from the side
+    # Each switch is centred under its bit's units, bit 0 at the right edge of the array.
+    unit_w, unit_l = unit_size()
+    ax = ARRAY_X
+    centres = {"t3": ax + UNIT + 0.6, "t2": ax + 2 * UNIT + unit_w / 2, "t1": ax + 3 * UNIT + unit_w / 2,
+               "t0": ax + 3 * UNIT + unit_w + 1.5}
+    switches = [("xs3", "t3"), ("xs2", "t2"), ("xs1", "t1"), ("xs0", "t0")]
+    sizes = [device("clkgen_bank", instance) for instance, _ in switches]
+    G = 1.0 + 1.2 + max(size[0] for size in sizes)
+    vss, _ = rails(drawing, -LINE_RIGHT, LINE_RIGHT, G, max(size[0] for size in sizes))
+    columns = {}
+    for (instance, trim), size in zip(switches, sizes):
+        column = Column(drawing, centres[trim] - span(size[1]) / 2, G, n=size, vss=vss)
+        columns[trim] = column
+        pins[trim] = column.pad[0]
+        drawing.via(*column.pad, "Metal2", "Metal3")
+    switch_top = G + 0.71
+
+    # PAIR ROW
+    drive_n, drive_p = inverter("clkgen_line", "xdrive")
+    rx_n, rx_p = inverter("clkgen_line", "xrx")
+    sharp_n, sharp_p = inverter("clkgen_line", "xsharp")
+    gap_switch = device("clkgen_phase", "xgs")
+    n_top = max(drive_n[0], rx_n[0], sharp_n[0], gap_switch[0])
+    p_top = max(drive_p[0], rx_p[0], sharp_p[0])
+    G2 = switch_top + 0.5 + 1.0 + 1.2 + n_top
+    vss2, vdd2 = rails(drawing, -LINE_RIGHT, LINE_RIGHT, G2, n_top, p_top)
+    well(drawing, -8.0, 8.0, G2, vdd2)
+    if gap:
+        gs = Column(drawing, -6.4, G2, n=gap_switch, vss=vss2)
+        drawing.box(METAL2, gs.pad[0] - 0.1, gs.pad[1], gs.pad[0] + 0.1, vdd2 + 0.5)  # gate on vdd
+        drawing.via(gs.pad[0], vdd2 + 0.5, "Metal1", "Metal2")
+    drive = Column(drawing, 0.5, G2, n=drive_n, p=drive_p, vss=vss2, vdd=vdd2)
+    rx = Column(drawing, drive.right + 1.0, G2, n=rx_n, p=rx_p, vss=vss2, vdd=vdd2)
+    sharp = Column(drawing, rx.right + 1.0, G2, n=sharp_n, p=sharp_p, vss=vss2, vdd=vdd2)
+    jumper(drawing, rx, sharp)
+    for y in (vss - 0.5, vss2 - 0.5):
+        drawing.via(-SLICE_STRAP, y, "Metal1", "Metal3")
+    drawing.via(SLICE_STRAP, vdd2 + 0.5, "Metal1", "Metal3")
+
+    # MIM UNITS
+    # Bits by rectangles of units (column, row, last column, last row). The top plates are one
+    # TopMetal1 sheet, the trim node.
+    ay = vdd2 + 2.1
+    groups = [((0, 0, 1, 3), 8), ((2, 0, 2, 3), 4), ((3, 0, 3, 1), 2), ((3, 2, 3, 2), 1)]  # bits 3 to 0
+    if gap:
+        groups.append(((0, 4, 3, 6), 11))
+    rows = 7 if gap else 4
+    for (c1, r1, c2, r2), count in groups:
+        places = [(c, r) for r in range(r1, r2 + 1) for c in range(c1, c2 + 1)][:count]
+        for c, r in places:
+            drawing.pcell("cmim", {"w": f"{unit_w:g}u", "l": f"{unit_l:g}u"}, ax + UNIT * c, ay + UNIT * r)
+        drawing.box(METAL5, ax + UNIT * c1 - 0.6, ay + UNIT * r1 - 0.6, ax + UNIT * c2 + unit_w + 0.6, ay + UNIT * r2 + unit_l + 0.6)
+    sheet_top = ay + UNIT * (rows - 1) + unit_l + 0.06
+    drawing.box(TOPMETAL1, ax - 0.06, ay - 0.06, ax + UNIT * 3 + unit_w + 0.06, sheet_top)
+
+    # bottom plates up from the switch drains
+    for trim, bit in (("t3", "b3"), ("t2", "b2"), ("t1", "b1")):
+        column = columns[trim]
+        x = (column.nband[0] + column.nband[2]) / 2
+        drawing.via(x, G - 0.25, "Metal2", "Metal5", 2, 2)
+        drawing.box(METAL5, x - 0.3, G - 0.25, x + 0.3, ay)
+    column = columns["t0"]
+    x0 = (column.nband[0] + column.nband[2]) / 2
+    drawing.via(x0, G - 0.25, "Metal2", "Metal5", 2, 2)
+    b0_y = ay + UNIT * 2 + unit_l / 2
+    wire(drawing, METAL5, [(x0, G - 0.25), (x0, b0_y), (ax + UNIT * 3 + unit_w, b0_y)], 0.6)
+    if gap:
+        drawing.via(-6.0, G2 - 0.25, "Metal2", "Metal5", 2, 2)
+        plate_y = ay + UNIT * 4 + unit_l / 2
+        wire(drawing, METAL5, [(-6.0, G2 - 0.25), (-6.8, G2 - 0.25), (-6.8, plate_y), (ax, plate_y)], 0.7)
+
+    # RESISTORS
+    # r1 from the driver and r2 to the receiver, both ending on the trim node at the top.
+    r1_w, r1_l = dimensions("clkgen_line", "xr1")
+    r2_w, r2_l = dimensions("clkgen_line", "xr2")
+    r2_x = 6.6
+    r1_x = r2_x - 0.9 - r1_w  # SalBlock 0.5 um apart
+    node_y = max(sheet_top - 1.2, ay + r2_l + 0.6)
+    drawing.pcell("rppd", {"w": f"{r1_w:g}u", "l": f"{r1_l:g}u", "b": "0"}, r1_x, node_y - r1_l)
+    drawing.pcell("rppd", {"w": f"{r2_w:g}u", "l": f"{r2_l:g}u", "b": "0"}, r2_x, node_y - r2_l)
+    top_head = node_y + 0.28
+    for x, w in ((r1_x, r1_w), (r2_x, r2_w)):
+        drawing.via(x + w / 2, top_head, "Metal1", "TopMetal1")
+    drawing.box(TOPMETAL1, ax + UNIT * 3 - 0.5, ay - 0.06, ax + UNIT * 3 + unit_w + 0.06, top_head + 0.82)
+    drawing.box(TOPMETAL1, ax + UNIT * 3 - 0.5, top_head - 0.82, r2_x + r2_w / 2 + 0.82, top_head + 0.82)
+    height = top_head + 1.2
+
+    # drive to r1, r2 to the receiver
+    r1_bottom = node_y - r1_l - 0.28
+    drive_x = drive.x + 0.5
+    drawing.via(drive_x, G2 + 1.0, "Metal2", "Metal4")
+    drawing.via(r1_x + r1_w / 2, r1_bottom, "Metal1", "Metal4")
+    wire(drawing, METAL4, [(drive_x, G2 + 1.0), (drive_x, r1_bottom), (r1_x + r1_w / 2, r1_bottom)])
+    r2_bottom = node_y - r2_l - 0.28
+    drawing.via(r2_x + r2_w / 2, r2_bottom, "Metal1", "Metal4")
+    drawing.via(*rx.pad, "Metal2", "Metal4")
+    wire(drawing, METAL4, [(r2_x + r2_w / 2, r2_bottom), (r2_x + r2_w / 2, ay - 1.0), (rx.pad[0], ay - 1.0), rx.pad])
+
+    # TRACKS
+    # trims and en pass through; the input drops to the bottom edge after a Metal4 jog over the
+    # switch row, and the output rises from the sharpening inverter.
+    for trim in ("t0", "t1", "t2", "t3"):
+        top = height if tracks["through"] else columns[trim].pad[1]
+        wire(drawing, METAL3, [(pins[trim], 0), (pins[trim], top)])
+    wire(drawing, METAL3, [(tracks["en"], 0), (tracks["en"], height)])
+    jog = switch_top + 1.0
+    drawing.via(*drive.pad, "Metal2", "Metal3")
+    drawing.via(drive.pad[0], jog, "Metal3", "Metal4")
+    drawing.via(tracks["in"], jog, "Metal3", "Metal4")
+    wire(drawing, METAL3, [drive.pad, (drive.pad[0], jog)])
+    wire(drawing, METAL4, [(drive.pad[0], jog), (tracks["in"], jog)])
+    wire(drawing, METAL3, [(tracks["in"], jog), (tracks["in"], 0)])
+    out = tracks["out"]
+    drawing.via(out, G2 + 1.0, "Metal2", "Metal3")
+    wire(drawing, METAL3, [(out, G2 + 1.0), (out, height)])
+    if "pass" in tracks:
+        # The other line's output moves over to this line's bit-2 track, free above its switch.
+        low, high = tracks["pass"][0], pins[tracks["pass"][1]]
+        level = switch_top + 0.4
+        drawing.via(low, level, "Metal3", "Metal4")
+        drawing.via(high, level, "Metal3", "Metal4")
+        wire(drawing, METAL3, [(low, 0), (low, level)])
+        wire(drawing, METAL4, [(low, level), (high, level)])
+        wire(drawing, METAL3, [(high, level), (high, height)])
+    if "below" in tracks:
+        wire(drawing, METAL3, [(tracks["below"], 0), (tracks["below"], height)])
+    return cell, height, pins
+
+
+# PHASE SLICE
+# Late line at the bottom, early line over it, then the turn inverter, the NAND3 and the first
+# driver, and the last two drivers at the top edge, where the phase line leaves on TopMetal2.
+
+TRIM_IN_LATE, TRIM_IN_EARLY, TRACK_EN = -1.35, -5.0, -4.0
+OUT_X = 6.2
+
+
+def draw_phase(layout):
+    cell = layout.create_cell("clkgen_phase")
+    drawing = Drawing(layout, cell)
+    # The early line is the lower one, so its output has the longer way to the NAND. A late input
+    # that arrives late narrows the pulse, and the extracted late line already carries more
+    # wiring on its trim node than the early one.
+    early, early_height, pins = draw_line(layout, "clkgen_line_early", False,
+                                          {"through": True, "en": TRACK_EN, "in": TRIM_IN_EARLY, "out": OUT_X,
+                                           "below": TRIM_IN_LATE})
+    late, late_height, _ = draw_line(layout, "clkgen_line_late", True,
+                                     {"through": False, "en": TRACK_EN, "in": TRIM_IN_LATE, "out": OUT_X,
+                                      "pass": (OUT_X, "t2")})
+    drawing.place(early, 0, 0)
+    drawing.place(late, 0, early_height)
+    top = early_height + late_height
+
+    # LOGIC ROW
+    turn_n, turn_p = inverter("clkgen_phase", "xturn")
+    nand = {name: device("clkgen_phase", name) for name in ("xna", "xnb", "xne", "xpa", "xpb", "xpe")}
+    d1_n, d1_p = inverter("clkgen_phase", "xd1")
+    n_top = max(turn_n[0], d1_n[0], nand["xna"][0], nand["xnb"][0], nand["xne"][0])
+    p_top = max(turn_p[0], d1_p[0], nand["xpa"][0], nand["xpb"][0], nand["xpe"][0])
+    G = top + 0.4 + 1.0 + 1.2 + n_top
+    vss, vdd = rails(drawing, -LINE_RIGHT, LINE_RIGHT, G, n_top, p_top)
+    well(drawing, -8.0, 8.0, G, vdd)
+    turn = Column(drawing, -6.4, G, n=turn_n, p=turn_p, vss=vss, vdd=vdd)
+    enable = Column(drawing, turn.right + SPACE + 0.2, G, n=nand["xne"], p=nand["xpe"], output=False, vss=vss, vdd=vdd)
+    early_in = Column(drawing, enable.right + SPACE + 0.2, G, n=nand["xnb"], p=nand["xpb"], output=False, vdd=vdd)
+    late_in = Column(drawing, early_in.right + SPACE + 0.2, G, n=nand["xna"], p=nand["xpa"], vdd=vdd)
+    d1 = Column(drawing, late_in.right + SPACE + 0.2, G, n=d1_n, p=d1_p, vss=vss, vdd=vdd)
+    jumper(drawing, late_in, d1)
+    link(drawing, late_in, early_in)
+    link(drawing, early_in, enable)
+    drawing.box(METAL2, enable.pband[0], G + GAP, late_in.pband[0] + 0.5, G + GAP + 0.42)  # nand on the pmos drains
+    drawing.via(-SLICE_STRAP, vss - 0.5, "Metal1", "Metal3")
+    drawing.via(SLICE_STRAP, vdd + 0.5, "Metal1", "Metal3")
+
+    # inputs from the lines and en, each turning onto Metal4 under the row
+    aside = pins["t2"]
+    for x, level, pad in ((aside, top + 0.5, turn.pad), (OUT_X, top + 1.2, late_in.pad), (TRACK_EN, top + 1.9, enable.pad)):
+        wire(drawing, METAL3, [(x, top), (x, level)])
+        drawing.via(x, level, "Metal3", "Metal4")
+        drawing.via(*pad, "Metal2", "Metal4")
+        wire(drawing, METAL4, [(x, level), (pad[0], level), pad])
+
+    # turn inverter to the early input, over the pmos
+    hop = G + GAP + 1.0
+    drawing.via((turn.box[0] + turn.box[2]) / 2, hop, "Metal2", "Metal3")
+    drawing.via(*early_in.pad, "Metal2", "Metal3")
+    wire(drawing, METAL3, [((turn.box[0] + turn.box[2]) / 2, hop), (early_in.pad[0], hop), early_in.pad])
+
+    # DRIVER ROW
+    d2_n, d2_p = inverter("clkgen_phase", "xd2")
+    d3_n, d3_p = inverter("clkgen_phase", "xd3")
+    row_top = vdd + 1.0
+    n_top = max(d2_n[0], d3_n[0])
+    p_top = max(d2_p[0], d3_p[0])
+    G2 = row_top + 0.5 + 1.0 + 1.2 + n_top
+    vss2, vdd2 = rails(drawing, -LINE_RIGHT, LINE_RIGHT, G2, n_top, p_top)
+    well(drawing, -8.0, 8.0, G2, vdd2)
+    d2 = Column(drawing, -6.4, G2, n=d2_n, p=d2_p, vss=vss2, vdd=vdd2)
+    d3 = Column(drawing, d2.right + SPACE + 0.2, G2, n=d3_n, p=d3_p, vss=vss2, vdd=vdd2)
+    jumper(drawing, d2, d3)
+    drawing.via(-SLICE_STRAP, vss2 - 0.5, "Metal1", "Metal3")
+    drawing.via(SLICE_STRAP, vdd2 + 0.5, "Metal1", "Metal3")
+    rise = (d1.box[0] + d1.box[2]) / 2
+    drawing.via(rise, G + GAP + 1.0, "Metal2", "Metal4")
+    drawing.via(*d2.pad, "Metal2", "Metal4")
+    wire(drawing, METAL4, [(rise, G + GAP + 1.0), (rise, d2.pad[1]), d2.pad])
+
+    # PHASE LINE
+    # The last driver's drains rise through one via stack at the column centre to a 6 um line.
+    line_y = G2 + GAP + d3_p[0] / 2
+    drawing.via(0, line_y, "Metal2", "TopMetal2", 6, 6)
+    height = vdd2 + 1.0 + 4.0
+    drawing.box(TOPMETAL2, -LINE_WIDTH / 2, line_y - 2.0, LINE_WIDTH / 2, height)
+
+    # POWER STRAPS
+    # Metal3 up both sides of the slice, to the Metal4 rails along the top edge
+    drawing.box(METAL3, -SLICE_STRAP - 0.2, 0, -SLICE_STRAP + 0.2, height - 2.6)
+    drawing.box(METAL3, SLICE_STRAP - 0.2, 0, SLICE_STRAP + 0.2, height - 1.0)
+    drawing.via(-SLICE_STRAP, height - 3.1, "Metal3", "Metal4", 1, 2)
+    drawing.via(SLICE_STRAP, height - 1.6, "Metal3", "Metal4", 1, 2)
+    return cell, height, pins
+
+
+# DIVIDER LATCH
+# Each tristate inverter is a column on its data input (nmos and pmos on one gate) beside a
+# column on its clocks (split gates, joined drains), the stacks joined at their source bars.
+# Metal4 tracks over the pmos carry the clocks, q, qb, d and db, and two under the nmos carry
+# the nmos clocks. Clocks enter at the left end, q and qb leave at the right.
+
+LATCH_LEFT = -8.5
+CENTRE_STRAP = 13.3
+UPPER = {"c": 0, "cb": 1, "q": 2, "qb": 3, "d": 4, "db": 5}
+LOWER = {"c": 0, "cb": 1}
+
+
+def draw_latch(layout):
+    cell = layout.create_cell("clkgen_latch")
+    drawing = Drawing(layout, cell)
+    data_n, data_p = inverter("clkgen_latch", "xd")
+    keep_n, keep_p = inverter("clkgen_latch", "xkq")
+    break_n = device("clkgen_latch", "xbn1")
+    break_p = device("clkgen_latch", "xbp1") if ("clkgen_latch", "xbp1") in SIZES else None
+    n_top = max(data_n[0], keep_n[0], break_n[0])
+    p_top = max(data_p[0], keep_p[0])
+    G = 1.0 + 1.2 + n_top
+    upper = {net: G + GAP + 0.6 + 0.9 * index for net, index in UPPER.items()}
+    lower = {net: G - n_top + 0.5 + 0.9 * index for net, index in LOWER.items()}
+    vss, vdd = rails(drawing, -13.7, 13.7, G, n_top, p_top, ties=(-12.0, 12.0))
+    well(drawing, -12.9, 12.9, G, vdd)
+
+    def tristate(x, size_n, size_p, data, output, clock, clock_bar):
+        data_column = Column(drawing, x, G, n=size_n, p=size_p, output=False, vss=vss, vdd=vdd)
+        clock_column = Column(drawing, data_column.right + SPACE, G, n=size_n, p=size_p, joined=False)
+        link(drawing, clock_column, data_column, "n")
+        link(drawing, clock_column, data_column, "p")
+        up(data_column.pad, data)
+        drawing.via(*clock_column.pad, "Metal2", "Metal3")
+        drawing.via(clock_column.pad[0], lower[clock], "Metal3", "Metal4")
+        wire(drawing, METAL3, [clock_column.pad, (clock_column.pad[0], lower[clock])])
+        up(clock_column.pad_p, clock_bar)
+        centre = (clock_column.box[0] + clock_column.box[2]) / 2
+        drawing.via(centre, upper[output], "Metal2", "Metal4")
+        return clock_column.right + SPACE
+
+    def up(pad, net):
+        drawing.via(*pad, "Metal2", "Metal3")
+        drawing.via(pad[0], upper[net], "Metal3", "Metal4")
+        wire(drawing, METAL3, [pad, (pad[0], upper[net])])
+
+    x = LATCH_LEFT
+    x = tristate(x, data_n, data_p, "d", "qb", "c", "cb")
+    x = tristate(x, keep_n, keep_p, "q", "qb", "cb", "c")
+
+    # common-mode breaker: the qb-gated devices beside the q-gated ones, the pmos stack if the schematic has one
+    pmos = ("clkgen_latch", "xbp1") in SIZES
+    on_qb = Column(drawing, x, G, n=break_n, p=device("clkgen_latch", "xbp2") if pmos else None, output=False, vdd=vdd)
+    on_q = Column(drawing, on_qb.right + SPACE, G, n=device("clkgen_latch", "xbn2"), p=break_p if pmos else None,
+                  output=False, vss=vss)
+    link(drawing, on_qb, on_q, "n")
+    up(on_qb.pad, "qb")
+    up(on_q.pad, "q")
+    drawing.via(on_qb.x + 0.4, G - 1.0, "Metal2", "Metal3")
+    drawing.via(on_qb.x + 0.4, upper["q"], "Metal3", "Metal4")
+    wire(drawing, METAL3, [(on_qb.x + 0.4, G - 1.0), (on_qb.x + 0.4, upper["q"])])
+    if pmos:
+        link(drawing, on_q, on_qb, "p")
+        drawing.via(on_q.x + 0.4, upper["qb"], "Metal2", "Metal4")
+    x = on_q.right + SPACE
+
+    x = tristate(x, keep_n, keep_p, "qb", "q", "cb", "c")
+    x = tristate(x, data_n, data_p, "db", "q", "c", "cb")
+    right = x
+
+    # TRACKS
+    ends = {"c": LATCH_LEFT - 1.2, "cb": LATCH_LEFT - 2.0}
+    for net, y in lower.items():
+        wire(drawing, METAL4, [(ends[net], y), (right - SPACE, y)])
+        drawing.via(ends[net], y, "Metal3", "Metal4")
+    for net, y in upper.items():
+        wire(drawing, METAL4, [(ends.get(net, LATCH_LEFT - PAD), y), (right - SPACE, y)])
+        if net in ends:
+            drawing.via(ends[net], y, "Metal3", "Metal4")
+            wire(drawing, METAL3, [(ends[net], lower[net]), (ends[net], y)])
+    drawing.via(-CENTRE_STRAP, vss - 0.5, "Metal1", "Metal3")
+    drawing.via(CENTRE_STRAP, vdd + 0.5, "Metal1", "Metal3")
+    ports = {net: (right - SPACE, y) for net, y in upper.items()}
+    ports["c"], ports["cb"] = (ends["c"], G + 0.99), (ends["cb"], G + 1.8)
+    ports["vss"] = (0, vss - 0.5)
+    return cell, vdd + 1.0, ports
+
+
+# CLOCK INPUT
+# Termination and the 0.6 pF tap at the top, the feedback resistors down both sides, and one row
+# with both first stages, the two cross-coupled chains and the ck and ckb cross-coupling.
+
+def draw_input(drawing, top):
+    term_w, term_l = dimensions("clkgen", "xtermp")
+    feed_w, feed_l = dimensions("clkgen", "xrfp")
+    tap_w, tap_l = dimensions("clkgen", "xtap")
+    pins = {}
+
+    # TERMINATION AND TAP
+    body = top - 1.0 - term_l
+    heads = {}
+    for name, x in (("clk2x_p", -11.0), ("clk2x_n", 1.0)):
+        drawing.pcell("rppd", {"w": f"{term_w:g}u", "l": f"{term_l:g}u", "b": "0"}, x, body)
+        heads[name] = (x + term_w / 2, body + term_l + 0.28)
+        drawing.via(x + term_w / 2, body - 0.28, "Metal1", "TopMetal1")
+    tap_top = body - 2.5
+    drawing.pcell("cmim", {"w": f"{tap_w:g}u", "l": f"{tap_l:g}u"}, -tap_w / 2, tap_top - tap_l)
+    for name, x in (("clk2x_p", -11.0), ("clk2x_n", 1.0)):
+        drawing.box(TOPMETAL1, x + term_w / 2 - 0.82, tap_top - 1.0, x + term_w / 2 + 0.82, body - 0.28)
+    drawing.box(METAL5, -CENTRE_STRAP - 0.2, tap_top - 2.0, -tap_w / 2, tap_top - 1.0)  # bottom plate to vss
+    drawing.via(-CENTRE_STRAP, tap_top - 1.5, "Metal3", "Metal5")
+
+    # FEEDBACK RESISTORS
+    feed_top = body + term_l - 0.2
+    feed = {"clk2x_p": -12.4, "clk2x_n": 12.4 - feed_w}
+    for name, x in feed.items():
+        drawing.pcell("rppd", {"w": f"{feed_w:g}u", "l": f"{feed_l:g}u", "b": "0"}, x, feed_top - feed_l)
+        head = (x + feed_w / 2, feed_top + 0.28)
+        drawing.via(*head, "Metal1", "Metal2")
+        drawing.via(*heads[name], "Metal1", "Metal3")
+        wire(drawing, METAL2, [head, (head[0], heads[name][1]), heads[name]])
+    feed_bottom = feed_top - feed_l - 0.28
+
+    # ROW
+    first_n, first_p = device("clkgen", "xfpa"), device("clkgen", "xfpp")
+    chain = {name: inverter("clkgen", name) for name in ("xbp1", "xbp2", "xxc1", "xxc2", "xxg1", "xxg2")}
+    n_top = max([first_n[0]] + [size[0][0] for size in chain.values()])
+    p_top = max([first_p[0]] + [size[1][0] for size in chain.values()])
+    G = feed_bottom - 1.0 - GAP - p_top - 1.2 - 1.0
+    vss, vdd = rails(drawing, -13.7, 13.7, G, n_top, p_top, ties=(-12.0, 12.0))
+    well(drawing, -12.9, 12.9, G, vdd)
+    x = -9.4
+    columns = {}
+    for name in ("fp", "xbp1", "xbp2", "xxc1", "xxc2", "xxg1", "xxg2", "fn", "xbn1", "xbn2"):
+        if name in ("fp", "fn"):
+            n, p = first_n, first_p
+        else:
+            n, p = chain[name.replace("xbn", "xbp")]
+        columns[name] = Column(drawing, x, G, n=n, p=p, vss=vss, vdd=vdd)
+        x = columns[name].right + SPACE
+    for a, b in (("fp", "xbp1"), ("xbp1", "xbp2"), ("xbp2", "xxc1"), ("xxc1", "xxc2"), ("xxg1", "xxg2"),
+                 ("fn", "xbn1"), ("xbn1", "xbn2")):
+        jumper(drawing, columns[a], columns[b])
+    drawing.via(-CENTRE_STRAP, vss - 0.5, "Metal1", "Metal3")
+    drawing.via(CENTRE_STRAP, vdd + 0.5, "Metal1", "Metal3")
+
+    # chain tracks over the pmos
+    track = {net: G + GAP + 0.6 + 0.9 * index for index, net in enumerate(("gp", "gn", "ck", "ckb"))}
+    boxes = {"gp": ["xbp1", "xxg2"], "gn": ["xxg1", "xbn1"], "ck": ["xxc1", "xbn2"], "ckb": ["xbp2", "xxc2"]}
+    for net, names in boxes.items():
+        for name in names:
+            box = columns[name].box
+            drawing.via((box[0] + box[2]) / 2, track[net], "Metal2", "Metal4")
+    pad = columns["xxg1"].pad
+    drawing.via(*pad, "Metal2", "Metal3")
+    drawing.via(pad[0], track["gp"], "Metal3", "Metal4")
+    wire(drawing, METAL3, [pad, (pad[0], track["gp"])])
+    ends = {"ck": LATCH_LEFT - 2.8, "ckb": LATCH_LEFT - 3.6}
+    for net, y in track.items():
+        xs = [(columns[name].box[0] + columns[name].box[2]) / 2 for name in boxes[net]]
+        if net in ends:
+            xs.append(ends[net])
+            drawing.via(ends[net], y, "Metal3", "Metal4")
+        wire(drawing, METAL4, [(min(xs), y), (max(xs), y)])
+
+    # clk2x to the first gates, the feedback resistors' lower ends to the first outputs
+    for name, column in (("clk2x_p", columns["fp"]), ("clk2x_n", columns["fn"])):
+        drawing.via(*column.pad, "Metal2", "Metal3")
+        level = heads[name][1] - 0.8
+        wire(drawing, METAL3, [column.pad, (column.pad[0], level), (heads[name][0], level), (heads[name][0], 0)])
+        pins[name] = heads[name][0]
+    for name, column in (("clk2x_p", columns["fp"]), ("clk2x_n", columns["fn"])):
+        head = (feed[name] + feed_w / 2, feed_bottom)
+        centre = (column.box[0] + column.box[2]) / 2
+        level = vdd + 1.6
+        drawing.via(*head, "Metal1", "Metal2")
+        wire(drawing, METAL2, [head, (head[0], level), (centre, level), (centre, G + GAP + p_top - 0.5)])
+    return vss - 1.0, {net: (x, track[net]) for net, x in ends.items()}, pins
+
+
+# OUTPUT BUFFERS
+# Two stages for each of i, ib, q and qb, in the order of the phase columns they feed.
+
+BUFFERS = [("qb", "xoqb1", "xoqb2"), ("i", "xoi1", "xoi2"), ("ib", "xoib1", "xoib2"), ("q", "xoq1", "xoq2")]
+
+
+def draw_buffers(drawing, top):
+    sizes = {name: inverter("clkgen", name) for _, first, second in BUFFERS for name in (first, second)}
+    n_top = max(size[0][0] for size in sizes.values())
+    p_top = max(size[1][0] for size in sizes.values())
+    G = top - 1.0 - 1.2 - p_top - GAP
+    vss, vdd = rails(drawing, -13.7, 13.7, G, n_top, p_top, ties=(-12.0, 12.0))
+    well(drawing, -12.9, 12.9, G, vdd)
+    drawing.via(-CENTRE_STRAP, vss - 0.5, "Metal1", "Metal3")
+    drawing.via(CENTRE_STRAP, vdd + 0.5, "Metal1", "Metal3")
+    x = -9.4
+    pads, outputs = {}, {}
+    for net, first, second in BUFFERS:
+        one = Column(drawing, x, G, n=sizes[first][0], p=sizes[first][1], vss=vss, vdd=vdd)
+        two = Column(drawing, one.right + SPACE, G, n=sizes[second][0], p=sizes[second][1], vss=vss, vdd=vdd)
+        jumper(drawing, one, two)
+        pads[net] = one.pad
+        outputs[net] = ((two.box[0] + two.box[2]) / 2, G - 1.0)
+        x = two.right + SPACE
+    tracks = {net: G + GAP + 0.6 + 0.9 * index for index, net in enumerate(("m_q", "m_qb", "s_q", "s_qb"))}
+    return vss - 1.0, pads, outputs, tracks
+
+
+# CLOCK GENERATOR
+# Four phase slices under swbank's columns, the right two mirrored, and the clock input, divider
+# and output buffers between the inner ones. i, ib, q and qb run under the whole width, so every
+# divider output drives the same wire and every slice input taps one.
+
+PHASES = [("ib", "qb"), ("qb", "i"), ("i", "q"), ("q", "ib")]  # late input, early input of lo0 to lo3
+BUS_ORDER = ["i", "q", "ib", "qb"]
+BUS_PITCH = 1.6
+
+
+def draw_clkgen(layout):
+    cell = layout.create_cell("clkgen")
+    drawing = Drawing(layout, cell)
+    phase, height, pins = draw_phase(layout)
+    latch, latch_height, ports = draw_latch(layout)
+
+    for index, x in enumerate(COLUMNS):
+        flip = db.DTrans.R0 if x < 0 else db.DTrans.M90
+        drawing.place(phase, x, -height, flip)
+        drawing.label(TOPMETAL2, "lo%d" % index, x - LINE_WIDTH / 2, -1.0, x + LINE_WIDTH / 2, 0)
+
+    # TOP RAILS
+    edge = COLUMNS[-1] + 8.0
+    drawing.box(METAL4, -edge, -3.6, edge, -2.6)
+    drawing.box(METAL4, -edge, -2.1, edge, -1.1)
+    drawing.label(METAL4, "vss", -edge, -3.6, -edge + 2.0, -2.6)
+    drawing.label(METAL4, "vddlo", -edge, -2.1, -edge + 2.0, -1.1)
+
+    # CENTRE
+    bottom, clocks, clock_pins = draw_input(drawing, -4.0)
+    for name, x in clock_pins.items():
+        drawing.label(METAL3, name, x - 0.15, -1.0, x + 0.15, 0)
+    master_y = bottom - 0.6 - latch_height
+    slave_y = master_y - 0.6 - latch_height
+    drawing.place(latch, 0, master_y)
+    drawing.place(latch, 0, slave_y)
+    buffers_bottom, pads, outputs, tracks = draw_buffers(drawing, slave_y - 0.6)
+
+    # clocks: ck to the master's c and the slave's cb, ckb the other way round
+    lowest = slave_y + ports["c"][1]
+    for net, (x, y) in clocks.items():
+        wire(drawing, METAL3, [(x, y), (x, lowest - 1.0)])
+    clocks = {net: x for net, (x, y) in clocks.items()}
+    for y0, pairs in ((master_y, (("ck", "c"), ("ckb", "cb"))), (slave_y, (("ckb", "c"), ("ck", "cb")))):
+        for net, port in pairs:
+            x, y = ports[port]
+            drawing.via(clocks[net], y0 + y, "Metal3", "Metal4")
+            drawing.via(x, y0 + y, "Metal3", "Metal4")
+            wire(drawing, METAL4, [(clocks[net], y0 + y), (x, y0 + y)])
+
+    # cross-coupling and buffer inputs on Metal3 verticals right of the latches
+    # vss shields between the verticals, tied to both latches' vss rails
+    right = ports["q"][0]
+    verticals = {net: right + 1.2 * (index + 1) for index, net in enumerate(("m_q", "m_qb", "s_q", "s_qb"))}
+    for index in range(5):
+        x = right + 0.6 + 1.2 * index
+        wire(drawing, METAL3, [(x, master_y + ports["db"][1]), (x, tracks["m_q"])])
+        for y0 in (master_y, slave_y):
+            drawing.via(x, y0 + ports["vss"][1], "Metal1", "Metal3")
+    taps = {"m_q": [(master_y, "q"), (slave_y, "d")], "m_qb": [(master_y, "qb"), (slave_y, "db")],
+            "s_q": [(slave_y, "q"), (master_y, "db")], "s_qb": [(slave_y, "qb"), (master_y, "d")]}
+    # Every track runs on to the last vertical and every buffer input to the first pad, so the four
+    # latch outputs carry equal wire.
+    far = max(verticals.values())
+    for net, x in verticals.items():
+        for y0, port in taps[net]:
+            px, py = ports[port]
+            drawing.via(x, y0 + py, "Metal3", "Metal4")
+            wire(drawing, METAL4, [(px, y0 + py), (far, y0 + py)])
+        highest = max(y0 + ports[port][1] for y0, port in taps[net])
+        wire(drawing, METAL3, [(x, highest), (x, tracks[net])])
+        drawing.via(x, tracks[net], "Metal3", "Metal4")
+    first = min(pad[0] for pad in pads.values())
+    for net, source in (("i", "m_q"), ("ib", "m_qb"), ("q", "s_q"), ("qb", "s_qb")):
+        pad = pads[net]
+        drawing.via(*pad, "Metal2", "Metal3")
+        drawing.via(pad[0], tracks[source], "Metal3", "Metal4")
+        wire(drawing, METAL3, [pad, (pad[0], tracks[source])])
+        wire(drawing, METAL4, [(first, tracks[source]), (far, tracks[source])])
+
+    # BUSES
+    # A vss shield on each side of every bus, so each sees two quiet neighbours.
+    bus_top = min(buffers_bottom, -height) - 2.0
+    bus = {net: bus_top - BUS_PITCH * index for index, net in enumerate(BUS_ORDER)}
+    shields = [bus_top + BUS_PITCH * (0.5 - index) for index in range(len(BUS_ORDER) + 1)]
+    en_y = bus_top - BUS_PITCH * len(BUS_ORDER)
+    reach = COLUMNS[-1] + 6.0
+    # Every tap runs down to the lowest bus, whichever bus it joins, so each bus carries the same wire.
+    floor = bus[BUS_ORDER[-1]]
+    for net, y in bus.items():
+        drawing.box(METAL4, -reach, y - 0.3, reach, y + 0.3)
+        x, y0 = outputs[net]
+        drawing.via(x, y0, "Metal2", "Metal3")
+        drawing.via(x, y, "Metal3", "Metal4")
+        wire(drawing, METAL3, [(x, y0), (x, floor)])
+    drawing.box(METAL4, -reach, en_y - 0.3, reach, en_y + 0.3)
+    for y in shields:
+        drawing.box(METAL4, -reach, y - 0.2, reach, y + 0.2)
+        drawing.via(-CENTRE_STRAP, y, "Metal3", "Metal4")
+    drawing.box(METAL3, -CENTRE_STRAP - 0.2, shields[-1], -CENTRE_STRAP + 0.2, buffers_bottom)
+    drawing.label(METAL4, "en", -reach, en_y - 0.3, -reach + 1.0, en_y + 0.3)
+    pin_y = en_y - 1.5
+    for index, x in enumerate(COLUMNS):
+        sign = 1 if x < 0 else -1
+        late, early = PHASES[index]
+        for local, net in ((TRIM_IN_LATE, late), (TRIM_IN_EARLY, early)):
+            drawing.via(x + sign * local, bus[net], "Metal3", "Metal4")
+            wire(drawing, METAL3, [(x + sign * local, -height), (x + sign * local, floor)])
+        drawing.via(x + sign * TRACK_EN, en_y, "Metal3", "Metal4")
+        wire(drawing, METAL3, [(x + sign * TRACK_EN, -height), (x + sign * TRACK_EN, en_y)])
+        for bit in range(4):
+            track = x + sign * pins["t%d" % bit]
+            wire(drawing, METAL3, [(track, -height), (track, pin_y)])
+            drawing.label(METAL3, "trim%d" % (4 * index + bit), track - 0.15, pin_y - 0.15, track + 0.15, pin_y + 1.0)
+
+    # CENTRE STRAPS
+    drawing.box(METAL3, -CENTRE_STRAP - 0.2, buffers_bottom, -CENTRE_STRAP + 0.2, -2.6)
+    drawing.box(METAL3, CENTRE_STRAP - 0.2, buffers_bottom, CENTRE_STRAP + 0.2, -1.1)
+    drawing.via(-CENTRE_STRAP, -3.1, "Metal3", "Metal4", 1, 2)
+    drawing.via(CENTRE_STRAP, -1.6, "Metal3", "Metal4", 1, 2)
+    return cell
+
+
+CELLS = [draw_swbank, draw_clkgen]
 
 
 def main():
