@@ -9,18 +9,19 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-layout: build/layout/swbank.gds
+layout: build/layout/swbank.gds build/layout/clkgen.gds
 
-build/layout/%.gds: layout/draw.py
+build/layout/%.gds: layout/draw.py circuits/clkgen.sp
 	$(PYTHON) layout/draw.py
 
-picture: doc/swbank.png
+picture: doc/swbank.png doc/clkgen.png
 
-doc/swbank.png: build/layout/swbank.gds layout/picture.py
+doc/%.png: build/layout/%.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 signoff: layout
 	$(SIGNOFF) run signoff/swbank.toml
+	$(SIGNOFF) run signoff/clkgen.toml
 	$(SIGNOFF) run $(CONFIG)
 
 typical: layout

@@ -128,7 +128,7 @@ Switch bank in the receiver
 
 ``signoff/quirnel.toml`` gives swbank its layout, so the receiver benches simulate its extracted netlist.
 The estimated wire loads on z and y were taken out of ``circuits/swbank.sp``, because the drawing now carries them.
-The wire loads in ``circuits/quirnel_rx.sp`` stay, because each is a line between blocks that is not drawn yet: the phase lines from clkgen, rf from the pad, the C1, C2 and virtual-ground lines to capbank and the bbamps, and the outputs.
+The other wire loads in ``circuits/quirnel_rx.sp`` stay, because each is a line between blocks that is not drawn yet: rf from the pad, the C1, C2 and virtual-ground lines to capbank and the bbamps, and the outputs.
 
 The rx_gain bench was run once at each corner on each netlist (``signoff sim signoff/quirnel.toml rx_gain --corner C``, with and without ``--schematic``, clkgen on its schematic in both).
 The schematic runs are without the old z and y estimates.
@@ -175,18 +175,211 @@ At slow the blocker reaches rf with 0.10 V peak, and with its products at 4 fLO 
 A whole-receiver transient takes about twice as long with swbank extracted (15 to 25 minutes of one core here, against about 10), because Magic gives every finger its own device.
 The blocker deck runs two transients and took 42 minutes at fast, so rx_gain, irr and blocker now have 60 minutes each in ``signoff/quirnel.toml``.
 
-Placing clkgen
---------------
+Clock generator
+---------------
 
-clkgen is not drawn yet.
-We propose to draw it as a function of its own in ``layout/draw.py``, as its own cell and GDS, with its top edge on the bottom edge of swbank and the same centre line.
+``layout/draw.py`` draws clkgen as a cell of its own, and ``make layout`` writes ``build/layout/clkgen.gds``.
+The cell is 91.5 um wide and 133 um tall (12,175 um2).
+Its top edge abuts the bottom edge of swbank on the same centre line, so each phase line runs straight on into its column.
 
-- Its outputs lo0 to lo3 are TopMetal2 pins 6 um wide at x = -37.77, -21.77, +21.77 and +37.77 um in swbank's frame, so each phase line runs on straight into its column with no jog.
-- Each phase has one slice directly under its column, holding the trim delays on its AND inputs, the AND and the tapered driver, with the last stage at the top edge. The slices are identical, and the right half is mirrored as in swbank.
-- The last stage drives the phase line through a via stack at the slice centre, so the line from the driver to the farthest gate (the mixer switch) is about 70 um of TopMetal2 and two via stacks, a few ohm against a last driver near 30 ohm.
-- The input buffer and the divider sit in the middle, under Rm, the tie and Rn, where 43.5 um lie between the inner columns. The four 50% outputs reach the slices through a mirrored tree that branches midway between the two columns of each half, so every slice sees the same wire and every divider output drives the same load.
-- vddlo and vss run as rails along the shared edge, and vss joins swbank's substrate rail, because both cells tie the same substrate.
+.. image:: clkgen.png
+   :width: 600
 
-Once clkgen is drawn, the estimated phase-line loads in ``circuits/quirnel_rx.sp`` (XClo0 to XClo3) go, because both ends of each line are then in the drawing.
-The free space in each column between the C1 and C2 rows (about 14 by 33 um under each phase line) could hold the last driver itself and halve the line again.
-That puts clkgen devices inside the outline of swbank, which the separate sign-off of the two cells does not allow, so we keep it in reserve.
+Floorplan
+~~~~~~~~~
+
+- Each phase has one slice under its swbank column, at the same 16 um pitch (x = -37.77, -21.77, +21.77 and +37.77 um). From the bottom up a slice holds the early trim line, the late trim line with its eleven gap units, the logic row (turn inverter, NAND3 and the first driver) and the driver row with the last two stages at the top edge.
+- The slices are one cell, and the right two are its mirror image, as in swbank. Each of the I and Q pairs then has one outer and one inner slice.
+- The clock input (termination, 0.6 pF tap, feedback resistors, first stages and cross-coupled chains), the master and slave latches and the four output buffers sit one above another between the inner slices.
+- i, q, ib and qb run on Metal4 under the whole width, each between two vss shields, with en below them. Every slice input taps its bus on a Metal3 riser that runs down to the lowest bus, so each bus carries the same wire whichever slice taps it.
+- The trim pins leave on Metal3 at the bottom edge.
+
+The input buffer, the latches and the output buffers are each drawn by a function of their own (``draw_input``, ``draw_latch`` and ``draw_buffers``), and ``draw_divider`` places the two latches and wires them to each other and to the buffers.
+A resize in the schematic is redrawn as it stands, because every width and length is read from ``circuits/clkgen.sp``.
+
+Phase lines and supplies
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extraction is capacitance only, so the resistance of every fast path is kept small by construction.
+The last driver of each phase sits at the top edge, and its drains rise through one via stack to the 6 um TopMetal2 line, which runs on through swbank to the mixer switch.
+Its rails reach the Metal4 rails along the top edge through via arrays, vdd straight up and vss along its rail to Metal5 and up both sides of the phase line stack.
+The top rails are doubled on Metal5, and vss and vddlo are labelled at both ends.
+The level above must feed both ends, so that the two outer slices (lo0 and lo3) see the same rail.
+
+The figures below use the kit LEF's cut values (20 ohm for each of Via1 to Via4, 4 ohm for TopVia1 and 2.2 ohm for TopVia2) and 14.5 mohm per square on TopMetal2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - cuts
+     - resistance
+   * - last driver's drains to the phase line
+     - 64 on each of Via2 to Via4, 36 TopVia1, 9 TopVia2
+     - 1.3 ohm
+   * - phase line in clkgen, stack to the edge
+     - TopMetal2, 6 um wide
+     - under 0.03 ohm
+   * - phase line in swbank, edge to the mixer switch
+     - TopMetal2, 6 um wide
+     - 0.17 ohm
+   * - driver row vdd to the vddlo rail
+     - 56 on each of Via1 to Via3
+     - 1.1 ohm
+   * - driver row vss to the vss rail
+     - 54 on each of Via1 to Via4, 66 Via4 to the rail
+     - 1.8 ohm
+   * - termination head to clk2x and to the tap, each side
+     - 36 on Via1 and Via2, 28 on Via1 to Via4, 6 TopVia1
+     - 4.7 ohm, in series with 50 ohm
+
+The last driver is near 30 ohm, so these paths cost nothing that the rows can see.
+The first drawing had a single cut at each of these places.
+On the schematic with those values added (50 ohm in the driver row's vdd, 53 ohm in its vss and 7.9 ohm in the stack) the clkgen_width bench at slow gives a phase duty of 19.7 to 21.4% against 22.2 to 23.3%, a conduction width of 13.6 to 15.3% against 19.7 to 20.8%, and phases that reach only 86% of the rail.
+With the drawn values (1.1, 1.8 and 1.3 ohm) the conduction width at slow is 19.65 to 20.74%.
+
+The other rows tie to 0.4 um Metal3 straps at the slice edges and at x = -13.3 and +13.3 um with two cuts each.
+These carry the trim lines, the logic row, the latches and the output buffers, whose currents are a few mA at most.
+At 0.103 ohm per square the strap to the lowest row is about 28 ohm, and the four output buffers share about 26 ohm of centre strap, so a redraw of the divider should widen its straps.
+
+Matching
+~~~~~~~~
+
+The extraction (``signoff run signoff/clkgen.toml``, capacitance only) gives 1,478 fF of wiring.
+The nets that set the phase widths agree as below, each the total over every neighbour.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - total
+   * - lo0, lo1, lo2, lo3
+     - 35.57, 35.60, 35.60, 35.57 fF
+   * - i, q, ib, qb (buses)
+     - 59.93, 60.05, 59.98, 59.88 fF
+   * - late trim nodes of lo0 to lo3
+     - 9.70, 9.72, 9.72, 9.70 fF
+   * - early trim nodes of lo0 to lo3
+     - 7.02, 7.05, 7.05, 7.02 fF
+   * - master q and qb, slave q and qb
+     - 43.69, 44.28, 44.67, 43.21 fF
+   * - ck, ckb
+     - 41.69, 42.44 fF
+
+The mirror makes the outer slices equal and the inner slices equal, and the buses agree within 0.2 fF.
+The latch nodes differ by up to 1.5 fF, although each latch's pair sums to 88 fF, so the master and the slave load the divider alike.
+A redraw of the divider should bring the four nodes closer.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - lo0, lo1, lo2, lo3
+     - TopMetal2
+     - top end of each phase line, on the edge that abuts swbank
+   * - clk2x_p, clk2x_n
+     - Metal3
+     - top edge, above the termination
+   * - vss, vddlo
+     - Metal4
+     - both ends of the rails along the top edge
+   * - en
+     - Metal4
+     - left end of its bus
+   * - trim0 to trim15
+     - Metal3
+     - bottom edge, four under each slice, trim0 to trim3 under lo0
+
+Sign-off of the cell alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/clkgen.toml`` signs off clkgen alone at tt, slow and fast on its extracted netlist.
+Its bench ``benches/clkgen_width.sp`` drives clk2x at 2 GHz through 50 ohm and 1 nF, sets mid code, loads each phase with the three switches of a swbank column and 60 fF of line, and records the phases for ``quirnel/width.py``.
+The row phase_duty holds each phase's high time at VDD/2 within 22 to 25% of the LO period.
+
+``signoff run signoff/clkgen.toml`` passes: no DRC violation in the kit's KLayout deck, and LVS matches 401 devices and 25 ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - phase duty at VDD/2, four phases
+     - 23.47 to 24.44%
+     - 22.69 to 24.20%
+     - 23.63 to 24.66%
+   * - width above vcm + Vt, four phases
+     - 22.88 to 23.85%
+     - 20.10 to 21.66%
+     - 23.90 to 24.94%
+   * - smallest gap
+     - 9.8 ps
+     - 14.5 ps
+     - 8.2 ps
+
+Clock generator in the receiver
+-------------------------------
+
+``signoff/quirnel.toml`` gives clkgen its layout, so the receiver benches simulate the extracted clkgen beside the extracted swbank.
+The estimated wire loads inside ``circuits/clkgen.sp`` and the phase-line loads XClo0 to XClo3 in ``circuits/quirnel_rx.sp`` went out, because the two drawings now carry them.
+The MIM units went from 1.14 to 1.15 um, because the kit's MIM.f rule asks for 1.3 um2 at least.
+
+The clkgen bench was run once at tt on three netlists (``signoff sim signoff/quirnel.toml clkgen --corner tt -j 1``): the extracted clkgen, the schematic with the former wire estimates and 1.14 um units, and the present schematic (``--schematic``), which has neither.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - extracted
+     - schematic with estimates
+     - schematic without
+   * - phase duty, mid code
+     - 23.47 to 24.44%
+     - 23.40 to 24.26%
+     - 23.35 to 24.20%
+   * - smallest gap, mid code
+     - 9.85 ps
+     - 11.81 ps
+     - 12.38 ps
+   * - trim step, smallest and largest
+     - -0.91 and 4.82 ps
+     - 2.32 and 2.84 ps
+     - 2.37 and 2.89 ps
+   * - I-pair less Q-pair width at 49.5, 50 and 50.5% clk2x duty
+     - -1.60, +0.59 and +2.77 ps
+     - -2.75, -0.38 and +1.99 ps
+     - -2.76, -0.38 and +1.99 ps
+   * - gap at the worst permitted pair (n_max = 2)
+     - 0.54 ps
+     - 1.53 ps
+     - 1.90 ps
+   * - vddlo power at fLO 0.9 GHz
+     - 11.15 mW
+     - 10.47 mW
+     - 10.34 mW
+   * - devices in the netlist
+     - 721
+     - 401
+     - 401
+   * - wall time of the bench, one core
+     - 17.9 minutes
+     - 5.7 minutes
+     - 6.1 minutes
+
+The extracted netlist holds 298 nmos, 238 pmos, 165 MIM units and 20 rppd, because Magic gives every finger a device of its own, and 1,722 wiring capacitors.
+The duty, the gap and the I-pair less Q-pair width move by about 1 ps, and the power by 0.7 mW.
+
+The trim steps do not hold on the extracted netlist, so clk_step_min and clk_step_max fail at tt.
+Every phase moves alike, and the bits weigh 4.16, 8.97, 13.29 and 20.57 ps (lo0, against 2.37, 4.99, 10.11 and 20.37 ps on the schematic), so the step falls by 0.91 ps from code 7 to 8 and by 0.70 ps from 11 to 12.
+The extraction shows 1.5 to 2.5 fF between the Metal5 bottom plates of neighbouring bits, which lie 0.25 um apart, and 1.1 fF from the bit-2 plate to the driver node of the line.
+A bit that is off leaves its plate floating, so these couplings make each bit's off-state capacitance depend on its neighbours and add a path from the driver to the node.
+We take this as the cause, but it has not been confirmed by a run with the couplings removed.
+The bank must be redrawn with the plates of different bits apart or shielded on grounded Metal5, and with no switching wire beside them, and then checked on the extracted clkgen at every corner.
+

@@ -16,6 +16,7 @@ OUT = os.path.join(ROOT, "build", "layout")
 GATPOLY, CONT = (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 METAL4, METAL5, NWELL = (50, 0), (67, 0), (31, 0)
+VIA3, VIA4 = (49, 0), (66, 0)
 TOPMETAL1, TOPMETAL2 = (126, 0), (134, 0)
 PIN = 2
 STACK = [("Metal1", METAL1), ("Metal2", METAL2), ("Metal3", METAL3), ("Metal4", METAL4), ("Metal5", METAL5),
@@ -61,9 +62,11 @@ class Drawing:
                 y = bottom + row * pitch_y
                 self.box(layer, x, y, x + VIA, y + VIA)
 
-    def via(self, x, y, bottom, top, columns=1, rows=1):
+    def via(self, x, y, bottom, top, columns=1, rows=1, top_vias=(1, 1, 1, 1)):
+        """A via stack; top_vias gives the TopVia1 columns and rows, then the TopVia2 ones."""
         self.pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
-                                 "vt1_columns": 1, "vt1_rows": 1, "vt2_columns": 1, "vt2_rows": 1}, x, y)
+                                 "vt1_columns": top_vias[0], "vt1_rows": top_vias[1],
+                                 "vt2_columns": top_vias[2], "vt2_rows": top_vias[3]}, x, y)
 
         # The stack's pads on the layers it passes through are under the minimum metal area.
         names = [name for name, _ in STACK]
@@ -451,8 +454,8 @@ def draw_line(layout, name, gap, tracks):
     sharp = Column(drawing, rx.right + 1.0, G2, n=sharp_n, p=sharp_p, vss=vss2, vdd=vdd2)
     jumper(drawing, rx, sharp)
     for y in (vss - 0.5, vss2 - 0.5):
-        drawing.via(-SLICE_STRAP, y, "Metal1", "Metal3")
-    drawing.via(SLICE_STRAP, vdd2 + 0.5, "Metal1", "Metal3")
+        drawing.via(-SLICE_STRAP, y, "Metal1", "Metal3", 1, 2)
+    drawing.via(SLICE_STRAP, vdd2 + 0.5, "Metal1", "Metal3", 1, 2)
 
     # MIM UNITS
     # Bits by rectangles of units (column, row, last column, last row). The top plates are one
@@ -550,6 +553,9 @@ def draw_line(layout, name, gap, tracks):
 
 TRIM_IN_LATE, TRIM_IN_EARLY, TRACK_EN = -1.35, -5.0, -4.0
 OUT_X = 6.2
+LINE_VIAS = 8            # Via2 to Via4 of the phase line stack, columns and rows
+LINE_TOP_VIAS = (6, 6, 3, 3)
+SHEET_INNER = 3.2        # vss Metal5 sheets clear the phase line stack
 
 
 def draw_phase(layout):
@@ -586,8 +592,8 @@ def draw_phase(layout):
     link(drawing, late_in, early_in)
     link(drawing, early_in, enable)
     drawing.box(METAL2, enable.pband[0], G + GAP, late_in.pband[0] + 0.5, G + GAP + 0.42)  # nand on the pmos drains
-    drawing.via(-SLICE_STRAP, vss - 0.5, "Metal1", "Metal3")
-    drawing.via(SLICE_STRAP, vdd + 0.5, "Metal1", "Metal3")
+    drawing.via(-SLICE_STRAP, vss - 0.5, "Metal1", "Metal3", 1, 2)
+    drawing.via(SLICE_STRAP, vdd + 0.5, "Metal1", "Metal3", 1, 2)
 
     # inputs from the lines and en, each turning onto Metal4 under the row
     aside = pins["t2"]
@@ -615,8 +621,6 @@ def draw_phase(layout):
     d2 = Column(drawing, -6.4, G2, n=d2_n, p=d2_p, vss=vss2, vdd=vdd2)
     d3 = Column(drawing, d2.right + SPACE + 0.2, G2, n=d3_n, p=d3_p, vss=vss2, vdd=vdd2)
     jumper(drawing, d2, d3)
-    drawing.via(-SLICE_STRAP, vss2 - 0.5, "Metal1", "Metal3")
-    drawing.via(SLICE_STRAP, vdd2 + 0.5, "Metal1", "Metal3")
     rise = (d1.box[0] + d1.box[2]) / 2
     drawing.via(rise, G + GAP + 1.0, "Metal2", "Metal4")
     drawing.via(*d2.pad, "Metal2", "Metal4")
@@ -624,10 +628,13 @@ def draw_phase(layout):
 
     # PHASE LINE
     # The last driver's drains rise through one via stack at the column centre to a 6 um line.
+    # Every cut level is an array. A single TopVia1 and TopVia2 add 6 ohm to a driver near 30 ohm,
+    # which the capacitance-only extraction never shows.
     line_y = G2 + GAP + d3_p[0] / 2
-    drawing.via(0, line_y, "Metal2", "TopMetal2", 6, 6)
+    drawing.via(0, line_y, "Metal2", "TopMetal2", LINE_VIAS, LINE_VIAS, LINE_TOP_VIAS)
     height = vdd2 + 1.0 + 4.0
     drawing.box(TOPMETAL2, -LINE_WIDTH / 2, line_y - 2.0, LINE_WIDTH / 2, height)
+    driver_supplies(drawing, vss2, vdd2, height, rise)
 
     # POWER STRAPS
     # Metal3 up both sides of the slice, to the Metal4 rails along the top edge
@@ -636,6 +643,38 @@ def draw_phase(layout):
     drawing.via(-SLICE_STRAP, height - 3.1, "Metal3", "Metal4", 1, 2)
     drawing.via(SLICE_STRAP, height - 1.6, "Metal3", "Metal4", 1, 2)
     return cell, height, pins
+
+
+# DRIVER SUPPLIES
+# The last two drivers switch about 1 pF each edge, and a single cut from their rails to the strap
+# was 40 ohm. Their rails reach the top rails through arrays on every cut level: vdd straight up to
+# the vddlo rail, vss along its rail to Metal5 and up both sides of the phase line stack.
+
+def driver_supplies(drawing, vss, vdd, height, rise):
+    left, right = -SLICE_STRAP + 0.6, SLICE_STRAP - 0.6
+    pitch_x, pitch_y = VIA + VIA_ARRAY_SPACE, VIA + VIA_SPACE
+
+    # VDD
+    drawing.box(METAL2, left, vdd, right, height - 1.1)
+    drawing.vias(VIA1, left + 0.1, vdd + 0.05, right - 0.1, vdd + 0.95, pitch_x, pitch_y)
+    for layer in (METAL3, METAL4):
+        drawing.box(layer, left, height - 2.1, right, height - 1.1)
+    for cut in (VIA2, VIA3):
+        drawing.vias(cut, left + 0.1, height - 2.05, right - 0.1, height - 1.15, pitch_x, pitch_y)
+
+    # VSS
+    # The Metal4 run breaks around the d1 output on its way up.
+    pieces = [(-SLICE_STRAP - 0.2, rise - 0.6), (rise + 0.6, right)]
+    for x1, x2 in pieces:
+        if x2 - x1 < 1.0:
+            continue
+        for layer in (METAL2, METAL3, METAL4):
+            drawing.box(layer, x1, vss - 1.0, x2, vss)
+        for cut in (VIA1, VIA2, VIA3, VIA4):
+            drawing.vias(cut, x1 + 0.1, vss - 0.95, x2 - 0.1, vss - 0.05, pitch_x, pitch_y)
+    drawing.box(METAL5, -LINE_RIGHT, vss - 1.0, LINE_RIGHT, vss)
+    for x1, x2 in ((-LINE_RIGHT, -SHEET_INNER), (SHEET_INNER, LINE_RIGHT)):
+        drawing.box(METAL5, x1, vss - 1.0, x2, height - 2.6)
 
 
 # DIVIDER LATCH
@@ -718,8 +757,8 @@ def draw_latch(layout):
         if net in ends:
             drawing.via(ends[net], y, "Metal3", "Metal4")
             wire(drawing, METAL3, [(ends[net], lower[net]), (ends[net], y)])
-    drawing.via(-CENTRE_STRAP, vss - 0.5, "Metal1", "Metal3")
-    drawing.via(CENTRE_STRAP, vdd + 0.5, "Metal1", "Metal3")
+    drawing.via(-CENTRE_STRAP, vss - 0.5, "Metal1", "Metal3", 1, 2)
+    drawing.via(CENTRE_STRAP, vdd + 0.5, "Metal1", "Metal3", 1, 2)
     ports = {net: (right - SPACE, y) for net, y in upper.items()}
     ports["c"], ports["cb"] = (ends["c"], G + 0.99), (ends["cb"], G + 1.8)
     ports["vss"] = (0, vss - 0.5)
@@ -729,6 +768,14 @@ def draw_latch(layout):
 # CLOCK INPUT
 # Termination and the 0.6 pF tap at the top, the feedback resistors down both sides, and one row
 # with both first stages, the two cross-coupled chains and the ck and ckb cross-coupling.
+
+# Termination heads carry two rows of cuts, the inner one on the head, because single cuts put
+# about 120 ohm in series with each 50 ohm. The tap side stops short of the clk2x wire.
+HEAD_VIAS = 18
+TAP_VIAS = 14
+TAP_SHIFT = 1.4
+HEAD_OFFSET = 0.43
+
 
 def draw_input(drawing, top):
     term_w, term_l = dimensions("clkgen", "xtermp")
@@ -742,7 +789,8 @@ def draw_input(drawing, top):
     for name, x in (("clk2x_p", -11.0), ("clk2x_n", 1.0)):
         drawing.pcell("rppd", {"w": f"{term_w:g}u", "l": f"{term_l:g}u", "b": "0"}, x, body)
         heads[name] = (x + term_w / 2, body + term_l + 0.28)
-        drawing.via(x + term_w / 2, body - 0.28, "Metal1", "TopMetal1")
+        drawing.via(x + term_w / 2 + TAP_SHIFT, body - HEAD_OFFSET, "Metal1", "TopMetal1", TAP_VIAS, 2, (6, 1, 1, 1))
+        drawing.via(x + term_w / 2, body + term_l + HEAD_OFFSET, "Metal1", "Metal3", HEAD_VIAS, 2)
     tap_top = body - 2.5
     drawing.pcell("cmim", {"w": f"{tap_w:g}u", "l": f"{tap_l:g}u"}, -tap_w / 2, tap_top - tap_l)
     for name, x in (("clk2x_p", -11.0), ("clk2x_n", 1.0)):
@@ -757,7 +805,6 @@ def draw_input(drawing, top):
         drawing.pcell("rppd", {"w": f"{feed_w:g}u", "l": f"{feed_l:g}u", "b": "0"}, x, feed_top - feed_l)
         head = (x + feed_w / 2, feed_top + 0.28)
         drawing.via(*head, "Metal1", "Metal2")
-        drawing.via(*heads[name], "Metal1", "Metal3")
         wire(drawing, METAL2, [head, (head[0], heads[name][1]), heads[name]])
     feed_bottom = feed_top - feed_l - 0.28
 
@@ -781,8 +828,8 @@ def draw_input(drawing, top):
     for a, b in (("fp", "xbp1"), ("xbp1", "xbp2"), ("xbp2", "xxc1"), ("xxc1", "xxc2"), ("xxg1", "xxg2"),
                  ("fn", "xbn1"), ("xbn1", "xbn2")):
         jumper(drawing, columns[a], columns[b])
-    drawing.via(-CENTRE_STRAP, vss - 0.5, "Metal1", "Metal3")
-    drawing.via(CENTRE_STRAP, vdd + 0.5, "Metal1", "Metal3")
+    drawing.via(-CENTRE_STRAP, vss - 0.5, "Metal1", "Metal3", 1, 2)
+    drawing.via(CENTRE_STRAP, vdd + 0.5, "Metal1", "Metal3", 1, 2)
 
     # chain tracks over the pmos
     track = {net: G + GAP + 0.6 + 0.9 * index for index, net in enumerate(("gp", "gn", "ck", "ckb"))}
@@ -831,8 +878,8 @@ def draw_buffers(drawing, top):
     G = top - 1.0 - 1.2 - p_top - GAP
     vss, vdd = rails(drawing, -13.7, 13.7, G, n_top, p_top, ties=(-12.0, 12.0))
     well(drawing, -12.9, 12.9, G, vdd)
-    drawing.via(-CENTRE_STRAP, vss - 0.5, "Metal1", "Metal3")
-    drawing.via(CENTRE_STRAP, vdd + 0.5, "Metal1", "Metal3")
+    drawing.via(-CENTRE_STRAP, vss - 0.5, "Metal1", "Metal3", 1, 2)
+    drawing.via(CENTRE_STRAP, vdd + 0.5, "Metal1", "Metal3", 1, 2)
     x = -9.4
     pads, outputs = {}, {}
     for net, first, second in BUFFERS:
@@ -866,19 +913,46 @@ def draw_clkgen(layout):
         flip = db.DTrans.R0 if x < 0 else db.DTrans.M90
         drawing.place(phase, x, -height, flip)
         drawing.label(TOPMETAL2, "lo%d" % index, x - LINE_WIDTH / 2, -1.0, x + LINE_WIDTH / 2, 0)
-
-    # TOP RAILS
-    edge = COLUMNS[-1] + 8.0
-    drawing.box(METAL4, -edge, -3.6, edge, -2.6)
-    drawing.box(METAL4, -edge, -2.1, edge, -1.1)
-    drawing.label(METAL4, "vss", -edge, -3.6, -edge + 2.0, -2.6)
-    drawing.label(METAL4, "vddlo", -edge, -2.1, -edge + 2.0, -1.1)
+    draw_top_rails(drawing)
 
     # CENTRE
     bottom, clocks, clock_pins = draw_input(drawing, -4.0)
     for name, x in clock_pins.items():
         drawing.label(METAL3, name, x - 0.15, -1.0, x + 0.15, 0)
-    master_y = bottom - 0.6 - latch_height
+    divider_bottom, outputs = draw_divider(drawing, latch, latch_height, ports, clocks, bottom)
+
+    draw_buses(drawing, min(divider_bottom, -height) - 2.0, outputs, height, pins, divider_bottom)
+
+    # CENTRE STRAPS
+    drawing.box(METAL3, -CENTRE_STRAP - 0.2, divider_bottom, -CENTRE_STRAP + 0.2, -2.6)
+    drawing.box(METAL3, CENTRE_STRAP - 0.2, divider_bottom, CENTRE_STRAP + 0.2, -1.1)
+    drawing.via(-CENTRE_STRAP, -3.1, "Metal3", "Metal4", 1, 2)
+    drawing.via(CENTRE_STRAP, -1.6, "Metal3", "Metal4", 1, 2)
+    return cell
+
+
+def draw_top_rails(drawing):
+    """Metal4 rails along the edge that abuts swbank, each doubled on Metal5.
+
+    The ports are labelled at both ends, and the level above feeds both, so the outer slices
+    see the same rail and the I and Q pairs stay alike.
+    """
+    edge = COLUMNS[-1] + 8.0
+    for (y1, y2), (top1, top2), net in (((-3.6, -2.6), (-4.6, -2.6), "vss"), ((-2.1, -1.1), (-2.2, -0.2), "vddlo")):
+        drawing.box(METAL4, -edge, y1, edge, y2)
+        drawing.box(METAL5, -edge, top1, edge, top2)
+        drawing.vias(VIA4, -edge + 0.1, y1 + 0.05, edge - 0.1, y2 - 0.05, VIA + VIA_ARRAY_SPACE, VIA + VIA_SPACE)
+        drawing.label(METAL4, net, -edge, y1, -edge + 2.0, y2)
+        drawing.label(METAL4, net, edge - 2.0, y1, edge, y2)
+
+
+# DIVIDER
+# Master over slave under the clock input, both the same latch cell, then the output buffers.
+# The cross-coupling and the buffer inputs run on Metal3 verticals right of the latches, with
+# vss shields between them. Returns the bottom of the region and the buffer outputs.
+
+def draw_divider(drawing, latch, latch_height, ports, clocks, top):
+    master_y = top - 0.6 - latch_height
     slave_y = master_y - 0.6 - latch_height
     drawing.place(latch, 0, master_y)
     drawing.place(latch, 0, slave_y)
@@ -896,8 +970,7 @@ def draw_clkgen(layout):
             drawing.via(x, y0 + y, "Metal3", "Metal4")
             wire(drawing, METAL4, [(clocks[net], y0 + y), (x, y0 + y)])
 
-    # cross-coupling and buffer inputs on Metal3 verticals right of the latches
-    # vss shields between the verticals, tied to both latches' vss rails
+    # cross-coupling and shields
     right = ports["q"][0]
     verticals = {net: right + 1.2 * (index + 1) for index, net in enumerate(("m_q", "m_qb", "s_q", "s_qb"))}
     for index in range(5):
@@ -918,6 +991,8 @@ def draw_clkgen(layout):
         highest = max(y0 + ports[port][1] for y0, port in taps[net])
         wire(drawing, METAL3, [(x, highest), (x, tracks[net])])
         drawing.via(x, tracks[net], "Metal3", "Metal4")
+
+    # buffer inputs
     first = min(pad[0] for pad in pads.values())
     for net, source in (("i", "m_q"), ("ib", "m_qb"), ("q", "s_q"), ("qb", "s_qb")):
         pad = pads[net]
@@ -925,15 +1000,19 @@ def draw_clkgen(layout):
         drawing.via(pad[0], tracks[source], "Metal3", "Metal4")
         wire(drawing, METAL3, [pad, (pad[0], tracks[source])])
         wire(drawing, METAL4, [(first, tracks[source]), (far, tracks[source])])
+    return buffers_bottom, outputs
 
-    # BUSES
-    # A vss shield on each side of every bus, so each sees two quiet neighbours.
-    bus_top = min(buffers_bottom, -height) - 2.0
+
+# BUSES
+# i, q, ib and qb under the whole width with a vss shield on each side of every bus, so each sees
+# two quiet neighbours, then en, then the trim pins. Every tap runs down to the lowest bus, whichever
+# bus it joins, so each bus carries the same wire.
+
+def draw_buses(drawing, bus_top, outputs, height, pins, divider_bottom):
     bus = {net: bus_top - BUS_PITCH * index for index, net in enumerate(BUS_ORDER)}
     shields = [bus_top + BUS_PITCH * (0.5 - index) for index in range(len(BUS_ORDER) + 1)]
     en_y = bus_top - BUS_PITCH * len(BUS_ORDER)
     reach = COLUMNS[-1] + 6.0
-    # Every tap runs down to the lowest bus, whichever bus it joins, so each bus carries the same wire.
     floor = bus[BUS_ORDER[-1]]
     for net, y in bus.items():
         drawing.box(METAL4, -reach, y - 0.3, reach, y + 0.3)
@@ -945,8 +1024,10 @@ def draw_clkgen(layout):
     for y in shields:
         drawing.box(METAL4, -reach, y - 0.2, reach, y + 0.2)
         drawing.via(-CENTRE_STRAP, y, "Metal3", "Metal4")
-    drawing.box(METAL3, -CENTRE_STRAP - 0.2, shields[-1], -CENTRE_STRAP + 0.2, buffers_bottom)
+    drawing.box(METAL3, -CENTRE_STRAP - 0.2, shields[-1], -CENTRE_STRAP + 0.2, divider_bottom)
     drawing.label(METAL4, "en", -reach, en_y - 0.3, -reach + 1.0, en_y + 0.3)
+
+    # slice taps
     pin_y = en_y - 1.5
     for index, x in enumerate(COLUMNS):
         sign = 1 if x < 0 else -1
@@ -960,13 +1041,6 @@ def draw_clkgen(layout):
             track = x + sign * pins["t%d" % bit]
             wire(drawing, METAL3, [(track, -height), (track, pin_y)])
             drawing.label(METAL3, "trim%d" % (4 * index + bit), track - 0.15, pin_y - 0.15, track + 0.15, pin_y + 1.0)
-
-    # CENTRE STRAPS
-    drawing.box(METAL3, -CENTRE_STRAP - 0.2, buffers_bottom, -CENTRE_STRAP + 0.2, -2.6)
-    drawing.box(METAL3, CENTRE_STRAP - 0.2, buffers_bottom, CENTRE_STRAP + 0.2, -1.1)
-    drawing.via(-CENTRE_STRAP, -3.1, "Metal3", "Metal4", 1, 2)
-    drawing.via(CENTRE_STRAP, -1.6, "Metal3", "Metal4", 1, 2)
-    return cell
 
 
 CELLS = [draw_swbank, draw_clkgen]

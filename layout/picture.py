@@ -3,7 +3,7 @@ import os
 import pya
 
 # LAYERS SHOWN
-# Devices, the switch and bus metals and the phase lines. Implants and markers are left out.
+# Devices, the signal metals, the MIM units and the phase lines. Implants and markers are left out.
 SHOWN = {
     (1, 0): ("#2ca02c", 5),     # Activ
     (5, 0): ("#d62728", 5),     # GatPoly
@@ -11,6 +11,7 @@ SHOWN = {
     (10, 0): ("#9467bd", 10),   # Metal2
     (30, 0): ("#17becf", 10),   # Metal3
     (134, 0): ("#ff7f0e", 11),  # TopMetal2
+    (36, 0): ("#7f7f7f", 3),    # MIM
     (128, 0): ("#8c564b", 2),   # PolyRes, the resistor bodies
     (28, 0): ("#e377c2", 1),    # SalBlock
 }

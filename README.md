@@ -47,7 +47,7 @@ Each row names its run in the last column, and rows that are not met stand in `s
 | conversion gain at fLO+10 MHz | 12 dB min | 16.26 dB | 12.57 dB | 17.44 dB | rx_gain, `signoff sim` | met |
 | gain at +10 MHz less gain at +80 MHz | 15 dB min | 23.28 dB | 26.75 dB | 20.78 dB | rx_gain, `signoff sim` | met |
 | power at fLO 0.9 GHz | 18 mW max (tt) | 16.8 mW | 11.4 mW | 24.5 mW | rx_gain, `signoff sim` | met at tt |
-| blocker desense, -5 dBm at +80 MHz | 1 dB max (slow, fast) | | 0.25 dB | -0.003 dB | blocker, CI | met with swbank extracted; clkgen's drawing is pending |
+| blocker desense, -5 dBm at +80 MHz | 1 dB max (slow, fast) | | 0.25 dB | -0.003 dB | blocker, CI | met with swbank extracted and clkgen on its schematic; not rerun since clkgen was drawn |
 | image rejection, untrimmed, three seeds | printed | 27.2 to 33.4 dB | 20.7 to 31.0 dB | 30.8 to 36.3 dB | irr, CI | stretch row, printed; I/Q gain errors of up to 1.34 dB from the clock generator's width mismatch (pending, iq_balance) |
 | image rejection after trim | 35 dB min | | | | irr | pending: no model or trim procedure yet |
 | shortest phase duty, fLO 1.0 GHz | 22% min | 23.40% | 22.24% | 23.62% | clkgen, `signoff sim` | met |
@@ -92,13 +92,13 @@ The tests, which CI runs through `.ci/run`:
 
     make test
 
-`make test` runs the unit tests of the measurement code, prints the open items of `signoff/pending`, draws the layout, runs `signoff run signoff/swbank.toml` (DRC, LVS and the drawn switch bank's own row) and then `signoff run signoff/quirnel.toml` over every bench at the tt, slow and fast corners.
+`make test` runs the unit tests of the measurement code, prints the open items of `signoff/pending`, draws the layout, runs `signoff run signoff/swbank.toml` and `signoff run signoff/clkgen.toml` (DRC, LVS and each drawn block's own row) and then `signoff run signoff/quirnel.toml` over every bench at the tt, slow and fast corners.
 
 The receiver's image rejection at the two ends of the clk2x duty range, at tt on two mismatch seeds, is a record outside CI:
 
     make duty
 
-The drawn core (swbank so far) is written to `build/layout/` by a klayout.db script, and `make picture` redraws its picture in `doc/`:
+The drawn core (swbank and clkgen) is written to `build/layout/` by a klayout.db script, and `make picture` redraws its picture in `doc/`:
 
     make layout
 
