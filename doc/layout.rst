@@ -233,9 +233,9 @@ The figures below use the kit LEF's cut values (20 ohm for each of Via1 to Via4,
      - 36 on Via1 and Via2, 28 on Via1 to Via4, 6 TopVia1
      - 4.7 ohm, in series with 50 ohm
 
-The last driver is near 30 ohm, so these paths cost nothing that the rows can see.
-The first drawing had a single cut at each of these places.
-On the schematic with those values added (50 ohm in the driver row's vdd, 53 ohm in its vss and 7.9 ohm in the stack) the clkgen_width bench at slow gives a phase duty of 19.7 to 21.4% against 22.2 to 23.3%, a conduction width of 13.6 to 15.3% against 19.7 to 20.8%, and phases that reach only 86% of the rail.
+Against a last driver near 30 ohm the driver paths cost nothing that the rows can see, and each side of the termination comes to about 55 ohm.
+The first drawing had single cuts at these places, and one TopVia1 and one TopVia2 in the stack.
+On the schematic with its values added (50 ohm in the driver row's vdd, 53 ohm in its vss and 7.9 ohm in the stack) the clkgen_width bench at slow gives a phase duty of 19.7 to 21.4% against 22.2 to 23.3% without them, a conduction width of 13.6 to 15.3% against 19.7 to 20.8%, and phases that reach only 86% of the rail.
 With the drawn values (1.1, 1.8 and 1.3 ohm) the conduction width at slow is 19.65 to 20.74%.
 
 The other rows tie to 0.4 um Metal3 straps at the slice edges and at x = -13.3 and +13.3 um with two cuts each.
@@ -380,6 +380,10 @@ The trim steps do not hold on the extracted netlist, so clk_step_min and clk_ste
 Every phase moves alike, and the bits weigh 4.16, 8.97, 13.29 and 20.57 ps (lo0, against 2.37, 4.99, 10.11 and 20.37 ps on the schematic), so the step falls by 0.91 ps from code 7 to 8 and by 0.70 ps from 11 to 12.
 The extraction shows 1.5 to 2.5 fF between the Metal5 bottom plates of neighbouring bits, which lie 0.25 um apart, and 1.1 fF from the bit-2 plate to the driver node of the line.
 A bit that is off leaves its plate floating, so these couplings make each bit's off-state capacitance depend on its neighbours and add a path from the driver to the node.
-We take this as the cause, but it has not been confirmed by a run with the couplings removed.
-The bank must be redrawn with the plates of different bits apart or shielded on grounded Metal5, and with no switching wire beside them, and then checked on the extracted clkgen at every corner.
+Each plate also carries 4.4 (bit 0) to 9.6 fF (bit 3) of wiring in all, against 2.1 fF a unit, which the schematic's off-state estimate of a fifth of a unit leaves out.
+
+To separate the two, every coupling capacitor of a plate was moved to vss in a copy of the extracted netlist, and codes 0, 1, 7 and 8 were run again at tt (plain ngspice on the run folder of the bench).
+The steps then rise monotonically but are small and far from binary: 0.95 ps for bit 0, 9.2 ps at code 7 and 14.5 ps at code 8.
+The couplings make the steps non-monotonic, and the wiring to ground shrinks them.
+The bank must be redrawn with short plate connections (each switch under its own units, with no Metal5 past another bit's plate and no switching wire beside it), and then checked on the extracted clkgen at every corner.
 
