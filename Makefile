@@ -9,25 +9,26 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-layout: build/layout/swbank.gds
+layout: build/layout/swbank.gds build/layout/clkgen.gds
 
-build/layout/%.gds: layout/draw.py
+build/layout/%.gds: layout/draw.py circuits/clkgen.sp
 	$(PYTHON) layout/draw.py
 
 # The receiver benches simulate Magic's extraction with each device's fingers merged back into one.
-extracted: build/extracted/swbank_merged.spice
+extracted: build/extracted/swbank_merged.spice build/extracted/clkgen_merged.spice
 
 build/extracted/%_merged.spice: build/layout/%.gds layout/merge.py
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
-picture: doc/swbank.png
+picture: doc/swbank.png doc/clkgen.png
 
-doc/swbank.png: build/layout/swbank.gds layout/picture.py
+doc/%.png: build/layout/%.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 signoff: layout extracted
 	$(SIGNOFF) run signoff/swbank.toml
+	$(SIGNOFF) run signoff/clkgen.toml
 	$(SIGNOFF) run $(CONFIG)
 
 typical: extracted
