@@ -183,7 +183,7 @@ The worst differential state is the amplifier that does not see the kernel, with
      - 43.1 dB
 
 These come from the ota_loop bench (schematic, ``signoff sim`` at each corner, worst of both amplifiers, four phases and both loads).
-The gain-bandwidth of the open amplifier is about 500 MHz at tt (370 MHz at slow, 630 MHz at fast), short of the 600 MHz target, from |A| f at 30 MHz in an open-loop deck outside the benches.
+The gain-bandwidth of the open amplifier is about 500 MHz at tt (370 MHz at slow, 630 MHz at fast), short of the 600 MHz target, from ``|A| f`` at 30 MHz in an open-loop deck outside the benches.
 Raising it costs common-mode margin.
 The amplifier's power follows the bias current, which the constant-gm reference sets to 29, 50 and 77 uA at slow, tt and fast, so it draws 1.5, 3.0 and 5.1 mW.
 
@@ -445,9 +445,14 @@ The fix must keep the trim on the 50% inputs while the lines of a pair match far
 Corner crossings
 ----------------
 
-Each block's shortest bench ran once at the crossings that CI does not run, on the schematics, with swbank drawn and extracted where its own bench runs (``signoff sim benches/crossings.toml BENCH --corner ...``, which ``make crossings`` repeats).
+Each block's shortest bench and the receiver's rx_gain ran once at the crossings that CI does not run, all at commit 2433bd0, with swbank drawn and extracted and every other block on its schematic.
 The crossings are ss at 1.08 V and 85 C with wcs passives (ss_hot), ff at 1.32 V and -40 C with bcs (ff_cold), ff at 1.08 V and 85 C with bcs (ff_low_hot), ss at 1.08 V and -40 C with bcs (ss_bcs) and ff at 1.32 V and 85 C with wcs (ff_wcs).
-The clkgen, ota_loop and startup figures come from the netlists just before their last small changes (the clock generator's final sizes, and the bbamp and bias before a 60 fF wire load on vclamp, which sits at 0 V through about 300 ohm in normal operation).
+The runs were made with these commands, from the project's root:
+
+- blocks: ``signoff sim benches/crossings.toml clkgen ota_loop startup swbank_ron --corner ss_hot,ff_cold,ff_low_hot -j 1`` and the same with ``--corner ss_bcs,ff_wcs``
+- receiver: ``signoff sim benches/crossings.toml rx_gain --corner ss_hot,ff_cold,ff_low_hot -j 3`` and ``signoff sim benches/crossings.toml rx_gain --corner ss_bcs,ff_wcs -j 2``
+
+``make crossings`` repeats the block runs.
 
 .. list-table::
    :header-rows: 1
@@ -458,75 +463,284 @@ The clkgen, ota_loop and startup figures come from the netlists just before thei
      - ff_low_hot
      - ss_bcs
      - ff_wcs
+     - run
    * - clkgen duty min / max
      - 22.40 / 23.77%
      - 23.65 / 24.32%
      - 23.67 / 24.76%
      - 23.54 / 24.56%
      - 22.66 / 23.66%
+     - blocks, 2433bd0
    * - clkgen gap at mid code
      - 18.6 ps
      - 10.3 ps
      - 8.0 ps
      - 9.5 ps
      - 18.4 ps
+     - blocks, 2433bd0
    * - clkgen step min / max
      - 2.98 / 3.67 ps
      - 1.80 / 2.23 ps
      - 1.93 / 2.38 ps
      - 2.17 / 2.74 ps
      - 2.56 / 3.16 ps
+     - blocks, 2433bd0
    * - clkgen width change at codes 0 / 15
      - -0.83 / 1.99 ps
      - 0.39 / 0.53 ps
      - -0.19 / 0.71 ps
      - 1.06 / -0.25 ps
      - -0.61 / 1.74 ps
+     - blocks, 2433bd0
    * - clkgen n_max / gap there
      - 2 / 5.23 ps
      - 2 / 2.27 ps
      - 1 / 3.58 ps
      - 1 / 4.47 ps
      - 3 / 1.31 ps
+     - blocks, 2433bd0
+   * - clkgen gap at a code difference of 2
+     - 5.23 ps
+     - 2.27 ps
+     - -0.62 ps
+     - -0.40 ps
+     - 6.96 ps
+     - blocks, 2433bd0
    * - clkgen start, LO cycles
      - 1.64
      - 0.57
      - 0.78
      - 2.05
      - 0.63
+     - blocks, 2433bd0
    * - clkgen weakest edge weight
      - 0.46
      - 0.86
      - 0.79
      - 0.01
      - 0.89
+     - blocks, 2433bd0
+   * - clkgen conduction level / duty above it
+     - 0.660 V / 20.9 to 22.2%
+     - 0.699 V / 23.5 to 24.1%
+     - 0.552 V / 23.6 to 24.7%
+     - 0.743 V / 21.1 to 22.1%
+     - 0.612 V / 22.9 to 23.9%
+     - blocks, 2433bd0
    * - ota_loop pm / cm_pm
-     - 75.2 / 75.7 deg
+     - no figure (second state)
      - 63.1 / 65.2 deg
      - 70.2 / 68.1 deg
      - 55.4 / 64.2 deg
-     - 75.7 / 65.8 deg
+     - 75.7 / 65.9 deg
+     - blocks, 2433bd0
    * - startup bias / bbamp
      - 0.977 / 3.69 us
      - 0.972 / 2.21 us
      - 0.973 / 2.77 us
      - 0.981 / 2.88 us
      - 0.968 / 2.37 us
+     - blocks, 2433bd0
    * - startup vcm_min_pct
      - 95.9
      - 97.3
      - 97.1
      - 96.5
      - 97.8
-   * - swbank path through Rm or Rn
-     - 62.7 ohm
-     - 31.3 ohm
-     - 47.5 ohm
-     - 39.2 ohm
-     - 56.0 ohm
+     - blocks, 2433bd0
+   * - swbank path through Rm or Rn / mixer switch alone
+     - 62.7 / 14.6 ohm
+     - 31.3 / 6.7 ohm
+     - 47.5 / 11.0 ohm
+     - 39.2 / 14.6 ohm
+     - 56.0 / 7.9 ohm
+     - blocks, 2433bd0
+   * - rx_gain gain I / Q
+     - 12.85 / 12.89 dB
+     - 17.34 / 17.38 dB
+     - 16.14 / 16.14 dB
+     - 13.14 / 13.17 dB
+     - 16.39 / 16.33 dB
+     - receiver, 2433bd0
+   * - rx_gain rejection at 80 MHz
+     - 29.57 dB
+     - 16.26 dB
+     - 21.82 dB
+     - 19.67 dB
+     - 26.91 dB
+     - receiver, 2433bd0
+   * - rx_gain I-to-Q phase
+     - 90.18 deg
+     - 89.96 deg
+     - 90.03 deg
+     - 90.12 deg
+     - 89.72 deg
+     - receiver, 2433bd0
+   * - rx_gain power (vddlo part)
+     - 13.1 (8.4) mW
+     - 21.1 (13.7) mW
+     - 16.1 (9.0) mW
+     - 12.0 (8.3) mW
+     - 22.9 (14.3) mW
+     - receiver, 2433bd0
+   * - rx_gain gain and phase, 100 less 75 ns window
+     - -0.014 dB, -0.19 deg
+     - +0.003 dB, +0.13 deg
+     - -0.006 dB, -0.04 deg
+     - +0.002 dB, +0.09 deg
+     - -0.083 dB, -0.12 deg
+     - receiver, 2433bd0
 
-Every locked clock row, the start and worst-pair rows, both margins and both start-up rows hold at every crossing.
-The differential margin at ss with bcs passives is 55.4 degrees, within half a degree of its row, in the amplifier whose own phases are held off with the full load.
-The edge weights keep the open clock_edge_timing item, which reaches 0.01 at ss with bcs.
-swbank's own path_resistance row (40 to 55 ohm) misses at four crossings, because the CI corners' pairing of wcs with -40 C and bcs with 85 C no longer cancels rsil's 3100 ppm/K there.
-Rf is rsil too, so the receiver's gain follows the ratio, and rx_gain at the crossings decides whether it matters; it has not been run there yet.
+Every locked clock row, the start and worst-pair rows, the start-up and vcm rows and the receiver's gain and 80 MHz rejection rows hold at every crossing.
+The lowest gain is 12.85 dB at ss_hot and the lowest rejection 16.26 dB at ff_cold.
+The power row applies at tt alone, and the ff crossings at 1.32 V draw 21.1 and 22.9 mW.
+The differential margin at ss with bcs passives is 55.4 degrees, within half a degree of its row.
+
+These rows and targets are not met at the crossings, and each stands on the pending list:
+
+- the ota_loop margins at ss_hot, which are not measured, because the bench's operating point lands every bbamp in its second state (see below)
+- swbank's own path_resistance row (40 to 55 ohm) at four crossings
+- the 14 dB gain target at ss_hot (12.85 dB) and ss_bcs (13.14 dB)
+- the 17 dB rejection target at ff_cold (16.26 dB)
+- a positive gap at a neighbouring code difference of 2 at ff_low_hot and ss_bcs
+
+The records were read before the figures were used.
+Since the tones and the LO all repeat in 100 ns, the difference between each baseband record and itself 100 ns later shows what has not settled.
+At the start of the window it is under 0.13 mV at every crossing against tones of about 10 mV, except the Q channel at ff_wcs, where it is still 0.42 mV and decays with about 20 ns.
+That channel reads 0.08 dB lower in the 100 ns window than in the 75 ns one, which changes no verdict.
+The LO pulses at ss_hot (the same deck run to 40 ns with the phases saved, plain ngspice) are 252 to 264 ps wide at VDD/2 at 0.9 GHz, steady within 0.4 ps from 20 ns on, reach both rails, and two neighbours cross below 0.40 V, under the switches' conduction level.
+
+Gain over the crossings
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The rsil values are from an operating point of each resistor alone at the corner's resistor library and temperature.
+Rm + Ron is swbank's path figure, at the CI corners from the swbank sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Rf
+     - Rm + Ron
+     - 20 log Rf / (Rm + Ron)
+     - gain
+     - gain less the ratio
+   * - tt
+     - 892 ohm
+     - 45.1 ohm
+     - 25.9 dB
+     - 16.26 dB
+     - -9.7 dB
+   * - slow
+     - 806 ohm
+     - 47.0 ohm
+     - 24.7 dB
+     - 12.57 dB
+     - -12.1 dB
+   * - fast
+     - 906 ohm
+     - 44.5 ohm
+     - 26.2 dB
+     - 17.44 dB
+     - -8.7 dB
+   * - ss_hot
+     - 1200 ohm
+     - 62.7 ohm
+     - 25.6 dB
+     - 12.85 dB
+     - -12.8 dB
+   * - ff_cold
+     - 609 ohm
+     - 31.3 ohm
+     - 25.8 dB
+     - 17.34 dB
+     - -8.4 dB
+   * - ff_low_hot
+     - 906 ohm
+     - 47.5 ohm
+     - 25.6 dB
+     - 16.14 dB
+     - -9.5 dB
+   * - ss_bcs
+     - 609 ohm
+     - 39.2 ohm
+     - 23.8 dB
+     - 13.14 dB
+     - -10.7 dB
+   * - ff_wcs
+     - 1200 ohm
+     - 56.0 ohm
+     - 26.6 dB
+     - 16.33 dB
+     - -10.3 dB
+
+rsil moves Rf by a factor of two across the crossings, but the ratio of like resistors stays within 0.7 dB of tt everywhere except ss_bcs, where Rm is lowest and the switch slowest.
+The remainder sorts by the passive time constants and by the MOS corner.
+With wcs passives at 85 C the Rf Cf corner falls from 29.8 MHz at tt to 20.1 MHz, with bcs at -40 C it rises to 48.4 MHz, and the notch path's Rn C2 moves with it.
+ss_hot and ss_bcs have the same switch resistance (14.6 ohm) and the same conduction duty, yet ss_hot's remainder is 2.1 dB lower, so most of that comes from the passives at 10 MHz (the Rf Cf pole alone accounts for 0.8 dB of it).
+At equal passives the ss crossings sit 2.2 to 2.5 dB below the ff ones, from the lower supply, the narrower conduction duty (about 21.5% against 23.4% at 1.0 GHz) and the slower switch edges.
+At ss_hot both effects add up, and the gain is 3.4 dB below tt.
+
+The 80 MHz rejection follows the same time constants: 29.6 and 26.9 dB with wcs at 85 C, 19.7 and 16.3 dB with bcs at -40 C, and ff about 3 dB below ss at equal passives, because its lower switch resistance widens the kernel's bandwidth.
+The CI corners pair wcs with -40 C and bcs with 85 C and keep Rf Cf within 9% of tt, so they hide both effects.
+
+A longer Rf raises the gain everywhere and lowers the Rf Cf corner, which helps both targets at once.
+With Rf at 320 um in place of 256 um (25% more) and nothing else changed, rx_gain gives a gain of 14.18 dB and a rejection of 30.86 dB at ss_hot (12.85 and 29.57 dB now) and 19.15 dB and 17.92 dB at ff_cold (17.34 and 16.26 dB now), plain ngspice on the crossing decks above, so both targets are met there.
+This was not adopted, because it moves every receiver figure at the CI corners and the loop margins, which have not been rerun with it.
+
+Amplifier second state at 1.08 V and 85 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot the ota_loop operating point put the inputs and outputs of all eight bbamps near vdda (1.05 to 1.07 V).
+The bbamp with its bias and kernel, started from that state (inputs and outputs at vdda less 10 mV, phase 0 held, plain ngspice), stays there at ss_hot and at ff_low_hot. At tt, slow, fast and the other three crossings it leaves, and the inputs fall from 1.07 V to 0.43 to 0.72 V within 300 ns and are still falling.
+A single copy of the same circuit reaches the working point from the bench's nodesets at ss_hot, and rx_gain and the startup bench start in the working state there, so the receiver figures at ss_hot are valid.
+In the second state the latched virtual ground pulls vcm up from 0.248 to 0.295 V through the held mixer switch, Rm and the 20 kohm rf tie.
+The breaker then needs its source, the tail, at 1.01 V to carry XM3f's current, which leaves the tail source 70 mV and starves it, so d1 stays at 0.26 V and the output stage never pulls down.
+The state survives only at 85 C and 1.08 V, where the breaker needs the most gate drive for its current and the supply leaves the least room.
+A breaker twice as wide (XMx 40u/0.3u a side, plain ngspice on the same decks) leaves the state at both crossings, with the inputs at 0.30 V after 2 us at ss_hot, and the ota_loop deck of ss_hot then gives margins of 75.4 and 75.7 degrees, but it takes more of the tail in normal operation and the differential margin at ss_bcs falls from 55.37 to 55.12 degrees (ota_loop deck of that crossing).
+That leaves almost nothing against the 55 degree row, so the breaker was not changed, and the fix needs the breaker and the margin reworked together.
+
+Clock gap at the trim's code difference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+n_max is 3 at slow and 2 at fast, so the trim search may set neighbouring phases two codes apart.
+At ff_low_hot and ss_bcs a difference of 2 gives a gap of -0.62 and -0.40 ps, where n_max is 1, so such a code overlaps two phases there.
+The trim procedure does not exist yet, and its n_max has to include the crossings.
+
+Switch bank path at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+swbank's own path_resistance row (40 to 55 ohm) misses at four crossings (62.7 ohm at ss_hot, 56.0 at ff_wcs, 39.2 at ss_bcs and 31.3 at ff_cold), because the CI corners' pairing of wcs with -40 C and bcs with 85 C no longer cancels rsil's 3100 ppm/K there.
+The receiver's gain rows hold at all four, so the miss does not reach the receiver's rows, and it stays on the pending list.
+
+Simulator tolerance of the receiver transient
+---------------------------------------------
+
+rx_gain at tt was run with reltol 3e-4 (gear) from a copy of ``signoff/quirnel.toml`` that differs only in that option, and with the configuration itself (reltol 1e-4), each with ``signoff sim CONFIG rx_gain --corner tt -j 1`` at commit 2433bd0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - wall time
+     - CPU time
+     - gain
+     - rejection
+     - I-to-Q phase
+   * - 1e-4
+     - 13 min 1 s
+     - 719 s
+     - 16.2621 dB
+     - 23.2819 dB
+     - 89.836 deg
+   * - 3e-4
+     - 12 min 36 s
+     - 587 s
+     - 16.2014 dB
+     - 23.3028 dB
+     - 90.624 deg
+
+At 3e-4 the gain moves by 0.061 dB, the rejection by 0.021 dB and the phase by 0.79 degrees, against 0.02 dB and 0.05 degrees, and Q reads 0.11 dB above I where 1e-4 gives 0.01 dB.
+Both ran while other simulations shared the machine (the 3e-4 run got 77% of a core, the 1e-4 run 92%), so the CPU time is the fair measure of cost.
+The saving is 18% of it, so the receiver benches keep 1e-4.
+An earlier run at 1e-3 moved the gain by only 0.003 dB, so the error does not shrink steadily with reltol, and one setting that happens to agree proves little.

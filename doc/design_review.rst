@@ -46,17 +46,17 @@ No new simulation was run for them, and where a cause was inferred rather than s
      - A trim step set by a driver's resistance moves 2.6 times over corners and crossings, wider than 1.7 to 4 ps.
      - high
      - The step comes from an rppd resistor and identical unit MIM cells switched on their ground side, after a balanced inverter.
-     - clkgen rows at the three corners. The crossing runs (ss 85 C, ff -40 C) are pending.
+     - clkgen rows at the three corners, and the clkgen bench at the crossings (steps 1.80 ps at ff -40 C to 3.67 ps at ss 85 C).
    * - 6
      - Each amplifier had a second stable state with its inputs high, which a running LO does not leave.
      - high
      - Clamps of the virtual grounds and outputs to vcm until the bias is ready, and rf tied to vcm through 20 kohm.
-     - startup bench with every amplifier node starting at vdda (row bbamp_startup).
+     - startup bench with every amplifier node starting at vdda (row bbamp_startup). At 1.08 V and 85 C the state is still stable when it is entered (pending).
    * - 7
      - The CI corners pair wcs with -40 C and bcs with 85 C, which hides the rsil spread. The crossings move the gain by -1.8 and +1.2 dB and the 80 MHz rejection to about 15 dB.
      - medium
      - Targets of 18 dB gain and 23 dB rejection at tt.
-     - Crossing runs of rx_gain before the corners close (pending).
+     - rx_gain at the crossings: gain 12.85 dB at ss 85 C and rejection 16.26 dB at ff -40 C hold their rows but miss the 14 and 17 dB targets (pending).
    * - 8
      - The CI run may not fit 30 minutes and can pass the 120-minute limit.
      - high

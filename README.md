@@ -106,6 +106,8 @@ Each block's shortest bench (clkgen, ota_loop, startup) at the corner crossings 
 
     make crossings
 
+rx_gain has run at the crossings too, and the design notes give every figure there with its command.
+
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout, Python 3 with numpy, pytest and the klayout module, and the sign-off command `signoff`.
