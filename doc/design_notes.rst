@@ -445,7 +445,7 @@ The irr bench at tt on the three seeds, before the clock generator's rework (sch
 Refitted with offset and drift from the same records, the ratios are +0.11, +0.22 and -0.18 dB, so drift does not explain them.
 Without mismatch, rx_gain at tt gives Q 0.016 dB above I.
 The +0.15 dB of Q over I that the first-cut duty record showed on both seeds is therefore not a systematic offset of the present design, and the spread of about 0.2 dB either way is mismatch.
-The split by block (mismatch on one block's devices, the others nominal) has not been run yet.
+The split by block follows in the next section.
 
 Pulse widths over mismatch in the reworked clock generator
 ----------------------------------------------------------
@@ -477,6 +477,78 @@ Without mismatch the split is -0.38 ps.
 Each pulse's width is now the difference of two independent delay lines (its late and its early input), so the mismatch of their small rppd sections, 2 fF MIM units and receiving inverters moves each width by several ps, where the first cut took both edges of a pulse from one node.
 That is an amplitude error that no delay trim reaches, and it is twice the 0.15 dB budget.
 The fix must keep the trim on the 50% inputs while the lines of a pair match far better, for example with larger units and resistors in the lines and the width-setting gap from one shared source; this stands on the pending list as iq_balance.
+
+Split of the I/Q error by block
+-------------------------------
+
+We split the error by switching the kit's mismatch off device by device (``mm_ok = 0``) in plain ngspice, on decks that ``signoff sim`` wrote at tt with the schematic clkgen and the extracted swbank.
+The kit skips the random draw of a device whose mismatch is off, so every split run is a sample of its own and not a part of the all-on sample of the same seed.
+We therefore compare spreads over seeds, not seed by seed.
+
+With mismatch on every block except clkgen, the irr transient reads an I/Q gain ratio of 0.029 and 0.032 dB, an I-to-Q phase of 89.88 and 90.05 degrees and an untrimmed rejection of 54.1 and 54.5 dB on seeds 1 and 2.
+The clock generator thus carries nearly the whole I/Q error, which is 0.6 dB at tt in CI.
+
+Inside clkgen we ran the clkgen deck alone (tt, mid code, one 6 ns transient, fLO 1.0 GHz) with mismatch on one group of devices at a time, on seeds 1 to 6.
+The table gives the spread of the I-pair less Q-pair width, as the clkgen bench defines it (mean of lo0 and lo2 less mean of lo1 and lo3, 2 d for a shift d of the I edges against the Q edges).
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch on
+     - I-pair less Q-pair width, rms over the seeds
+   * - every device
+     - 9.1 ps (seeds 1 to 6: -10.4, -10.2, +11.4, -6.1, -11.7, +1.6 ps; nominal -0.39 ps)
+   * - input buffer (self-biased first stages and cross-coupled chains)
+     - 7.8 ps
+   * - divider output buffers
+     - 3.0 ps
+   * - the lines' receiving inverters on the slope node
+     - 2.4 ps
+   * - latches
+     - 2.1 ps
+   * - phase drivers
+     - 1.8 ps
+   * - line drivers, NAND, each rppd
+     - 0.9 to 1.1 ps each
+   * - MIM units, bank switches, turn inverters
+     - under 0.3 ps each
+   * - every device, with the kit's dl and dw draws set to zero
+     - 3.6 ps
+   * - every device, with the threshold and mobility draws set to zero
+     - 6.5 ps
+
+The kit draws dl = 2 nm and dw = 4 nm per device whatever its size, so at L = 0.13 um every device's current moves by about 1.5% whatever its width, and each stage's delay moves by as much.
+The stages between the clk2x crossing and the divider's outputs are slow (40 to 80 ps each at tt, and the first divider buffer near 80 ps on the latch node), and the I edges pass through other devices than the Q edges, so these delay errors add up to d.
+The delay lines count once per pulse edge, while a shift of d moves all four widths, so the divider region dominates.
+
+Matching attempts on the clock generator
+----------------------------------------
+
+Three attempts widened the timing-critical devices of the input buffer, the latches, the divider buffers and the lines' receivers, with shorter stages and their fingers as separate instances (clkgen deck at tt, mid code, seeds 1 to 6, plain ngspice; seeds are not paired between netlists, so a six-seed rms is good to about 30%).
+The figures are the I-pair less Q-pair width as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - rms at tt, fingers as separate instances
+     - note
+   * - the present clkgen
+     - 6.8 ps
+     - 9.1 ps with one draw a device
+   * - attempt 1, input buffer twice as wide, faster divider buffers
+     - 3.3 ps
+     -
+   * - attempt 2, and a larger line receiver, a faster first phase driver
+     - 4.9 ps
+     - every clock row met at tt, 12.1 mW
+   * - attempt 3, more fingers and area on every timing stage
+     - 2.6 ps as finished (4.5 ps on its first netlist)
+     - 4.1 ps with one draw a device; seeds 1 to 3 read 3.7, 5.8 and -12.8 ps at slow and 2.0, 2.6 and -2.0 ps at fast
+
+Attempt 3 halves the spread at tt, but clkgen then draws 13.1 mW at tt against 10.5 mW (which would bring the receiver to about 18 mW, its limit), the smallest trim step at fast falls to 1.58 ps against the 1.7 ps limit, and slow still reaches 12.8 ps on one seed against the 2 ps that d under 1 ps allows.
+We did not take it into the design.
+Matching alone would need several times the area again at slow, so the next step is a loop that measures the averaged I-pair and Q-pair widths and trims d, the duty-correcting mode that the architecture leaves for later.
 
 Corner crossings
 ----------------
