@@ -179,7 +179,7 @@ Clock generator
 ---------------
 
 ``layout/draw.py`` draws clkgen as a cell of its own, and ``make layout`` writes ``build/layout/clkgen.gds``.
-The cell is 91.5 um wide and 133 um tall (12,175 um2).
+The cell is 91.5 um wide and 169 um tall (15,446 um2).
 Its top edge abuts the bottom edge of swbank on the same centre line, so each phase line runs straight on into its column.
 
 .. image:: clkgen.png
@@ -193,9 +193,81 @@ Floorplan
 - The clock input (termination, 0.6 pF tap, feedback resistors, first stages and cross-coupled chains), the master and slave latches and the four output buffers sit one above another between the inner slices.
 - i, q, ib and qb run on Metal4 under the whole width, each between two vss shields, with en below them. Every slice input taps its bus on a Metal3 riser that runs down to the lowest bus, so each bus carries the same wire whichever slice taps it.
 - The trim pins leave on Metal3 at the bottom edge.
+- In every slice the signals that pass the two trim lines run on Metal3 tracks along the side away from the cell's centre line, so the banks beside them carry no passing wire.
 
 The input buffer, the latches and the output buffers are each drawn by a function of their own (``draw_input``, ``draw_latch`` and ``draw_buffers``), and ``draw_divider`` places the two latches and wires them to each other and to the buffers.
 A resize in the schematic is redrawn as it stands, because every width and length is read from ``circuits/clkgen.sp``.
+
+Trim banks
+~~~~~~~~~~
+
+Each trim line has its drive, receive and sharpening inverters in one row at the bottom, and its bank above them as one column of cells, with r1 and r2 to its right.
+From the bottom up the column holds the eleven gap units (late line only), four cells of bit 3, two of bit 2, one of bit 1 and bit 0.
+
+- A cell is two units at 1.85 um pitch on a Metal5 bottom plate of its own (4.2 by 2.35 um, 0.6 um past the units for MIM.c), with a switch of two 0.5 um fingers under the plate's left margin. Its drain rises through one via stack straight into the plate.
+- Bit 0 is half a cell: one unit and one finger on a plate of the same size.
+- The cells of one bit join on Metal4, from the top margin of the plate below to the drain stack above. Merged, the four switches of bit 3 are the schematic's eight fingers.
+- Neighbouring plates are 2.3 um apart, with a 0.3 um Metal5 vss shield midway. Under each shield a Metal1 bar with a ptap carries vss to the left strap and takes the sources of the switch above it.
+- The four trims, en, both 50% inputs and the early output pass on Metal3 tracks at 0.6 um pitch, 1 um or more from the plates, and a Metal2 jumper takes each trim to its gates. No other Metal3 or Metal4 runs under a plate.
+- r1 sits low beside the bank, and the driver reaches it on Metal4 over the pair row, so the driver node passes no plate. r2 returns to the receiver on Metal2 over the pair row.
+- The TopMetal1 sheet over the column is the trim node.
+
+Every unit of bits 1 to 3 thus sees the same plate, switch and shields, so the bits weigh 2, 4 and 8 times a cell's unit with their wiring.
+The eight lines are two cells, early and late, which differ only in the gap block and in the tracks that end on them.
+
+The extraction (``signoff extract signoff/clkgen.toml clkgen``) gives each bottom plate the capacitance below, for lo0.
+The other phases agree within 0.01 fF.
+The wiring is all but the part to the trim node, which lies in parallel with the units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - plate
+     - units
+     - total, early and late line
+     - to the trim node
+     - wiring, early and late line
+     - wiring a unit
+   * - bit 0
+     - 1
+     - 1.49, 1.42 fF
+     - 0.45 fF
+     - 1.04, 0.97 fF
+     - 0.97 to 1.04 fF
+   * - bit 1
+     - 2
+     - 1.62, 1.61 fF
+     - 0.40 fF
+     - 1.22, 1.21 fF
+     - 0.61 fF
+   * - bit 2
+     - 4
+     - 3.46, 3.45 fF
+     - 0.82 fF
+     - 2.64, 2.63 fF
+     - 0.66 fF
+   * - bit 3
+     - 8
+     - 7.17, 7.19 fF
+     - 1.64, 1.66 fF
+     - 5.53, 5.53 fF
+     - 0.69 fF
+   * - gap units
+     - 11
+     - 4.82 fF
+     - 1.51 fF
+     - 3.31 fF
+     - 0.30 fF
+
+Of each plate's wiring, 60 to 83% goes to vss (shields, substrate and switch sources) and the rest almost all to the DC trim lines (0.36 fF at most, bit 3 to trim3 through its own gate jumpers).
+Magic reports no capacitance between the plates of different bits and none above 0.05 fF to the driver node.
+The largest coupling to a switching net is 0.10 fF, from the early line's bit-0 plate to the early output that passes over it.
+Bit 0 carries more wiring than a unit of a cell, because its plate has a cell's edge for one unit, but it also carries 0.25 fF more to the trim node, and the two nearly cancel in its weight.
+
+A first redraw had one plate for each bit (bit 3 as 2 by 4 units on one plate) and bit 0 on a plate of one unit.
+Its wiring came to 0.30 fF a unit on bit 3 but 0.42 on bit 2, 0.61 on bit 1 and 0.75 on bit 0, and the lone finger of bit 0 has twice the drain diffusion a unit of the others has.
+The unit weights then rose from bit 0 to bit 3 by 11%, so the step into code 8 was 1.5 times the others: 2.13 to 3.43 ps at tt, 2.84 to 4.48 ps at slow and 1.69 to 2.76 ps at fast (clkgen bench, ``signoff sim``), which missed clk_step_max at slow and clk_step_min at fast.
+Equal cells cost wiring on bits 2 and 3 and 22 um of slice height, and they hold the steps.
 
 Phase lines and supplies
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,12 +312,12 @@ With the drawn values (1.1, 1.8 and 1.3 ohm) the conduction width at slow is 19.
 
 The other rows tie to 0.4 um Metal3 straps at the slice edges and at x = -13.3 and +13.3 um with two cuts each.
 These carry the trim lines, the logic row, the latches and the output buffers, whose currents are a few mA at most.
-At 0.103 ohm per square the strap to the lowest row is about 28 ohm, and the four output buffers share about 26 ohm of centre strap, so a redraw of the divider should widen its straps.
+At 0.103 ohm per square the strap to the lowest row is about 40 ohm, and the four output buffers share about 26 ohm of centre strap, so a redraw of the divider should widen its straps.
 
 Matching
 ~~~~~~~~
 
-The extraction (``signoff run signoff/clkgen.toml``, capacitance only) gives 1,478 fF of wiring.
+The extraction (``signoff run signoff/clkgen.toml``, capacitance only) gives 1,818 fF of wiring.
 The nets that set the phase widths agree as below, each the total over every neighbour.
 
 .. list-table::
@@ -256,17 +328,17 @@ The nets that set the phase widths agree as below, each the total over every nei
    * - lo0, lo1, lo2, lo3
      - 35.57, 35.60, 35.60, 35.57 fF
    * - i, q, ib, qb (buses)
-     - 59.93, 60.05, 59.98, 59.88 fF
+     - 69.77, 69.90, 69.67, 69.64 fF
    * - late trim nodes of lo0 to lo3
-     - 9.70, 9.72, 9.72, 9.70 fF
+     - 12.59, 12.61, 12.61, 12.59 fF
    * - early trim nodes of lo0 to lo3
-     - 7.02, 7.05, 7.05, 7.02 fF
+     - 9.88, 9.89, 9.89, 9.88 fF
    * - master q and qb, slave q and qb
-     - 43.69, 44.28, 44.67, 43.21 fF
+     - 43.80, 44.27, 44.65, 43.19 fF
    * - ck, ckb
-     - 41.69, 42.44 fF
+     - 41.63, 42.40 fF
 
-The mirror makes the outer slices equal and the inner slices equal, and the buses agree within 0.2 fF.
+The mirror makes the outer slices equal and the inner slices equal, and the buses agree within 0.3 fF.
 The latch nodes differ by up to 1.5 fF, although each latch's pair sums to 88 fF, so the master and the slave load the divider alike.
 A redraw of the divider should bring the four nodes closer.
 
@@ -312,17 +384,17 @@ The row phase_duty holds each phase's high time at VDD/2 within 22 to 25% of the
      - slow
      - fast
    * - phase duty at VDD/2, four phases
-     - 23.47 to 24.44%
-     - 22.69 to 24.20%
-     - 23.63 to 24.66%
+     - 23.48 to 24.38%
+     - 22.92 to 24.73%
+     - 23.37 to 24.37%
    * - width above vcm + Vt, four phases
-     - 22.88 to 23.85%
-     - 20.10 to 21.66%
-     - 23.90 to 24.94%
+     - 22.89 to 23.79%
+     - 20.33 to 22.13%
+     - 23.65 to 24.64%
    * - smallest gap
-     - 9.8 ps
-     - 14.5 ps
-     - 8.2 ps
+     - 9.5 ps
+     - 11.0 ps
+     - 10.6 ps
 
 Clock generator in the receiver
 -------------------------------
@@ -385,5 +457,19 @@ Each plate also carries 4.4 (bit 0) to 9.6 fF (bit 3) of wiring in all, against 
 To separate the two, every coupling capacitor of a plate was moved to vss in a copy of the extracted netlist, and codes 0, 1, 7 and 8 were run again at tt (plain ngspice on the run folder of the bench).
 The steps then rise monotonically but are small and far from binary: 0.95 ps for bit 0, 9.2 ps at code 7 and 14.5 ps at code 8.
 The couplings make the steps non-monotonic, and the wiring to ground shrinks them.
-The bank must be redrawn with short plate connections (each switch under its own units, with no Metal5 past another bit's plate and no switching wire beside it), and then checked on the extracted clkgen at every corner.
+The bank was then redrawn as the section on the trim banks above describes, with each switch under its own plate, a vss shield between plates and no switching wire under them.
+On that drawing, with the fingers merged (``signoff sim signoff/quirnel.toml clkgen --corner tt``, 2026-12-23, 6.0 minutes of one core), the clkgen bench gives at tt:
+
+- phase duty 23.33 to 24.24% at mid code, and the smallest gap 11.02 ps;
+- trim steps of 2.14 to 2.45 ps (mean 2.27 ps), neighbouring steps within 9.2%;
+- width at codes 0 and 15 less the width at mid code, -1.33 and +1.65 ps, and every pulse at 102.1% of its rail;
+- edge weights 0.739 to 0.743, against 0.8;
+- n_max = 2, with a gap of 1.77 ps at that pair and -2.72 ps at a difference of 3;
+- I-pair less Q-pair width -2.73, -0.32 and +2.09 ps at 49.5, 50 and 50.5% clk2x duty;
+- divider start within 0.84 LO cycles;
+- vddlo power 10.29 mW at fLO 0.9 GHz.
+
+Every clock row is then met at tt.
+The extracted netlist holds 362 nmos, 238 pmos, 165 MIM units, 20 rppd and 1,791 wiring capacitors, and 126 nmos and 90 pmos once merged.
+The slow and fast corners come from the CI run that the README names.
 

@@ -213,8 +213,6 @@ def draw_swbank(layout):
 
 SCHEMATIC = os.path.join(ROOT, "circuits", "clkgen.sp")
 FINGERS = {
-    ("clkgen_bank", "xs3", "n"): 2,  # one shared drain strip, the drain area of eight 0.5 um fingers
-    ("clkgen_bank", "xs2", "n"): 2,
     ("clkgen_phase", "xgs", "n"): 2,
     ("clkgen_phase", "xd2", "n"): 4,  # 4 um fingers
     ("clkgen_phase", "xd2", "p"): 4,
@@ -395,15 +393,17 @@ def wire(drawing, layer, points, width=0.3):
 
 
 # TRIM LINE
-# One clkgen_line, and for the late line of a phase its gap units as well. Switch row at the bottom,
-# then the drive, receive and sharpening inverters, then the MIM units with the two rppd beside
-# them. The bank's bottom plates rise from the switches on Metal5. Signals leave on Metal3 tracks
-# that run the height of the slice, so the two lines stack.
+# One clkgen_line, and for the late line of a phase its gap units as well. The drive, receive and
+# sharpening inverters at the bottom, then the bank as one column of blocks, one for each bit, with
+# the two rppd beside it. Signals pass on Metal3 tracks at the left of the slice, so the two lines
+# stack and no Metal3 or Metal4 runs under a bottom plate.
 
-UNIT = 2.6  # MIM unit pitch, bottom plates of different bits 0.25 um apart
-ARRAY_X = -5.4
+UNIT = 1.85           # MIM pitch inside a block
+BANK_X = -1.6         # left unit of the column, the right one at BANK_X + UNIT
+PLATE_MARGIN = 0.6    # MIM.c
+BLOCK_GAP = 2.3       # plate to plate, with the vss shield and its substrate bar in the middle
 LINE_RIGHT = 7.6
-SLICE_STRAP = 7.5  # vss strap on the left, vdd on the right
+SLICE_STRAP = 7.5     # vss strap on the left, vdd on the right
 
 
 def unit_size():
@@ -411,119 +411,147 @@ def unit_size():
     return microns(params["w"]), microns(params["l"])
 
 
+def draw_block(drawing, bar, units, switch, gate, below=None):
+    """Units over a plate of their own, with their switch under the plate's left margin.
+
+    bar is the top of the substrate bar below the block, and below the top of the plate under it
+    when both belong to one bit. Returns the plate's top and the switch.
+    """
+    unit_w, unit_l = unit_size()
+    rows = (units + 1) // 2
+    bottom = bar + 0.65
+    left = BANK_X - PLATE_MARGIN
+    right = BANK_X + UNIT + unit_w + PLATE_MARGIN
+    top = bottom + 2 * PLATE_MARGIN + (rows - 1) * UNIT + unit_l
+    for index in range(units):
+        x = BANK_X + UNIT * (index % 2)
+        y = bottom + PLATE_MARGIN + UNIT * (index // 2)
+        drawing.pcell("cmim", {"w": f"{unit_w:g}u", "l": f"{unit_l:g}u"}, x, y)
+    drawing.box(METAL5, left, bottom, right, top)
+
+    # switch, its drain straight up to the plate beside the lowest unit
+    finger, fingers = switch
+    G = bar + 0.5 + finger + 0.8
+    stack_x = BANK_X - PLATE_MARGIN / 2
+    column = Column(drawing, stack_x - span(fingers) / 2, G, n=switch, vss=bar)
+    drawing.via(stack_x, G - 0.25, "Metal2", "Metal5")
+    if below is not None:
+        drawing.via(stack_x, below - 0.3, "Metal4", "Metal5")
+        drawing.box(METAL4, stack_x - 0.15, below - 0.3, stack_x + 0.15, G - 0.25)
+    if gate is not None:
+        drawing.via(gate, column.pad[1], "Metal2", "Metal3")
+        wire(drawing, METAL2, [(gate, column.pad[1]), column.pad])
+    return top, column
+
+
+def substrate_bar(drawing, y, shield):
+    """vss bar on Metal1 with its ptap, centred on y, and over it the Metal5 shield between two blocks."""
+    drawing.box(METAL1, -LINE_RIGHT, y - 0.5, BANK_X + UNIT + unit_size()[0] + PLATE_MARGIN + 1.0, y + 0.5)
+    drawing.pcell("ptap1", {"w": "9u", "l": "1u"}, -7.0, y - 0.5)
+    drawing.via(-SLICE_STRAP, y, "Metal1", "Metal3", 1, 2)
+    if shield:
+        left = BANK_X - PLATE_MARGIN
+        right = BANK_X + UNIT + unit_size()[0] + PLATE_MARGIN
+        drawing.box(METAL5, left - 0.3, y - 0.15, right + 0.3, y + 0.15)
+        drawing.via(right + 0.1, y, "Metal1", "Metal5")
+    return y + 0.5
+
+
 def draw_line(layout, name, gap, tracks):
     cell = layout.create_cell(name)
     drawing = Drawing(layout, cell)
-    pins = {}
-
-    # SWITCH ROW
-    # bit 3 on the left under its eight units, bit 0 on the right, where its plate is reached from the side
-    # Each switch is centred under its bit's units, bit 0 at the right edge of the array.
+    pins = dict(tracks["trims"])
     unit_w, unit_l = unit_size()
-    ax = ARRAY_X
-    centres = {"t3": ax + UNIT + 0.6, "t2": ax + 2 * UNIT + unit_w / 2, "t1": ax + 3 * UNIT + unit_w / 2,
-               "t0": ax + 3 * UNIT + unit_w + 1.5}
-    switches = [("xs3", "t3"), ("xs2", "t2"), ("xs1", "t1"), ("xs0", "t0")]
-    sizes = [device("clkgen_bank", instance) for instance, _ in switches]
-    G = 1.0 + 1.2 + max(size[0] for size in sizes)
-    vss, _ = rails(drawing, -LINE_RIGHT, LINE_RIGHT, G, max(size[0] for size in sizes))
-    columns = {}
-    for (instance, trim), size in zip(switches, sizes):
-        column = Column(drawing, centres[trim] - span(size[1]) / 2, G, n=size, vss=vss)
-        columns[trim] = column
-        pins[trim] = column.pad[0]
-        drawing.via(*column.pad, "Metal2", "Metal3")
-    switch_top = G + 0.71
 
     # PAIR ROW
+    base = 0.5
     drive_n, drive_p = inverter("clkgen_line", "xdrive")
     rx_n, rx_p = inverter("clkgen_line", "xrx")
     sharp_n, sharp_p = inverter("clkgen_line", "xsharp")
-    gap_switch = device("clkgen_phase", "xgs")
-    n_top = max(drive_n[0], rx_n[0], sharp_n[0], gap_switch[0])
+    n_top = max(drive_n[0], rx_n[0], sharp_n[0])
     p_top = max(drive_p[0], rx_p[0], sharp_p[0])
-    G2 = switch_top + 0.5 + 1.0 + 1.2 + n_top
+    G2 = base + 0.5 + 1.0 + 1.2 + n_top
     vss2, vdd2 = rails(drawing, -LINE_RIGHT, LINE_RIGHT, G2, n_top, p_top)
     well(drawing, -8.0, 8.0, G2, vdd2)
-    if gap:
-        gs = Column(drawing, -6.4, G2, n=gap_switch, vss=vss2)
-        drawing.box(METAL2, gs.pad[0] - 0.1, gs.pad[1], gs.pad[0] + 0.1, vdd2 + 0.5)  # gate on vdd
-        drawing.via(gs.pad[0], vdd2 + 0.5, "Metal1", "Metal2")
     drive = Column(drawing, 0.5, G2, n=drive_n, p=drive_p, vss=vss2, vdd=vdd2)
     rx = Column(drawing, drive.right + 1.0, G2, n=rx_n, p=rx_p, vss=vss2, vdd=vdd2)
     sharp = Column(drawing, rx.right + 1.0, G2, n=sharp_n, p=sharp_p, vss=vss2, vdd=vdd2)
     jumper(drawing, rx, sharp)
-    for y in (vss - 0.5, vss2 - 0.5):
-        drawing.via(-SLICE_STRAP, y, "Metal1", "Metal3", 1, 2)
+    drawing.via(-SLICE_STRAP, vss2 - 0.5, "Metal1", "Metal3", 1, 2)
     drawing.via(SLICE_STRAP, vdd2 + 0.5, "Metal1", "Metal3", 1, 2)
 
-    # MIM UNITS
-    # Bits by rectangles of units (column, row, last column, last row). The top plates are one
-    # TopMetal1 sheet, the trim node.
-    ay = vdd2 + 2.1
-    groups = [((0, 0, 1, 3), 8), ((2, 0, 2, 3), 4), ((3, 0, 3, 1), 2), ((3, 2, 3, 2), 1)]  # bits 3 to 0
+    # BANK
+    # Blocks from the bottom up: the gap units on the late line, then bits 3 to 0 in cells of two
+    # units, each with its own plate and a switch of two 0.5 um fingers under it, and bit 0 as half
+    # a cell. Every unit of bits 1 to 3 then sees the same plate, switch and shields, so the bits
+    # weigh 1, 2, 4 and 8 with their wiring. A vss shield on Metal5 separates every two plates, and
+    # the cells of one bit join on Metal4 under it.
+    blocks = [(11, device("clkgen_phase", "xgs"), None)] if gap else []
+    for bit in (3, 2, 1, 0):
+        params = SIZES[("clkgen_bank", "xs%d" % bit)]
+        cells = max(1, 2 ** bit // 2)
+        fingers = int(params.get("ng", "1"))
+        finger = round(microns(params["w"]) / fingers, 4)
+        for _ in range(cells):
+            blocks.append((min(2, 2 ** bit), (finger, fingers // cells), "t%d" % bit))
+    bar = substrate_bar(drawing, vdd2 + 2.5, True)
+    columns = {}
+    first_mim = bar + 0.65 + PLATE_MARGIN
+    for index, (units, switch, trim) in enumerate(blocks):
+        below = top if index and trim is not None and blocks[index - 1][2] == trim else None
+        top, column = draw_block(drawing, bar, units, switch, pins.get(trim), below)
+        columns[trim] = column
+        if index < len(blocks) - 1:
+            bar = substrate_bar(drawing, top + BLOCK_GAP / 2, True)
     if gap:
-        groups.append(((0, 4, 3, 6), 11))
-    rows = 7 if gap else 4
-    for (c1, r1, c2, r2), count in groups:
-        places = [(c, r) for r in range(r1, r2 + 1) for c in range(c1, c2 + 1)][:count]
-        for c, r in places:
-            drawing.pcell("cmim", {"w": f"{unit_w:g}u", "l": f"{unit_l:g}u"}, ax + UNIT * c, ay + UNIT * r)
-        drawing.box(METAL5, ax + UNIT * c1 - 0.6, ay + UNIT * r1 - 0.6, ax + UNIT * c2 + unit_w + 0.6, ay + UNIT * r2 + unit_l + 0.6)
-    sheet_top = ay + UNIT * (rows - 1) + unit_l + 0.06
-    drawing.box(TOPMETAL1, ax - 0.06, ay - 0.06, ax + UNIT * 3 + unit_w + 0.06, sheet_top)
-
-    # bottom plates up from the switch drains
-    for trim, bit in (("t3", "b3"), ("t2", "b2"), ("t1", "b1")):
-        column = columns[trim]
-        x = (column.nband[0] + column.nband[2]) / 2
-        drawing.via(x, G - 0.25, "Metal2", "Metal5", 2, 2)
-        drawing.box(METAL5, x - 0.3, G - 0.25, x + 0.3, ay)
-    column = columns["t0"]
-    x0 = (column.nband[0] + column.nband[2]) / 2
-    drawing.via(x0, G - 0.25, "Metal2", "Metal5", 2, 2)
-    b0_y = ay + UNIT * 2 + unit_l / 2
-    wire(drawing, METAL5, [(x0, G - 0.25), (x0, b0_y), (ax + UNIT * 3 + unit_w, b0_y)], 0.6)
-    if gap:
-        drawing.via(-6.0, G2 - 0.25, "Metal2", "Metal5", 2, 2)
-        plate_y = ay + UNIT * 4 + unit_l / 2
-        wire(drawing, METAL5, [(-6.0, G2 - 0.25), (-6.8, G2 - 0.25), (-6.8, plate_y), (ax, plate_y)], 0.7)
+        # gap switch gate down to the vdd rail
+        pad = columns[None].pad
+        drawing.box(METAL2, pad[0] - 0.1, vdd2 + 0.5, pad[0] + 0.1, pad[1])
+        drawing.via(pad[0], vdd2 + 0.5, "Metal1", "Metal2")
+    last_mim = top - PLATE_MARGIN
+    sheet_top = last_mim + 0.06
+    drawing.box(TOPMETAL1, BANK_X - 0.06, first_mim - 0.06, BANK_X + UNIT + unit_w + 0.06, sheet_top)
 
     # RESISTORS
-    # r1 from the driver and r2 to the receiver, both ending on the trim node at the top.
+    # r1 from the driver low beside the bank, so the driver node stays clear of the plates, and r2
+    # to the receiver, both ending on the trim node.
     r1_w, r1_l = dimensions("clkgen_line", "xr1")
     r2_w, r2_l = dimensions("clkgen_line", "xr2")
     r2_x = 6.6
     r1_x = r2_x - 0.9 - r1_w  # SalBlock 0.5 um apart
-    node_y = max(sheet_top - 1.2, ay + r2_l + 0.6)
-    drawing.pcell("rppd", {"w": f"{r1_w:g}u", "l": f"{r1_l:g}u", "b": "0"}, r1_x, node_y - r1_l)
+    route = vdd2 + 1.1
+    node_y = max(sheet_top - 1.2, route + r2_l + 1.0)
+    r1_bottom = vdd2 + 2.22
+    r1_head = r1_bottom + r1_l + 0.56
+    drawing.pcell("rppd", {"w": f"{r1_w:g}u", "l": f"{r1_l:g}u", "b": "0"}, r1_x, r1_bottom + 0.28)
     drawing.pcell("rppd", {"w": f"{r2_w:g}u", "l": f"{r2_l:g}u", "b": "0"}, r2_x, node_y - r2_l)
     top_head = node_y + 0.28
-    for x, w in ((r1_x, r1_w), (r2_x, r2_w)):
-        drawing.via(x + w / 2, top_head, "Metal1", "TopMetal1")
-    drawing.box(TOPMETAL1, ax + UNIT * 3 - 0.5, ay - 0.06, ax + UNIT * 3 + unit_w + 0.06, top_head + 0.82)
-    drawing.box(TOPMETAL1, ax + UNIT * 3 - 0.5, top_head - 0.82, r2_x + r2_w / 2 + 0.82, top_head + 0.82)
-    height = top_head + 1.2
+    drawing.via(r1_x + r1_w / 2, r1_head, "Metal1", "TopMetal1")
+    drawing.via(r2_x + r2_w / 2, top_head, "Metal1", "TopMetal1")
+    sheet_right = BANK_X + UNIT + unit_w + 0.06
+    drawing.box(TOPMETAL1, sheet_right - 1.71, first_mim - 0.06, sheet_right, max(sheet_top, top_head + 0.82))
+    drawing.box(TOPMETAL1, sheet_right - 1.71, top_head - 0.82, r2_x + r2_w / 2 + 0.82, top_head + 0.82)
+    drawing.box(TOPMETAL1, sheet_right - 1.71, r1_head - 0.82, r1_x + r1_w / 2 + 0.82, r1_head + 0.82)
+    height = max(top_head + 1.2, sheet_top + 0.6)
 
-    # drive to r1, r2 to the receiver
-    r1_bottom = node_y - r1_l - 0.28
+    # drive to r1 over the pair row, r2 to the receiver on Metal2 above it
     drive_x = drive.x + 0.5
     drawing.via(drive_x, G2 + 1.0, "Metal2", "Metal4")
     drawing.via(r1_x + r1_w / 2, r1_bottom, "Metal1", "Metal4")
-    wire(drawing, METAL4, [(drive_x, G2 + 1.0), (drive_x, r1_bottom), (r1_x + r1_w / 2, r1_bottom)])
+    wire(drawing, METAL4, [(drive_x, G2 + 1.0), (drive_x, route + 0.8), (r1_x + r1_w / 2, route + 0.8),
+                           (r1_x + r1_w / 2, r1_bottom)])
     r2_bottom = node_y - r2_l - 0.28
-    drawing.via(r2_x + r2_w / 2, r2_bottom, "Metal1", "Metal4")
-    drawing.via(*rx.pad, "Metal2", "Metal4")
-    wire(drawing, METAL4, [(r2_x + r2_w / 2, r2_bottom), (r2_x + r2_w / 2, ay - 1.0), (rx.pad[0], ay - 1.0), rx.pad])
+    drawing.via(r2_x + r2_w / 2, r2_bottom, "Metal1", "Metal2")
+    wire(drawing, METAL2, [(r2_x + r2_w / 2, r2_bottom), (r2_x + r2_w / 2, route), (rx.pad[0], route), rx.pad])
 
     # TRACKS
-    # trims and en pass through; the input drops to the bottom edge after a Metal4 jog over the
-    # switch row, and the output rises from the sharpening inverter.
+    # trims and en pass through; the input drops to the bottom edge after a Metal4 jog under the
+    # pair row, and the output rises from the sharpening inverter.
     for trim in ("t0", "t1", "t2", "t3"):
         top = height if tracks["through"] else columns[trim].pad[1]
         wire(drawing, METAL3, [(pins[trim], 0), (pins[trim], top)])
     wire(drawing, METAL3, [(tracks["en"], 0), (tracks["en"], height)])
-    jog = switch_top + 1.0
+    jog = base + 1.0
     drawing.via(*drive.pad, "Metal2", "Metal3")
     drawing.via(drive.pad[0], jog, "Metal3", "Metal4")
     drawing.via(tracks["in"], jog, "Metal3", "Metal4")
@@ -534,9 +562,9 @@ def draw_line(layout, name, gap, tracks):
     drawing.via(out, G2 + 1.0, "Metal2", "Metal3")
     wire(drawing, METAL3, [(out, G2 + 1.0), (out, height)])
     if "pass" in tracks:
-        # The other line's output moves over to this line's bit-2 track, free above its switch.
-        low, high = tracks["pass"][0], pins[tracks["pass"][1]]
-        level = switch_top + 0.4
+        # The other line's output moves over to the track that the early input leaves free.
+        low, high = tracks["pass"]
+        level = base + 0.4
         drawing.via(low, level, "Metal3", "Metal4")
         drawing.via(high, level, "Metal3", "Metal4")
         wire(drawing, METAL3, [(low, 0), (low, level)])
@@ -548,10 +576,11 @@ def draw_line(layout, name, gap, tracks):
 
 
 # PHASE SLICE
-# Late line at the bottom, early line over it, then the turn inverter, the NAND3 and the first
+# Early line at the bottom, late line over it, then the turn inverter, the NAND3 and the first
 # driver, and the last two drivers at the top edge, where the phase line leaves on TopMetal2.
 
-TRIM_IN_LATE, TRIM_IN_EARLY, TRACK_EN = -1.35, -5.0, -4.0
+TRIM_IN_EARLY, TRACK_EN, TRIM_IN_LATE = -6.8, -6.2, -5.6  # the early output climbs the late line on TRIM_IN_EARLY
+TRIMS = {"t3": -5.0, "t2": -4.4, "t1": -3.8, "t0": -3.2}
 OUT_X = 6.2
 LINE_VIAS = 8            # Via2 to Via4 of the phase line stack, columns and rows
 LINE_TOP_VIAS = (6, 6, 3, 3)
@@ -566,10 +595,10 @@ def draw_phase(layout):
     # wiring on its trim node than the early one.
     early, early_height, pins = draw_line(layout, "clkgen_line_early", False,
                                           {"through": True, "en": TRACK_EN, "in": TRIM_IN_EARLY, "out": OUT_X,
-                                           "below": TRIM_IN_LATE})
+                                           "below": TRIM_IN_LATE, "trims": TRIMS})
     late, late_height, _ = draw_line(layout, "clkgen_line_late", True,
                                      {"through": False, "en": TRACK_EN, "in": TRIM_IN_LATE, "out": OUT_X,
-                                      "pass": (OUT_X, "t2")})
+                                      "pass": (OUT_X, TRIM_IN_EARLY), "trims": TRIMS})
     drawing.place(early, 0, 0)
     drawing.place(late, 0, early_height)
     top = early_height + late_height
@@ -596,7 +625,7 @@ def draw_phase(layout):
     drawing.via(SLICE_STRAP, vdd + 0.5, "Metal1", "Metal3", 1, 2)
 
     # inputs from the lines and en, each turning onto Metal4 under the row
-    aside = pins["t2"]
+    aside = TRIM_IN_EARLY
     for x, level, pad in ((aside, top + 0.5, turn.pad), (OUT_X, top + 1.2, late_in.pad), (TRACK_EN, top + 1.9, enable.pad)):
         wire(drawing, METAL3, [(x, top), (x, level)])
         drawing.via(x, level, "Metal3", "Metal4")
@@ -1012,7 +1041,7 @@ def draw_buses(drawing, bus_top, outputs, height, pins, divider_bottom):
     bus = {net: bus_top - BUS_PITCH * index for index, net in enumerate(BUS_ORDER)}
     shields = [bus_top + BUS_PITCH * (0.5 - index) for index in range(len(BUS_ORDER) + 1)]
     en_y = bus_top - BUS_PITCH * len(BUS_ORDER)
-    reach = COLUMNS[-1] + 6.0
+    reach = COLUMNS[-1] + 7.3
     floor = bus[BUS_ORDER[-1]]
     for net, y in bus.items():
         drawing.box(METAL4, -reach, y - 0.3, reach, y + 0.3)
