@@ -78,7 +78,7 @@ xc10 node bottom cap_cmim w=1.15u l=1.15u
 * receiver's slope-dependent delay stays out of the step.
 .subckt clkgen_line in out node t0 t1 t2 t3 vdd vss
 xdrive in drive vdd vss clkgen_inv wn=12u wp=24u ng=4    ; on-resistance near a tenth of the rppd
-xr1 drive node vss rppd w=1u l=3.75u b=0      ; 1.0 kohm, about 2.5 ps a unit
+xr1 drive node vss rppd w=1u l=4.1u b=0       ; 1.09 kohm, about 2.4 ps a unit at tt with the wiring
 xbank node t0 t1 t2 t3 vss clkgen_bank
 xr2 node slope vss rppd w=0.5u l=15u b=0     ; 7.8 kohm into the receiver's gate
 xrx slope rx vdd vss clkgen_inv wn=2u wp=4u    ; small gate on the slope node

@@ -471,5 +471,60 @@ On that drawing, with the fingers merged (``signoff sim signoff/quirnel.toml clk
 
 Every clock row is then met at tt.
 The extracted netlist holds 362 nmos, 238 pmos, 165 MIM units, 20 rppd and 1,791 wiring capacitors, and 126 nmos and 90 pmos once merged.
-The slow and fast corners come from the CI run that the README names.
+
+At fast the same drawing met every clock row too, but its smallest step was 1.72 ps against the 1.7 ps row, and the mean step was 1.80 ps at fast and 2.99 ps at slow, 31% under and 15% over the plan's 2.6 ps.
+A switched-off unit sits in series with its plate's wiring to vss, which raises its off-state capacitance, so the extracted step is about 10% below the schematic's (2.27 against 2.51 ps mean at tt).
+r1 went from 1.0 to 1.09 kohm (3.75 to 4.1 um) to centre the step again, and the clkgen bench on the extracted cell gave (``signoff sim signoff/quirnel.toml clkgen``, one corner a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow, 1.0 kohm
+     - slow, 1.09 kohm
+     - fast, 1.0 kohm
+     - fast, 1.09 kohm
+   * - step min / mean / max
+     - 2.77 / 2.99 / 3.34 ps
+     - 2.88 / 3.17 / 3.52 ps
+     - 1.72 / 1.80 / 1.95 ps
+     - 1.82 / 1.92 / 2.05 ps
+   * - neighbouring steps differ by
+     - 13.2%
+     - 12.3%
+     - 8.7%
+     - 7.2%
+   * - phase duty min / max
+     - 22.96 / 24.42%
+     - 22.68 / 24.18%
+     - 23.27 / 24.28%
+     - 23.09 / 24.11%
+   * - smallest gap
+     - 12.1 ps
+     - 14.6 ps
+     - 11.6 ps
+     - 13.4 ps
+   * - width at codes 0 and 15 less mid code
+     - -1.58 / +2.62 ps
+     - -2.20 / +3.49 ps
+     - -0.93 / +1.06 ps
+     - -1.13 / +1.20 ps
+   * - n_max / gap at n_max
+     - 1 / 6.06 ps
+     - 2 / 1.83 ps
+     - 3 / 0.70 ps
+     - 3 / 1.79 ps
+   * - weakest edge weight
+     - 0.37
+     - 0.37
+     - 0.89
+     - 0.88
+   * - vddlo power at fLO 0.9 GHz
+     - 7.99 mW
+     - 7.98 mW
+     - 13.49 mW
+     - 13.49 mW
+
+The larger r1 slows the trim node, so the width moves more over the codes at slow, because the late line's eleven gap units make its node slower than the early one's.
+The receiver figures at every corner on this netlist come from the CI run that the README names.
 
