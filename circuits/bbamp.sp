@@ -14,11 +14,15 @@ XM3cp d1p bcm vss vss sg13_lv_nmos w=16u l=0.5u ng=8    ; common-mode controlled
 XM3cn d1n bcm vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 
 * LATCH BREAKER
-* With the inputs near vdda the pair is off, and these take the tail current into d1, so the output
-* stage pulls the outputs and, through Rf, the inputs back down. They must outrun XM3f at slow; at
-* 10 um each the second state survives. In normal operation they carry 8% of the tail.
-XMxp d1p vcm tail tail sg13_lv_pmos w=20u l=0.3u ng=4
-XMxn d1n vcm tail tail sg13_lv_pmos w=20u l=0.3u ng=4
+* With the inputs near vdda the pair is off, the outputs and, through Rf, the inputs stay high, and
+* the error amplifier steers all of its tail away from bcm. XMdd then lets trip rise, and XMx pull
+* the outputs down until bcm conducts again. XMx are off in normal operation, and rdyb holds trip
+* low through power-down and start-up, where the clamps set the outputs.
+XMdu trip rdyb vdda vdda sg13_lv_pmos w=0.15u l=2.5u    ; 1.2 to 4.2 uA over the corners
+XMdr trip rdyb vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum size, only holds the gates
+XMdd trip bcm vss vss sg13_lv_nmos w=1u l=0.5u    ; an eighth of XM7a
+XMxp out_p trip vss vss sg13_lv_nmos w=12u l=0.13u ng=4    ; outruns XM4 at every corner
+XMxn out_n trip vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 
 * OUTPUT STAGE
 XMs sw soft vdda vdda sg13_lv_pmos w=320u l=0.13u ng=64    ; opens the loads while rdyb is high, 8 mV drop
@@ -34,10 +38,10 @@ XM2p out_p d1p vss vss sg13_lv_nmos w=112u l=0.5u ng=56
 XM2n out_n d1n vss vss sg13_lv_nmos w=112u l=0.5u ng=56
 
 * MILLER COMPENSATION
-* The zero of Rz (1.6 kohm) and Cc (0.87 pF) sits near 120 MHz, above the loop crossing, and
+* The zero of Rz (2.0 kohm) and Cc (0.87 pF) sits near 90 MHz, at the loop crossing, and
 * takes back the phase of the output pole and of the Rf-Cvg lag in the loop.
-XRzp d1p zp vss rsil w=1u l=230u
-XRzn d1n zn vss rsil w=1u l=230u
+XRzp d1p zp vss rsil w=1u l=290u    ; lowest differential margin at ss_bcs, where rsil is low
+XRzn d1n zn vss rsil w=1u l=290u
 XCcp zp out_p cap_cmim w=24u l=24u
 XCcn zn out_n cap_cmim w=24u l=24u
 
@@ -47,8 +51,8 @@ XRsn fb_n cms vss rppd w=0.5u l=38u
 XCsp fb_p cms cap_cmim w=14u l=14u    ; 0.3 pF, cancels the pole of the sense node
 XCsn fb_n cms cap_cmim w=14u l=14u
 XMet etail ib vdda vdda sg13_lv_pmos w=60u l=0.4u ng=12    ; 100 uA
-XMea bcm cms etail etail sg13_lv_pmos w=40u l=0.3u ng=8
-XMeb eb vcm etail etail sg13_lv_pmos w=40u l=0.3u ng=8
+XMea bcm cms etail etail sg13_lv_pmos w=16u l=0.3u ng=4    ; less gm and gate capacitance on cms than 40 um, for the CM margin
+XMeb eb vcm etail etail sg13_lv_pmos w=16u l=0.3u ng=4
 XM7a bcm bcm vss vss sg13_lv_nmos w=8u l=0.5u ng=4    ; XM3c is 2 of these, which sets the CM loop gain
 XM7b eb eb vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 * XMq puts the drain of XMf where the tail sits (vcm plus a pair Vgs), so XMf and XMt see the same
