@@ -20,7 +20,7 @@ XM3cn d1n bcm vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 * low through power-down and start-up, where the clamps set the outputs.
 XMdu trip ib vdda vdda sg13_lv_pmos w=2.5u l=0.4u    ; 4 uA, a third of what XMdd sinks at balance
 XMdr trip rdyb vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum size, only holds the gates
-XMdd trip bcm vss vss sg13_lv_nmos w=2u l=0.5u    ; a quarter of XM7a, sinks twice the pull-up or more
+XMdd trip bcm vss vss sg13_lv_nmos w=2u l=0.5u    ; a quarter of XM7a
 XMxp out_p trip vss vss sg13_lv_nmos w=12u l=0.13u ng=4    ; outruns XM4 at every corner
 XMxn out_n trip vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 

@@ -137,11 +137,74 @@ Amplifier second state and the latch breaker
 
 The start-up clamps keep each bbamp out of its second stable state during a normal start, but the state itself remained, and the loop-gain bench found it from an operating point with the real vcm.
 With the inputs near vdda the PMOS pair is off, no current reaches d1, the output stage pulls the outputs high and Rf holds the inputs there.
-We added a pair of PMOS devices (XMx, 20u/0.3u a side) on the tail with their gates on vcm.
-When the inputs rise above vcm they take the tail current into d1, the output stage pulls down, and the loop returns to its working state.
-At 10 um a side the second state survived at slow, 15 um removed it, and 20 um is used.
-In normal operation they carry about 8% of the tail and add their drain noise to d1.
-Started from the latched state, Newton's method now reaches the working point at tt, slow and fast (ota_loop decks, schematic).
+
+The first breaker was a pair of PMOS devices on the tail with their gates on vcm (XMx, 20u/0.3u a side), which took the tail current into d1 once the inputs rose above vcm.
+At 10 um a side the state survived at slow, and 20 um removed it at tt, slow and fast, but not at 1.08 V and 85 C (see the corner crossings below).
+In normal operation those devices carried about 8% of the tail.
+
+The breaker now senses the state in the common-mode error amplifier and acts on the outputs.
+In the second state the outputs sit far above vcm, so XMea is off and bcm carries no current.
+XMdd, a quarter of XM7a, can sink about three times the 4 uA of XMdu while XM7a carries its working share, so trip stays near ground in normal operation.
+Once the current in XM7a falls below about a third of that share, XMdu pulls trip up and XMx (12u/0.13u a side) pull the outputs down until the error amplifier conducts again.
+XMdu is mirrored from ib, so the ratio holds over the corners.
+XMx take nothing from the tail, and rdyb holds trip low during power-down and start-up, when the clamps set the outputs.
+
+Each ota_loop deck was also run in plain ngspice with every virtual ground and output held at vdda less 10 mV by ``.ic`` through the operating point and let go at t = 0 (both amplifiers, phases 0 and 1, no load and full load, 3 us, commit 58ad820).
+Every amplifier leaves the state at every corner and crossing.
+The amplifier on the held kernel phase must also discharge the 1 nF rf block through Rf, so its virtual ground falls slowest, and the table gives it.
+At ss_hot the breaker holds its outputs near 0.55 V until about 0.8 us, while the pair is still starved by the inputs on the rf block, and then lets go.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - virtual ground at 0.3 us
+     - virtual ground at 3 us
+     - vcm at 3 us
+   * - tt
+     - 0.593 V
+     - 0.288 V
+     - 0.278 V
+   * - slow
+     - 0.448 V
+     - 0.258 V
+     - 0.249 V
+   * - fast
+     - 0.723 V
+     - 0.317 V
+     - 0.306 V
+   * - ss_hot
+     - 0.546 V
+     - 0.283 V
+     - 0.251 V
+   * - ff_cold
+     - 0.595 V
+     - 0.310 V
+     - 0.306 V
+   * - ff_low_hot
+     - 0.599 V
+     - 0.264 V
+     - 0.250 V
+   * - ss_bcs
+     - 0.433 V
+     - 0.254 V
+     - 0.248 V
+   * - ff_wcs
+     - 0.754 V
+     - 0.333 V
+     - 0.308 V
+
+The tail breaker on the same deck stays at 1.048 V with vcm at 0.295 V at ss_hot.
+Three mismatch seeds at ss_hot and at ff_low_hot leave the state in the same way, with the virtual grounds within 70 mV of vcm after 3 us.
+At the working point trip sits at 23 to 56 mV over 40 mismatch draws (five seeds of eight amplifiers) at each of ff_cold, fast, ff_wcs and ss_bcs, so XMx stay off.
+From nodesets at vdda less 10 mV, Newton's method alone reaches the working point at fast, ss_bcs and ff_wcs, and at the other corners ngspice falls back to its transient operating point, which also lands there.
+The tail breaker stays in the second state from the same nodesets at ss_hot.
+
+These attempts failed on the way:
+
+- An NMOS with its gate on cms and its source on vcm, driving PMOS devices from vdda into d1, removed the state at ss_hot and ff_low_hot, but at ss_bcs the amplifier on the kernel stayed at 0.69 V for the whole 3 us, because at -40 C the sense device needs more than the 0.41 V between cms and vcm there.
+- With the breaker armed while en is low, it pulled the outputs, the virtual grounds and the rf block to ground before en rose, so vcm had to charge the rf block from zero under the clamps. The lowest vcm fell to 94.55% at slow, 94.63% at ss_hot and 94.64% at ff_wcs (startup bench, enable edge). rdyb now holds trip low.
+- A fixed pull-up (0.15u/2.5u with its gate on ground) gave 1.2 to 4.2 uA over the corners, so the trip point moved with them. With XMdd at an eighth of XM7a, trip sat at 54 to 146 mV over 16 mismatch draws at ff_cold. With a quarter, the amplifier on the kernel at ss_hot stayed at about 0.56 V for 1.5 us before it let go.
 
 Output common mode off vcm
 --------------------------
@@ -155,8 +218,8 @@ Loop margins
 ------------
 
 The amplifier drives Rf (0.9 kohm) with Cf (6 pF) into Cvg, and the output pole with 2 pF of load is close to the crossing.
-A Miller zero of Rz = 1.6 kohm and Cc = 0.87 pF near 120 MHz takes back that phase, and 0.3 pF across each common-mode sense resistor cancels the pole of the sense node.
-The worst differential state is the amplifier that does not see the kernel, with the full load, and the full load costs about 6 degrees against no load.
+A Miller zero of Rz = 2.0 kohm and Cc = 0.87 pF near 90 MHz takes back that phase, and 0.3 pF across each common-mode sense resistor cancels the pole of the sense node.
+The worst differential state is the amplifier that does not see the kernel, mostly with the full load, which costs up to 8 degrees against no load (at ff_wcs the state without load is the worst).
 
 .. list-table::
    :header-rows: 1
@@ -167,25 +230,102 @@ The worst differential state is the amplifier that does not see the kernel, with
      - unity-gain frequency
      - DC loop gain
    * - tt
-     - 70.4
-     - 70.7
-     - 99.9 MHz
-     - 44.5 dB
+     - 71.1
+     - 82.7
+     - 118.6 MHz
+     - 45.1 dB
    * - slow
-     - 64.2
-     - 72.7
-     - 70.1 MHz
-     - 45.7 dB
+     - 68.3
+     - 83.8
+     - 79.0 MHz
+     - 46.2 dB
    * - fast
-     - 70.5
-     - 64.7
-     - 131.6 MHz
-     - 43.1 dB
+     - 68.4
+     - 76.1
+     - 156.9 MHz
+     - 43.7 dB
+   * - ss_hot
+     - 75.5
+     - 87.6
+     - 89.8 MHz
+     - 42.8 dB
+   * - ff_cold
+     - 65.4
+     - 77.2
+     - 150.2 MHz
+     - 46.9 dB
+   * - ff_low_hot
+     - 71.0
+     - 80.3
+     - 124.4 MHz
+     - 41.6 dB
+   * - ss_bcs
+     - 59.1
+     - 76.2
+     - 99.6 MHz
+     - 45.9 dB
+   * - ff_wcs
+     - 67.0
+     - 73.0
+     - 174.6 MHz
+     - 44.2 dB
 
-These come from the ota_loop bench (schematic, ``signoff sim`` at each corner, worst of both amplifiers, four phases and both loads).
-The gain-bandwidth of the open amplifier is about 500 MHz at tt (370 MHz at slow, 630 MHz at fast), short of the 600 MHz target, from ``|A| f`` at 30 MHz in an open-loop deck outside the benches.
-Raising it costs common-mode margin.
+These come from the ota_loop bench (schematic, ``signoff sim`` at each corner, ``benches/crossings.toml`` for the crossings, commit 58ad820), worst of both amplifiers, four phases and both loads.
+The gain margins from the same records are 20.4 dB or more in the differential loop and 12.5 dB or more in the common-mode loop (ff_wcs).
+The gain-bandwidth of the open amplifier was about 500 MHz at tt (370 MHz at slow, 630 MHz at fast) before the rework below, short of the 600 MHz target, from ``|A| f`` at 30 MHz in an open-loop deck outside the benches, and it has not been measured again.
+The pair's transconductance has since risen from 5.25 to 5.54 mS at tt, because the tail breaker no longer takes its share.
 The amplifier's power follows the bias current, which the constant-gm reference sets to 29, 50 and 77 uA at slow, tt and fast, so it draws 1.5, 3.0 and 5.1 mW.
+
+Margins with the new breaker
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the tail breaker removed and nothing else changed, the differential margin at ss_bcs was 55.6 degrees (ota_loop, ``signoff sim``).
+That crossing is the worst, because the bcs corner of rsil shortens Rz while ss leaves the second stage slow, so the zero does the least there.
+A longer Rz raises that margin, but the common-mode loop shares Rz and Cc, crosses at 130 to 180 MHz at ff_wcs and loses margin there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rz length
+     - error pair
+     - pm_deg at ss_bcs
+     - cm_pm_deg at ff_wcs
+     - lowest pm_deg / cm_pm_deg over the eight corners
+   * - 230 um
+     - 40 um
+     - 55.6
+     - 64.8
+     - 55.6 / 63.7
+   * - 270 um
+     - 40 um
+     - 58.0
+     - 53.3
+     - 58.0 / 53.3
+   * - 310 um
+     - 40 um
+     - 60.1
+     - 44.4
+     - 60.1 / 44.4
+   * - 290 um
+     - 16 um
+     - 59.1
+     - 73.0
+     - 59.1 / 73.0
+   * - 310 um
+     - 16 um
+     - 60.1
+     - 67.3
+     - 60.1 / 67.3
+   * - 350 um
+     - 16 um
+     - 61.8
+     - 57.8
+     - 60.4 / 57.8
+
+The narrower error pair (XMea and XMeb, 16u/0.3u in place of 40u/0.3u) has 0.54 mS in place of 0.75 mS at tt and less gate capacitance on cms.
+It lowers the common-mode loop gain at low frequency by about 3.3 dB (28.9 to 30.2 dB at tt), and the outputs still settle within 4.6 mV of vcm at every corner (ota_loop operating points).
+Rz = 290 um (2.0 kohm) is used, because it keeps both margins near 60 degrees or above, where 310 um makes the loop crossing at fast jump from 157 to 207 MHz.
+Every row above is an ota_loop run at all eight corners (``signoff sim``) with the breaker on the outputs, the 310 and 350 um rows with an earlier sizing of it, which moves cm_pm_deg by under 0.4 degrees.
 
 Divider stuck in a common-mode state at slow
 --------------------------------------------
@@ -702,11 +842,11 @@ The runs were made with these commands, from the project's root:
 Every locked clock row, the start and worst-pair rows, the start-up and vcm rows and the receiver's gain and 80 MHz rejection rows hold at every crossing.
 The lowest gain is 12.85 dB at ss_hot and the lowest rejection 16.26 dB at ff_cold.
 The power row applies at tt alone, and the ff crossings at 1.32 V draw 21.1 and 22.9 mW.
-The differential margin at ss with bcs passives is 55.4 degrees, within half a degree of its row.
+The differential margin at ss with bcs passives is 55.4 degrees, within half a degree of its row (59.1 degrees since the rework of the breaker and Rz).
 
 These rows and targets are not met at the crossings, and each stands on the pending list:
 
-- the ota_loop margins at ss_hot, which are not measured, because the bench's operating point lands every bbamp in its second state (see below)
+- the ota_loop margins at ss_hot, which are not measured, because the bench's operating point lands every bbamp in its second state (see below, since met)
 - swbank's own path_resistance row (40 to 55 ohm) at four crossings
 - the 14 dB gain target at ss_hot (12.85 dB) and ss_bcs (13.14 dB)
 - the 17 dB rejection target at ff_cold (16.26 dB)
@@ -807,6 +947,10 @@ The breaker then needs its source, the tail, at 1.01 V to carry XM3f's current, 
 The state survives only at 85 C and 1.08 V, where the breaker needs the most gate drive for its current and the supply leaves the least room.
 A breaker twice as wide (XMx 40u/0.3u a side, plain ngspice on the same decks) leaves the state at both crossings, with the inputs at 0.30 V after 2 us at ss_hot, and the ota_loop deck of ss_hot then gives margins of 75.4 and 75.7 degrees, but it takes more of the tail in normal operation and the differential margin at ss_bcs falls from 55.37 to 55.12 degrees (ota_loop deck of that crossing).
 That leaves almost nothing against the 55 degree row, so the breaker was not changed, and the fix needs the breaker and the margin reworked together.
+
+The tail breaker has since been replaced by one on the outputs, and the state is gone at both crossings (see "Amplifier second state and the latch breaker").
+The ota_loop bench at ss_hot now gives 75.5 and 87.6 degrees (``signoff sim``, commit 58ad820).
+At commit 6b919ce, with the tail breaker still in place, the same bench had already reached the working point at ss_hot (75.2 and 75.7 degrees), but the started state still stayed at vdda there, so the bench's operating point alone did not show the fault.
 
 Clock gap at the trim's code difference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

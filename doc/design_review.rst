@@ -50,8 +50,8 @@ No new simulation was run for them, and where a cause was inferred rather than s
    * - 6
      - Each amplifier had a second stable state with its inputs high, which a running LO does not leave.
      - high
-     - Clamps of the virtual grounds and outputs to vcm until the bias is ready, and rf tied to vcm through 20 kohm.
-     - startup bench with every amplifier node starting at vdda (row bbamp_startup). At 1.08 V and 85 C the state is still stable when it is entered (pending).
+     - Clamps of the virtual grounds and outputs to vcm until the bias is ready, rf tied to vcm through 20 kohm, and a latch breaker that pulls the outputs down when the common-mode error amplifier finds them far above vcm.
+     - startup bench with every amplifier node starting at vdda (row bbamp_startup). Started at vdda with the bias running, every amplifier leaves the state at every corner and crossing (plain ngspice, design notes).
    * - 7
      - The CI corners pair wcs with -40 C and bcs with 85 C, which hides the rsil spread. The crossings move the gain by -1.8 and +1.2 dB and the 80 MHz rejection to about 15 dB.
      - medium
