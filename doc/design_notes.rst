@@ -152,7 +152,7 @@ XMx take nothing from the tail, and rdyb holds trip low during power-down and st
 Each ota_loop deck was also run in plain ngspice with every virtual ground and output held at vdda less 10 mV by ``.ic`` through the operating point and let go at t = 0 (both amplifiers, phases 0 and 1, no load and full load, 3 us, commit 58ad820).
 Every amplifier leaves the state at every corner and crossing.
 The amplifier on the held kernel phase must also discharge the 1 nF rf block through Rf, so its virtual ground falls slowest, and the table gives it.
-At ss_hot the breaker holds its outputs near 0.55 V until about 0.8 us, while the pair is still starved by the inputs on the rf block, and then lets go.
+At ss_hot the breaker holds its outputs between 0.50 and 0.55 V until about 0.8 us, while the inputs on the rf block still starve the pair, and then lets go.
 
 .. list-table::
    :header-rows: 1
@@ -194,11 +194,53 @@ At ss_hot the breaker holds its outputs near 0.55 V until about 0.8 us, while th
      - 0.333 V
      - 0.308 V
 
-The tail breaker on the same deck stays at 1.048 V with vcm at 0.295 V at ss_hot.
+With the tail breaker (commit 6b919ce) the same deck stays at 1.048 V with vcm at 0.295 V at ss_hot.
 Three mismatch seeds at ss_hot and at ff_low_hot leave the state in the same way, with the virtual grounds within 70 mV of vcm after 3 us.
 At the working point trip sits at 23 to 56 mV over 40 mismatch draws (five seeds of eight amplifiers) at each of ff_cold, fast, ff_wcs and ss_bcs, so XMx stay off.
-From nodesets at vdda less 10 mV, Newton's method alone reaches the working point at fast, ss_bcs and ff_wcs, and at the other corners ngspice falls back to its transient operating point, which also lands there.
+From nodesets at vdda less 10 mV, the operating point reaches the working point at every corner and crossing, directly or through ngspice's gmin or source stepping, never through its transient fallback.
 The tail breaker stays in the second state from the same nodesets at ss_hot.
+
+The startup bench gives these figures with the new breaker (``signoff sim``, commit 58ad820), against 2.21 to 4.10 us and 95.9 to 97.8% with the tail breaker.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bias start-up
+     - bbamp start-up
+     - lowest vcm under the clamps
+   * - tt
+     - 0.975 us
+     - 2.73 us
+     - 97.0%
+   * - slow
+     - 0.979 us
+     - 4.21 us
+     - 96.0%
+   * - fast
+     - 0.969 us
+     - 2.51 us
+     - 97.3%
+   * - ss_hot
+     - 0.977 us
+     - 3.54 us
+     - 95.9%
+   * - ff_cold
+     - 0.972 us
+     - 2.27 us
+     - 97.2%
+   * - ff_low_hot
+     - 0.973 us
+     - 2.61 us
+     - 97.0%
+   * - ss_bcs
+     - 0.981 us
+     - 3.01 us
+     - 96.5%
+   * - ff_wcs
+     - 0.968 us
+     - 2.57 us
+     - 97.9%
 
 These attempts failed on the way:
 
@@ -326,6 +368,9 @@ The narrower error pair (XMea and XMeb, 16u/0.3u in place of 40u/0.3u) has 0.54 
 It lowers the common-mode loop gain at low frequency by about 3.3 dB (28.9 to 30.2 dB at tt), and the outputs still settle within 4.6 mV of vcm at every corner (ota_loop operating points).
 Rz = 290 um (2.0 kohm) is used, because it keeps both margins near 60 degrees or above, where 310 um makes the loop crossing at fast jump from 157 to 207 MHz.
 Every row above is an ota_loop run at all eight corners (``signoff sim``) with the breaker on the outputs, the 310 and 350 um rows with an earlier sizing of it, which moves cm_pm_deg by under 0.4 degrees.
+
+rx_gain at slow (``signoff sim``, clkgen and swbank extracted) gives 14.00 dB of gain, 25.52 dB of rejection at 80 MHz and 3.066 mW from vdda at commit 58ad820, against 13.99 dB, 25.80 dB and 3.064 mW at commit 6b919ce with the tail breaker.
+The planted fault ``tests/faults/bbamp_short_zero_resistor.patch`` now shortens Rz from 290 to 29 um, and ota_pm still fails with it at tt, slow and fast (50.3, 46.0 and 51.8 degrees, ``signoff sim`` on a patched copy).
 
 Divider stuck in a common-mode state at slow
 --------------------------------------------
