@@ -38,12 +38,12 @@ XM2p out_p d1p vss vss sg13_lv_nmos w=112u l=0.5u ng=56
 XM2n out_n d1n vss vss sg13_lv_nmos w=112u l=0.5u ng=56
 
 * MILLER COMPENSATION
-* The zero of Rz (2.0 kohm) and Cc (0.87 pF) sits near 90 MHz, at the loop crossing, and
+* The zero of Rz (1.6 kohm) and Cc (1.02 pF) sits near 100 MHz, at the loop crossing, and
 * takes back the phase of the output pole and of the Rf-Cvg lag in the loop.
-XRzp d1p zp vss rsil w=1u l=290u    ; lowest differential margin at ss_bcs, where rsil is low
-XRzn d1n zn vss rsil w=1u l=290u
-XCcp zp out_p cap_cmim w=24u l=24u
-XCcn zn out_n cap_cmim w=24u l=24u
+XRzp d1p zp vss rsil w=1u l=230u
+XRzn d1n zn vss rsil w=1u l=230u
+XCcp zp out_p cap_cmim w=26u l=26u    ; for the differential margin at ss_bcs, where rsil and the MIM are low
+XCcn zn out_n cap_cmim w=26u l=26u
 
 * COMMON-MODE FEEDBACK
 XRsp fb_p cms vss rppd w=0.5u l=38u
@@ -51,8 +51,8 @@ XRsn fb_n cms vss rppd w=0.5u l=38u
 XCsp fb_p cms cap_cmim w=14u l=14u    ; 0.3 pF, cancels the pole of the sense node
 XCsn fb_n cms cap_cmim w=14u l=14u
 XMet etail ib vdda vdda sg13_lv_pmos w=60u l=0.4u ng=12    ; 100 uA
-XMea bcm cms etail etail sg13_lv_pmos w=16u l=0.3u ng=4    ; less gm and gate capacitance on cms than 40 um, for the CM margin
-XMeb eb vcm etail etail sg13_lv_pmos w=16u l=0.3u ng=4
+XMea bcm cms etail etail sg13_lv_pmos w=40u l=0.3u ng=8
+XMeb eb vcm etail etail sg13_lv_pmos w=40u l=0.3u ng=8
 XM7a bcm bcm vss vss sg13_lv_nmos w=8u l=0.5u ng=4    ; XM3c is 2 of these, which sets the CM loop gain
 XM7b eb eb vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 * XMq puts the drain of XMf where the tail sits (vcm plus a pair Vgs), so XMf and XMt see the same
