@@ -18,7 +18,7 @@ XM3cn d1n bcm vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 * the error amplifier steers all of its tail away from bcm. XMdd then lets trip rise, and XMx pull
 * the outputs down until bcm conducts again. XMx are off in normal operation, and rdyb holds trip
 * low through power-down and start-up, where the clamps set the outputs.
-XMdu trip ib vdda vdda sg13_lv_pmos w=2.5u l=0.4u    ; 4 uA, a third of what XMdd sinks at balance
+XMdu trip ib vdda vdda sg13_lv_pmos w=2.5u l=0.4u    ; 4.7 uA at tt, a third of what XMdd sinks at balance
 XMdr trip rdyb vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum size, only holds the gates
 XMdd trip bcm vss vss sg13_lv_nmos w=2u l=0.5u    ; a quarter of XM7a
 XMxp out_p trip vss vss sg13_lv_nmos w=12u l=0.13u ng=4    ; outruns XM4 at every corner
@@ -33,7 +33,7 @@ XCd soft vss cap_cmim w=37u l=37u    ; 2 pF
 XM4p out_p ib sw vdda sg13_lv_pmos w=480u l=0.4u ng=96    ; 0.73 mA
 XM4n out_n ib sw vdda sg13_lv_pmos w=480u l=0.4u ng=96
 * XM2 has the length and current density of XM3f, so d1 sits at the voltage of bfix at every corner.
-* The fixed load then mirrors exactly, which keeps the output common mode within 5 mV of vcm.
+* The fixed load then mirrors exactly, which keeps the output common mode within 6 mV of vcm.
 XM2p out_p d1p vss vss sg13_lv_nmos w=112u l=0.5u ng=56
 XM2n out_n d1n vss vss sg13_lv_nmos w=112u l=0.5u ng=56
 
@@ -42,7 +42,7 @@ XM2n out_n d1n vss vss sg13_lv_nmos w=112u l=0.5u ng=56
 * takes back the phase of the output pole and of the Rf-Cvg lag in the loop.
 XRzp d1p zp vss rsil w=1u l=230u
 XRzn d1n zn vss rsil w=1u l=230u
-XCcp zp out_p cap_cmim w=26u l=26u    ; for the differential margin at ss_bcs, where rsil and the MIM are low
+XCcp zp out_p cap_cmim w=26u l=26u    ; for the differential margin at ss_bcs
 XCcn zn out_n cap_cmim w=26u l=26u
 
 * COMMON-MODE FEEDBACK

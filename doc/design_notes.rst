@@ -144,15 +144,15 @@ In normal operation those devices carried about 8% of the tail.
 
 The breaker now senses the state in the common-mode error amplifier and acts on the outputs.
 In the second state the outputs sit far above vcm, so XMea is off and bcm carries no current.
-XMdd, a quarter of XM7a, can sink about three times the 4 uA of XMdu while XM7a carries its working share, so trip stays near ground in normal operation.
+XMdd, a quarter of XM7a, can sink about three times the current of XMdu (4.7 uA at tt) while XM7a carries its working share, so trip stays within 45 mV of ground in normal operation and XMx leak at most 31 nA.
 Once the current in XM7a falls below about a third of that share, XMdu pulls trip up and XMx (12u/0.13u a side) pull the outputs down until the error amplifier conducts again.
 XMdu is mirrored from ib, so the ratio holds over the corners.
 XMx take nothing from the tail, and rdyb holds trip low during power-down and start-up, when the clamps set the outputs.
 
-Each ota_loop deck was also run in plain ngspice with every virtual ground and output held at vdda less 10 mV by ``.ic`` through the operating point and let go at t = 0 (both amplifiers, phases 0 and 1, no load and full load, 3 us, commit 58ad820).
+Each ota_loop deck was also run in plain ngspice with every virtual ground and output held at vdda less 10 mV by ``.ic`` through the operating point and let go at t = 0 (both amplifiers, phases 0 and 1, no load and full load, 3 us, commit cd91c6c).
 Every amplifier leaves the state at every corner and crossing.
 The amplifier on the held kernel phase must also discharge the 1 nF rf block through Rf, so its virtual ground falls slowest, and the table gives it.
-At ss_hot the breaker holds its outputs between 0.50 and 0.55 V until about 0.8 us, while the inputs on the rf block still starve the pair, and then lets go.
+At ss_hot the breaker holds its outputs between 0.42 and 0.53 V until about 0.6 us, while the inputs on the rf block still starve the pair, and then lets go.
 
 .. list-table::
    :header-rows: 1
@@ -162,45 +162,45 @@ At ss_hot the breaker holds its outputs between 0.50 and 0.55 V until about 0.8 
      - virtual ground at 3 us
      - vcm at 3 us
    * - tt
-     - 0.593 V
-     - 0.288 V
-     - 0.278 V
+     - 0.577 V
+     - 0.287 V
+     - 0.277 V
    * - slow
-     - 0.448 V
-     - 0.258 V
+     - 0.439 V
+     - 0.257 V
      - 0.249 V
    * - fast
-     - 0.723 V
+     - 0.701 V
      - 0.317 V
      - 0.306 V
    * - ss_hot
-     - 0.546 V
-     - 0.283 V
-     - 0.251 V
+     - 0.532 V
+     - 0.275 V
+     - 0.250 V
    * - ff_cold
-     - 0.595 V
+     - 0.581 V
      - 0.310 V
      - 0.306 V
    * - ff_low_hot
-     - 0.599 V
-     - 0.264 V
+     - 0.577 V
+     - 0.263 V
      - 0.250 V
    * - ss_bcs
-     - 0.433 V
+     - 0.420 V
      - 0.254 V
      - 0.248 V
    * - ff_wcs
-     - 0.754 V
-     - 0.333 V
+     - 0.738 V
+     - 0.330 V
      - 0.308 V
 
 With the tail breaker (commit 6b919ce) the same deck stays at 1.048 V with vcm at 0.295 V at ss_hot.
-Three mismatch seeds at ss_hot and at ff_low_hot leave the state in the same way, with the virtual grounds within 70 mV of vcm after 3 us.
-At the working point trip sits at 23 to 56 mV over 40 mismatch draws (five seeds of eight amplifiers) at each of ff_cold, fast, ff_wcs and ss_bcs, so XMx stay off.
-From nodesets at vdda less 10 mV, the operating point reaches the working point at every corner and crossing, directly or through ngspice's gmin or source stepping, never through its transient fallback.
+Three mismatch seeds at ss_hot and at ff_low_hot leave the state in the same way, with the virtual grounds within 50 mV of vcm after 3 us.
+At the working point trip sits at 23 to 53 mV over 40 mismatch draws (five seeds of eight amplifiers) at each of ff_cold, fast, ff_wcs and ss_bcs, so XMx stay off.
+From nodesets at vdda less 10 mV, the operating point reaches the working point at every corner and crossing, at tt and ss_bcs only through ngspice's transient fallback after gmin and source stepping fail.
 The tail breaker stays in the second state from the same nodesets at ss_hot.
 
-The startup bench gives these figures with the new breaker (``signoff sim``, commit 58ad820), against 2.21 to 4.10 us and 95.9 to 97.8% with the tail breaker.
+The startup bench gives these figures with the new breaker (``signoff sim``, commit cd91c6c), against 2.21 to 4.10 us and 95.9 to 97.8% with the tail breaker.
 
 .. list-table::
    :header-rows: 1
@@ -211,36 +211,36 @@ The startup bench gives these figures with the new breaker (``signoff sim``, com
      - lowest vcm under the clamps
    * - tt
      - 0.975 us
-     - 2.73 us
+     - 2.84 us
      - 97.0%
    * - slow
      - 0.979 us
-     - 4.21 us
+     - 4.11 us
      - 96.0%
    * - fast
      - 0.969 us
-     - 2.51 us
+     - 2.68 us
      - 97.3%
    * - ss_hot
      - 0.977 us
-     - 3.54 us
+     - 3.93 us
      - 95.9%
    * - ff_cold
      - 0.972 us
-     - 2.27 us
+     - 2.21 us
      - 97.2%
    * - ff_low_hot
      - 0.973 us
-     - 2.61 us
+     - 2.91 us
      - 97.0%
    * - ss_bcs
      - 0.981 us
-     - 3.01 us
+     - 2.88 us
      - 96.5%
    * - ff_wcs
      - 0.968 us
-     - 2.57 us
-     - 97.9%
+     - 2.76 us
+     - 97.7%
 
 These attempts failed on the way:
 
@@ -260,8 +260,8 @@ Loop margins
 ------------
 
 The amplifier drives Rf (0.9 kohm) with Cf (6 pF) into Cvg, and the output pole with 2 pF of load is close to the crossing.
-A Miller zero of Rz = 2.0 kohm and Cc = 0.87 pF near 90 MHz takes back that phase, and 0.3 pF across each common-mode sense resistor cancels the pole of the sense node.
-The worst differential state is the amplifier that does not see the kernel, mostly with the full load, which costs up to 8 degrees against no load (at ff_wcs the state without load is the worst).
+A Miller zero of Rz = 1.6 kohm and Cc = 1.02 pF near 100 MHz takes back that phase, and 0.3 pF across each common-mode sense resistor cancels the pole of the sense node.
+The worst differential state is the amplifier that does not see the kernel, mostly with the full load, which costs up to 8 degrees against no load.
 
 .. list-table::
    :header-rows: 1
@@ -272,105 +272,158 @@ The worst differential state is the amplifier that does not see the kernel, most
      - unity-gain frequency
      - DC loop gain
    * - tt
-     - 71.1
-     - 82.7
-     - 118.6 MHz
+     - 74.3
+     - 77.0
+     - 101.2 MHz
      - 45.1 dB
    * - slow
-     - 68.3
-     - 83.8
-     - 79.0 MHz
+     - 67.9
+     - 78.4
+     - 68.9 MHz
      - 46.2 dB
    * - fast
-     - 68.4
-     - 76.1
-     - 156.9 MHz
+     - 73.7
+     - 70.1
+     - 136.3 MHz
      - 43.7 dB
    * - ss_hot
-     - 75.5
-     - 87.6
-     - 89.8 MHz
+     - 78.9
+     - 82.0
+     - 76.0 MHz
      - 42.8 dB
    * - ff_cold
-     - 65.4
-     - 77.2
-     - 150.2 MHz
-     - 46.9 dB
+     - 67.2
+     - 71.2
+     - 130.9 MHz
+     - 47.0 dB
    * - ff_low_hot
-     - 71.0
-     - 80.3
-     - 124.4 MHz
-     - 41.6 dB
+     - 73.8
+     - 74.2
+     - 108.4 MHz
+     - 41.7 dB
    * - ss_bcs
-     - 59.1
-     - 76.2
-     - 99.6 MHz
+     - 58.6
+     - 69.6
+     - 89.4 MHz
      - 45.9 dB
    * - ff_wcs
+     - 77.4
      - 67.0
-     - 73.0
-     - 174.6 MHz
+     - 121.8 MHz
      - 44.2 dB
 
-These come from the ota_loop bench (schematic, ``signoff sim`` at each corner, ``benches/crossings.toml`` for the crossings, commit 58ad820), worst of both amplifiers, four phases and both loads.
-The gain margins from the same records are 20.4 dB or more in the differential loop and 12.5 dB or more in the common-mode loop (ff_wcs).
-The gain-bandwidth of the open amplifier was about 500 MHz at tt (370 MHz at slow, 630 MHz at fast) before the rework below, short of the 600 MHz target, from ``|A| f`` at 30 MHz in an open-loop deck outside the benches, and it has not been measured again.
-The pair's transconductance has since risen from 5.25 to 5.54 mS at tt, because the tail breaker no longer takes its share.
+These come from the ota_loop bench (schematic, ``signoff sim`` at each corner, ``benches/crossings.toml`` for the crossings, commit cd91c6c), worst of both amplifiers, four phases and both loads.
+The gain margins from the same records are 20.5 dB or more in the differential loop and 10.1 dB or more in the common-mode loop (ff_wcs, 10.2 dB before the rework), and the outputs settle within 5.8 mV of vcm at every corner.
+The gain-bandwidth of the open amplifier was about 500 MHz at tt (370 MHz at slow, 630 MHz at fast) with Cc = 0.87 pF, short of the 600 MHz target, from ``|A| f`` at 30 MHz in an open-loop deck outside the benches, and it has not been measured again.
+Since then the pair's transconductance has risen from 5.25 to 5.54 mS at tt, because the tail breaker no longer takes its share, and Cc has grown by 17%, so we expect about 10% less.
 The amplifier's power follows the bias current, which the constant-gm reference sets to 29, 50 and 77 uA at slow, tt and fast, so it draws 1.5, 3.0 and 5.1 mW.
 
 Margins with the new breaker
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the tail breaker removed and nothing else changed, the differential margin at ss_bcs was 55.6 degrees (ota_loop, ``signoff sim``).
-That crossing is the worst, because the bcs corner of rsil shortens Rz while ss leaves the second stage slow, so the zero does the least there.
+That crossing is the worst, because rsil's bcs corner shortens Rz while ss leaves the second stage slow.
 A longer Rz raises that margin, but the common-mode loop shares Rz and Cc, crosses at 130 to 180 MHz at ff_wcs and loses margin there.
+A narrower error pair (XMea and XMeb) brings the common-mode crossing down and gives the room for a longer Rz, but the common-mode loop then keeps less gain (3.3 dB less at low frequency with 16 um), and the noise bench's figure at tt rises as the pair narrows.
+Its largest contributions come from XMf, XM7f and XMt, which act on both sides alike, so we read the rise as common-mode noise that reaches the differential output through the kernel's one-sided load in the frozen phase.
+A larger Cc lowers both crossings and keeps the pair at 40 um, and 1.02 pF with Rz = 230 um is used.
 
 .. list-table::
    :header-rows: 1
 
    * - Rz length
+     - Cc
      - error pair
-     - pm_deg at ss_bcs
-     - cm_pm_deg at ff_wcs
+     - pm_deg at ss_bcs / cm_pm_deg at ff_wcs
      - lowest pm_deg / cm_pm_deg over the eight corners
+     - noise bench nf_db at tt
    * - 230 um
+     - 0.87 pF
      - 40 um
-     - 55.6
-     - 64.8
+     - 55.6 / 64.8
      - 55.6 / 63.7
+     - 
    * - 270 um
+     - 0.87 pF
      - 40 um
-     - 58.0
-     - 53.3
      - 58.0 / 53.3
-   * - 310 um
-     - 40 um
-     - 60.1
-     - 44.4
-     - 60.1 / 44.4
+     - 58.0 / 53.3
+     - 
    * - 290 um
-     - 16 um
-     - 59.1
-     - 73.0
-     - 59.1 / 73.0
+     - 0.87 pF
+     - 40 um
+     - 59.1 / 48.2
+     - 
+     - 35.48 dB
    * - 310 um
+     - 0.87 pF
+     - 40 um
+     - 60.1 / 44.4
+     - 60.1 / 44.4
+     - 
+   * - 290 um
+     - 0.87 pF
      - 16 um
-     - 60.1
-     - 67.3
+     - 59.1 / 73.0
+     - 59.1 / 73.0
+     - 37.95 dB
+   * - 310 um
+     - 0.87 pF
+     - 16 um
      - 60.1 / 67.3
+     - 60.1 / 67.3
+     - 
    * - 350 um
+     - 0.87 pF
      - 16 um
-     - 61.8
-     - 57.8
+     - 61.8 / 57.8
      - 60.4 / 57.8
+     - 
+   * - 270 um
+     - 0.94 pF
+     - 28 um
+     - 59.7 / 62.5
+     - 59.7 / 62.5
+     - 36.38 dB
+   * - 230 um
+     - 0.94 pF
+     - 40 um
+     - 57.1 / 65.8
+     - 57.1 / 65.8
+     - 
+   * - 250 um
+     - 0.94 pF
+     - 40 um
+     - 58.5 / 59.0
+     - 58.5 / 59.0
+     - 35.47 dB
+   * - 240 um
+     - 0.98 pF
+     - 40 um
+     - 58.6 / 62.8
+     - 58.6 / 62.8
+     - 
+   * - 230 um
+     - 1.02 pF
+     - 40 um
+     - 58.6 / 67.0
+     - 58.6 / 67.0
+     - 35.46 dB
+   * - 230 um
+     - 1.10 pF
+     - 40 um
+     - 60.0 / 67.8
+     - 60.0 / 67.8
+     - 
 
-The narrower error pair (XMea and XMeb, 16u/0.3u in place of 40u/0.3u) has 0.54 mS in place of 0.75 mS at tt and less gate capacitance on cms.
-It lowers the common-mode loop gain at low frequency by about 3.3 dB (28.9 to 30.2 dB at tt), and the outputs still settle within 4.6 mV of vcm at every corner (ota_loop operating points).
-Rz = 290 um (2.0 kohm) is used, because it keeps both margins near 60 degrees or above, where 310 um makes the loop crossing at fast jump from 157 to 207 MHz.
-Every row above is an ota_loop run at all eight corners (``signoff sim``) with the breaker on the outputs, the 310 and 350 um rows with an earlier sizing of it, which moves cm_pm_deg by under 0.4 degrees.
+Every row is an ota_loop run (``signoff sim``) with the breaker on the outputs, at the eight corners except the 290 um row with the 40 um pair (ss_bcs, ff_wcs and fast only), and some with earlier sizings of the breaker, which move cm_pm_deg by under 0.4 degrees because the breaker is off.
+Each noise figure is the noise bench at tt (``signoff sim``), where the tail breaker gave 35.50 dB.
+The 290 um row with the 16 um pair was committed first (commit 58ad820), with the best margins, 5% more pair transconductance than before and the noise figure 2.5 dB higher.
+The 1.02 pF row keeps the noise figure and the common-mode gain at the cost of some bandwidth, so it replaced it.
 
-rx_gain at slow (``signoff sim``, clkgen and swbank extracted) gives 14.00 dB of gain, 25.52 dB of rejection at 80 MHz and 3.066 mW from vdda at commit 58ad820, against 13.99 dB, 25.80 dB and 3.064 mW at commit 6b919ce with the tail breaker.
-The planted fault ``tests/faults/bbamp_short_zero_resistor.patch`` now shortens Rz from 290 to 29 um, and ota_pm still fails with it at tt, slow and fast (50.3, 46.0 and 51.8 degrees, ``signoff sim`` on a patched copy).
+rx_gain at slow (``signoff sim``, clkgen and swbank extracted) gives 14.03 dB of gain, 26.23 dB of rejection at 80 MHz and 3.068 mW from vdda at commit cd91c6c, against 13.99 dB, 25.80 dB and 3.064 mW at commit 6b919ce with the tail breaker.
+With the 16 um pair and Rz = 290 um (commit 58ad820) it gave 14.00 dB, 25.52 dB and 3.066 mW.
+The planted fault ``tests/faults/bbamp_short_zero_resistor.patch`` shortens Rz from 230 to 23 um as before, and ota_pm still fails with it at tt, slow and fast (50.7, 46.2 and 52.4 degrees, ``signoff sim`` on a patched copy of commit cd91c6c).
 
 Divider stuck in a common-mode state at slow
 --------------------------------------------
@@ -887,7 +940,7 @@ The runs were made with these commands, from the project's root:
 Every locked clock row, the start and worst-pair rows, the start-up and vcm rows and the receiver's gain and 80 MHz rejection rows hold at every crossing.
 The lowest gain is 12.85 dB at ss_hot and the lowest rejection 16.26 dB at ff_cold.
 The power row applies at tt alone, and the ff crossings at 1.32 V draw 21.1 and 22.9 mW.
-The differential margin at ss with bcs passives is 55.4 degrees, within half a degree of its row (59.1 degrees since the rework of the breaker and Rz).
+The differential margin at ss with bcs passives is 55.4 degrees, within half a degree of its row (58.6 degrees since the rework of the breaker and Cc).
 
 These rows and targets are not met at the crossings, and each stands on the pending list:
 
@@ -994,7 +1047,7 @@ A breaker twice as wide (XMx 40u/0.3u a side, plain ngspice on the same decks) l
 That leaves almost nothing against the 55 degree row, so the breaker was not changed, and the fix needs the breaker and the margin reworked together.
 
 The tail breaker has since been replaced by one on the outputs, and the state is gone at both crossings (see "Amplifier second state and the latch breaker").
-The ota_loop bench at ss_hot now gives 75.5 and 87.6 degrees (``signoff sim``, commit 58ad820).
+The ota_loop bench at ss_hot now gives 78.9 and 82.0 degrees (``signoff sim``, commit cd91c6c).
 At commit 6b919ce, with the tail breaker still in place, the same bench had already reached the working point at ss_hot (75.2 and 75.7 degrees), but the started state still stayed at vdda there, so the bench's operating point alone did not show the fault.
 
 Clock gap at the trim's code difference

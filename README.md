@@ -57,10 +57,10 @@ Each row names its run in the last column, and rows that are not met stand in `s
 | largest trim step | 4 ps max | 2.84 ps | 3.78 ps | 2.26 ps | clkgen, `signoff sim` | met |
 | divider start, own row | 4 LO cycles max | 0.80 | 2.31 | 0.59 | clkgen, `signoff sim` | met |
 | gap at the worst permitted code pair, own row | 0 ps min | 1.53 ps | 1.17 ps | 0.89 ps | clkgen, `signoff sim` | met |
-| differential loop phase margin | 55 deg min | 71.1 deg | 68.3 deg | 68.4 deg | ota_loop, `signoff sim` | met |
-| common-mode loop phase margin | 55 deg min | 82.7 deg | 83.8 deg | 76.1 deg | ota_loop, `signoff sim` | met |
+| differential loop phase margin | 55 deg min | 74.3 deg | 67.9 deg | 73.7 deg | ota_loop, `signoff sim` | met |
+| common-mode loop phase margin | 55 deg min | 77.0 deg | 78.4 deg | 70.1 deg | ota_loop, `signoff sim` | met |
 | bias start-up | 10 us max | 0.975 us | 0.979 us | 0.969 us | startup, `signoff sim` | met |
-| bbamp start-up, outputs within 10 mV of vcm | 10 us max | 2.73 us | 4.21 us | 2.51 us | startup, `signoff sim` | met |
+| bbamp start-up, outputs within 10 mV of vcm | 10 us max | 2.84 us | 4.11 us | 2.68 us | startup, `signoff sim` | met |
 | lowest vcm under the start-up clamps, own row | 95% min | 97.0% | 96.0% | 97.3% | startup, `signoff sim` | met |
 | noise figure, frozen-phase estimate | 8 dB (stretch) | 35.5 dB | 36.5 dB | 34.8 dB | noise, CI | stretch row, printed; reads high, see the design notes |
 | model against transistors, 0.5 and 0.9 GHz | 1 dB max | | | | model | pending: no model yet |
