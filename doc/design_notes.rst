@@ -342,25 +342,25 @@ A larger Cc lowers both crossings and keeps the pair at 40 um, and 1.02 pF with 
      - 40 um
      - 55.6 / 64.8
      - 55.6 / 63.7
-     - 
+     - not run
    * - 270 um
      - 0.87 pF
      - 40 um
      - 58.0 / 53.3
      - 58.0 / 53.3
-     - 
+     - not run
    * - 290 um
      - 0.87 pF
      - 40 um
      - 59.1 / 48.2
-     - 
+     - not run
      - 35.48 dB
    * - 310 um
      - 0.87 pF
      - 40 um
      - 60.1 / 44.4
      - 60.1 / 44.4
-     - 
+     - not run
    * - 290 um
      - 0.87 pF
      - 16 um
@@ -372,13 +372,13 @@ A larger Cc lowers both crossings and keeps the pair at 40 um, and 1.02 pF with 
      - 16 um
      - 60.1 / 67.3
      - 60.1 / 67.3
-     - 
+     - not run
    * - 350 um
      - 0.87 pF
      - 16 um
      - 61.8 / 57.8
      - 60.4 / 57.8
-     - 
+     - not run
    * - 270 um
      - 0.94 pF
      - 28 um
@@ -390,7 +390,7 @@ A larger Cc lowers both crossings and keeps the pair at 40 um, and 1.02 pF with 
      - 40 um
      - 57.1 / 65.8
      - 57.1 / 65.8
-     - 
+     - not run
    * - 250 um
      - 0.94 pF
      - 40 um
@@ -402,7 +402,7 @@ A larger Cc lowers both crossings and keeps the pair at 40 um, and 1.02 pF with 
      - 40 um
      - 58.6 / 62.8
      - 58.6 / 62.8
-     - 
+     - not run
    * - 230 um
      - 1.02 pF
      - 40 um
@@ -414,7 +414,7 @@ A larger Cc lowers both crossings and keeps the pair at 40 um, and 1.02 pF with 
      - 40 um
      - 60.0 / 67.8
      - 60.0 / 67.8
-     - 
+     - not run
 
 Every row is an ota_loop run (``signoff sim``) with the breaker on the outputs, at the eight corners except the 290 um row with the 40 um pair (ss_bcs, ff_wcs and fast only), and some with earlier sizings of the breaker, which move cm_pm_deg by under 0.4 degrees because the breaker is off.
 Each noise figure is the noise bench at tt (``signoff sim``), where the tail breaker gave 35.50 dB.
