@@ -14,11 +14,15 @@ XM3cp d1p bcm vss vss sg13_lv_nmos w=16u l=0.5u ng=8    ; common-mode controlled
 XM3cn d1n bcm vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 
 * LATCH BREAKER
-* With the inputs near vdda the pair is off, and these take the tail current into d1, so the output
-* stage pulls the outputs and, through Rf, the inputs back down. They must outrun XM3f at slow; at
-* 10 um each the second state survives. In normal operation they carry 8% of the tail.
-XMxp d1p vcm tail tail sg13_lv_pmos w=20u l=0.3u ng=4
-XMxn d1n vcm tail tail sg13_lv_pmos w=20u l=0.3u ng=4
+* With the inputs near vdda the pair is off, the outputs and, through Rf, the inputs stay high, and
+* the error amplifier steers all of its tail away from bcm. XMdd then lets trip rise, and XMx pull
+* the outputs down until bcm conducts again. XMx are off in normal operation, and rdyb holds trip
+* low through power-down and start-up, where the clamps set the outputs.
+XMdu trip ib vdda vdda sg13_lv_pmos w=2.5u l=0.4u    ; 4.7 uA at tt, a third of what XMdd sinks at balance
+XMdr trip rdyb vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum size, only holds the gates
+XMdd trip bcm vss vss sg13_lv_nmos w=2u l=0.5u    ; a quarter of XM7a
+XMxp out_p trip vss vss sg13_lv_nmos w=12u l=0.13u ng=4    ; outruns XM4 at every corner
+XMxn out_n trip vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 
 * OUTPUT STAGE
 XMs sw soft vdda vdda sg13_lv_pmos w=320u l=0.13u ng=64    ; opens the loads while rdyb is high, 8 mV drop
@@ -29,17 +33,17 @@ XCd soft vss cap_cmim w=37u l=37u    ; 2 pF
 XM4p out_p ib sw vdda sg13_lv_pmos w=480u l=0.4u ng=96    ; 0.73 mA
 XM4n out_n ib sw vdda sg13_lv_pmos w=480u l=0.4u ng=96
 * XM2 has the length and current density of XM3f, so d1 sits at the voltage of bfix at every corner.
-* The fixed load then mirrors exactly, which keeps the output common mode within 5 mV of vcm.
+* The fixed load then mirrors exactly, which keeps the output common mode within 6 mV of vcm.
 XM2p out_p d1p vss vss sg13_lv_nmos w=112u l=0.5u ng=56
 XM2n out_n d1n vss vss sg13_lv_nmos w=112u l=0.5u ng=56
 
 * MILLER COMPENSATION
-* The zero of Rz (1.6 kohm) and Cc (0.87 pF) sits near 120 MHz, above the loop crossing, and
+* The zero of Rz (1.6 kohm) and Cc (1.02 pF) sits near 100 MHz, at the loop crossing, and
 * takes back the phase of the output pole and of the Rf-Cvg lag in the loop.
 XRzp d1p zp vss rsil w=1u l=230u
 XRzn d1n zn vss rsil w=1u l=230u
-XCcp zp out_p cap_cmim w=24u l=24u
-XCcn zn out_n cap_cmim w=24u l=24u
+XCcp zp out_p cap_cmim w=26u l=26u    ; for the differential margin at ss_bcs
+XCcn zn out_n cap_cmim w=26u l=26u
 
 * COMMON-MODE FEEDBACK
 XRsp fb_p cms vss rppd w=0.5u l=38u
