@@ -57,19 +57,12 @@ xc3h node b3 cap_cmim w=1.15u l=1.15u
 xs3 b3 t3 vss vss sg13_lv_nmos w=4u l=0.13u ng=8
 .ends
 
-* Eleven units on one bottom plate
-.subckt clkgen_units11 node bottom
+* Gap units on one bottom plate
+.subckt clkgen_gap node bottom
 xc0 node bottom cap_cmim w=1.15u l=1.15u
 xc1 node bottom cap_cmim w=1.15u l=1.15u
 xc2 node bottom cap_cmim w=1.15u l=1.15u
 xc3 node bottom cap_cmim w=1.15u l=1.15u
-xc4 node bottom cap_cmim w=1.15u l=1.15u
-xc5 node bottom cap_cmim w=1.15u l=1.15u
-xc6 node bottom cap_cmim w=1.15u l=1.15u
-xc7 node bottom cap_cmim w=1.15u l=1.15u
-xc8 node bottom cap_cmim w=1.15u l=1.15u
-xc9 node bottom cap_cmim w=1.15u l=1.15u
-xc10 node bottom cap_cmim w=1.15u l=1.15u
 .ends
 
 * Delay line on one 50% signal, inverting
@@ -94,10 +87,11 @@ xsharp rx out vdd vss clkgen_inv wn=4u wp=8u ng=2   ; sharp edges into the gate
 xlate late_bar late late_node t0 t1 t2 t3 vdd vss clkgen_line
 xearly early early_bar early_node t0 t1 t2 t3 vdd vss clkgen_line
 xturn early_bar early_d vdd vss clkgen_inv wn=4u wp=8u ng=2   ; input load equal to the NAND's late input
+xtwin late late_d vdd vss clkgen_inv wn=4u wp=8u ng=2    ; the turn inverter's load on the late output, output open
 
 * gap units, always switched in
-xgap late_node gap_bottom clkgen_units11
-xgs gap_bottom vdd vss vss sg13_lv_nmos w=5.5u l=0.13u ng=11  ; same finger a unit as the bank
+xgap late_node gap_bottom clkgen_gap
+xgs gap_bottom vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=4  ; same finger a unit as the bank
 
 * NAND3, en at the bottom of the stack
 xna nand late n1 vss sg13_lv_nmos w=6u l=0.13u ng=2      ; stack of three against the 8u pull-up

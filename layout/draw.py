@@ -395,8 +395,8 @@ def wire(drawing, layer, points, width=0.3):
 # TRIM LINE
 # One clkgen_line, and for the late line of a phase its gap units as well. The drive, receive and
 # sharpening inverters at the bottom, then the bank as one column of blocks, one for each bit, with
-# the two rppd beside it. Signals pass on Metal3 tracks at the left of the slice, so the two lines
-# stack and no Metal3 or Metal4 runs under a bottom plate.
+# the two rppd beside it. Signals pass on Metal3 tracks at the left of the slice, and the early output
+# on Metal5 over them, so the two lines stack and no Metal3 or Metal4 runs under a bottom plate.
 
 UNIT = 1.85           # MIM pitch inside a block
 BANK_X = -1.6         # left unit of the column, the right one at BANK_X + UNIT
@@ -404,6 +404,7 @@ PLATE_MARGIN = 0.6    # MIM.c
 BLOCK_GAP = 2.3       # plate to plate, with the vss shield and its substrate bar in the middle
 LINE_RIGHT = 7.6
 SLICE_STRAP = 7.5     # vss strap on the left, vdd on the right
+GAP_UNITS = sum(1 for subcircuit, _ in SIZES if subcircuit == "clkgen_gap")  # late line only
 
 
 def unit_size():
@@ -486,7 +487,7 @@ def draw_line(layout, name, gap, tracks):
     # a cell. Every unit of bits 1 to 3 then sees the same plate, switch and shields, so the bits
     # weigh 1, 2, 4 and 8 with their wiring. A vss shield on Metal5 separates every two plates, and
     # the cells of one bit join on Metal4 under it.
-    blocks = [(11, device("clkgen_phase", "xgs"), None)] if gap else []
+    blocks = [(GAP_UNITS, device("clkgen_phase", "xgs"), None)] if gap else []
     for bit in (3, 2, 1, 0):
         params = SIZES[("clkgen_bank", "xs%d" % bit)]
         cells = max(1, 2 ** bit // 2)
@@ -562,22 +563,26 @@ def draw_line(layout, name, gap, tracks):
     drawing.via(out, G2 + 1.0, "Metal2", "Metal3")
     wire(drawing, METAL3, [(out, G2 + 1.0), (out, height)])
     if "pass" in tracks:
-        # The other line's output moves over to the track that the early input leaves free.
+        # The other line's output crosses to the track that the early input leaves free and climbs
+        # on Metal5, clear of en and the vss strap. On Metal3 beside them it carried 19 fF more than
+        # this line's own output and cost about 30 ps of gap at ss.
         low, high = tracks["pass"]
         level = base + 0.4
-        drawing.via(low, level, "Metal3", "Metal4")
-        drawing.via(high, level, "Metal3", "Metal4")
+        landing = height - 0.6
+        drawing.via(low, level, "Metal3", "Metal5")
+        drawing.via(high, landing, "Metal3", "Metal5")
         wire(drawing, METAL3, [(low, 0), (low, level)])
-        wire(drawing, METAL4, [(low, level), (high, level)])
-        wire(drawing, METAL3, [(high, level), (high, height)])
+        wire(drawing, METAL5, [(low, level), (high, level), (high, landing)])
+        wire(drawing, METAL3, [(high, landing), (high, height)])
     if "below" in tracks:
         wire(drawing, METAL3, [(tracks["below"], 0), (tracks["below"], height)])
     return cell, height, pins
 
 
 # PHASE SLICE
-# Early line at the bottom, late line over it, then the turn inverter, the NAND3 and the first
-# driver, and the last two drivers at the top edge, where the phase line leaves on TopMetal2.
+# Early line at the bottom, late line over it, then the turn inverter, the NAND3, the first driver
+# and the turn inverter's twin on the late input, and the last two drivers at the top edge, where the
+# phase line leaves on TopMetal2.
 
 TRIM_IN_EARLY, TRACK_EN, TRIM_IN_LATE = -6.8, -6.2, -5.6  # the early output climbs the late line on TRIM_IN_EARLY
 TRIMS = {"t3": -5.0, "t2": -4.4, "t1": -3.8, "t0": -3.2}
@@ -590,9 +595,8 @@ SHEET_INNER = 3.2        # vss Metal5 sheets clear the phase line stack
 def draw_phase(layout):
     cell = layout.create_cell("clkgen_phase")
     drawing = Drawing(layout, cell)
-    # The early line is the lower one, so its output has the longer way to the NAND. A late input
-    # that arrives late narrows the pulse, and the extracted late line already carries more
-    # wiring on its trim node than the early one.
+    # The early line is the lower one, so its output has the longer way to the NAND. Its sharpening
+    # inverter sets the gap against the late one, so that way runs on Metal5 with little wiring.
     early, early_height, pins = draw_line(layout, "clkgen_line_early", False,
                                           {"through": True, "en": TRACK_EN, "in": TRIM_IN_EARLY, "out": OUT_X,
                                            "below": TRIM_IN_LATE, "trims": TRIMS})
@@ -607,8 +611,9 @@ def draw_phase(layout):
     turn_n, turn_p = inverter("clkgen_phase", "xturn")
     nand = {name: device("clkgen_phase", name) for name in ("xna", "xnb", "xne", "xpa", "xpb", "xpe")}
     d1_n, d1_p = inverter("clkgen_phase", "xd1")
-    n_top = max(turn_n[0], d1_n[0], nand["xna"][0], nand["xnb"][0], nand["xne"][0])
-    p_top = max(turn_p[0], d1_p[0], nand["xpa"][0], nand["xpb"][0], nand["xpe"][0])
+    twin_n, twin_p = inverter("clkgen_phase", "xtwin")
+    n_top = max(turn_n[0], d1_n[0], twin_n[0], nand["xna"][0], nand["xnb"][0], nand["xne"][0])
+    p_top = max(turn_p[0], d1_p[0], twin_p[0], nand["xpa"][0], nand["xpb"][0], nand["xpe"][0])
     G = top + 0.4 + 1.0 + 1.2 + n_top
     vss, vdd = rails(drawing, -LINE_RIGHT, LINE_RIGHT, G, n_top, p_top)
     well(drawing, -8.0, 8.0, G, vdd)
@@ -617,6 +622,7 @@ def draw_phase(layout):
     early_in = Column(drawing, enable.right + SPACE + 0.2, G, n=nand["xnb"], p=nand["xpb"], output=False, vdd=vdd)
     late_in = Column(drawing, early_in.right + SPACE + 0.2, G, n=nand["xna"], p=nand["xpa"], vdd=vdd)
     d1 = Column(drawing, late_in.right + SPACE + 0.2, G, n=d1_n, p=d1_p, vss=vss, vdd=vdd)
+    twin = Column(drawing, d1.right + SPACE + 0.2, G, n=twin_n, p=twin_p, vss=vss, vdd=vdd)
     jumper(drawing, late_in, d1)
     link(drawing, late_in, early_in)
     link(drawing, early_in, enable)
@@ -631,6 +637,8 @@ def draw_phase(layout):
         drawing.via(x, level, "Metal3", "Metal4")
         drawing.via(*pad, "Metal2", "Metal4")
         wire(drawing, METAL4, [(x, level), (pad[0], level), pad])
+    drawing.via(*twin.pad, "Metal2", "Metal4")
+    wire(drawing, METAL4, [(twin.pad[0], top + 1.2), twin.pad])
 
     # turn inverter to the early input, over the pmos
     hop = G + GAP + 1.0
