@@ -81,8 +81,9 @@ xsharp rx out vdd vss clkgen_inv wn=4u wp=8u ng=2   ; sharp edges into the gate
 * One phase
 * Both lines of a phase carry one code. The late input's line starts from the complement of the
 * signal, so the rising and the falling edge of lo both come from a rising edge on a line node and
-* the trim moves the whole pulse. The early side needs one more inversion, a falling edge, which
-* the gap units on the late line outweigh at every corner.
+* the trim moves the whole pulse. The early side needs one more inversion, a falling edge. Its twin
+* hangs on the late output, so both sharpening inverters drive an inverter of that size and their
+* delays follow each other, and the gap units on the late line set the gap.
 .subckt clkgen_phase late_bar early en lo t0 t1 t2 t3 vdd vss
 xlate late_bar late late_node t0 t1 t2 t3 vdd vss clkgen_line
 xearly early early_bar early_node t0 t1 t2 t3 vdd vss clkgen_line
@@ -90,7 +91,7 @@ xturn early_bar early_d vdd vss clkgen_inv wn=4u wp=8u ng=2   ; input load equal
 xtwin late late_d vdd vss clkgen_inv wn=4u wp=8u ng=2    ; the turn inverter's load on the late output, output open
 
 * gap units, always switched in
-xgap late_node gap_bottom clkgen_gap
+xgap late_node gap_bottom clkgen_gap                     ; four units, as five take the slow duty under 22%
 xgs gap_bottom vdd vss vss sg13_lv_nmos w=2u l=0.13u ng=4  ; same finger a unit as the bank
 
 * NAND3, en at the bottom of the stack

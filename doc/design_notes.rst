@@ -710,7 +710,7 @@ These rows and targets are not met at the crossings, and each stands on the pend
 - swbank's own path_resistance row (40 to 55 ohm) at four crossings
 - the 14 dB gain target at ss_hot (12.85 dB) and ss_bcs (13.14 dB)
 - the 17 dB rejection target at ff_cold (16.26 dB)
-- a positive gap at a neighbouring code difference of 2 at ff_low_hot and ss_bcs
+- a positive gap at a neighbouring code difference of 2 at ff_low_hot and ss_bcs (on the extracted clock generator n_max is 1 at slow and fast, so the search no longer uses 2)
 
 The records were read before the figures were used.
 Since the tones and the LO all repeat in 100 ns, the difference between each baseband record and itself 100 ns later shows what has not settled.
@@ -811,15 +811,212 @@ That leaves almost nothing against the 55 degree row, so the breaker was not cha
 Clock gap at the trim's code difference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-n_max is 3 at slow and 2 at fast, so the trim search may set neighbouring phases two codes apart.
-At ff_low_hot and ss_bcs a difference of 2 gives a gap of -0.62 and -0.40 ps, where n_max is 1, so such a code overlaps two phases there.
-The trim procedure does not exist yet, and its n_max has to include the crossings.
+On the clock generator of commit 2433bd0 (schematic) n_max was 3 at slow and 2 at fast, while a difference of 2 gave -0.62 and -0.40 ps at ff_low_hot and ss_bcs.
+On the extracted clock generator with four gap units n_max is 1 at tt, slow, fast and at every crossing but ff_cold and ff_wcs (where it is 2), so the n_max of slow and fast already keeps the trim search at a difference of 1, which holds everywhere (2.23 ps at ss_bcs at least).
+The section on the clock gap on the extracted clock generator below gives the figures.
 
 Switch bank path at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 swbank's own path_resistance row (40 to 55 ohm) misses at four crossings (62.7 ohm at ss_hot, 56.0 at ff_wcs, 39.2 at ss_bcs and 31.3 at ff_cold), because the CI corners' pairing of wcs with -40 C and bcs with 85 C no longer cancels rsil's 3100 ppm/K there.
 The receiver's gain rows hold at all four, so the miss does not reach the receiver's rows, and it stays on the pending list.
+
+Clock gap on the extracted clock generator
+------------------------------------------
+
+On the extracted clkgen with the fingers merged and r1 at 1.09 kohm, the gap between neighbouring phases at ss with bcs passives fell to 2.89 ps at mid code.
+The duty reached 25.23% there and n_max was 0 (-1.77 ps at a code difference of 1), while the schematic of the same design gave 12.48 ps, 24.27% and n_max 2 (clkgen bench, ``signoff sim benches/crossings.toml clkgen --corner ss_bcs``, extracted and ``--schematic``, commit dc24346).
+
+Both paths that meet at one gap start from the same falling edge of qb: the early line of lo0 sets the fall of lo0, and the late line of lo1 sets the rise of lo1.
+We timed every stage of the two paths at VDD/2 on the code 8 record (plain ngspice on the decks of those two runs, times in ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - early, schematic
+     - early, extracted
+     - late, schematic
+     - late, extracted
+   * - qb to the trim node
+     - 59.0
+     - 69.0
+     - 77.2
+     - 87.7
+   * - trim node to the slope node
+     - 55.9
+     - 68.3
+     - 60.7
+     - 79.9
+   * - receiving inverter
+     - 118.3
+     - 136.8
+     - 127.7
+     - 152.0
+   * - sharpening inverter
+     - 66.1
+     - 84.0
+     - 64.1
+     - 71.5
+   * - turn inverter
+     - 43.2
+     - 48.5
+     - none
+     - none
+   * - NAND3
+     - 44.3
+     - 40.4
+     - 51.9
+     - 51.0
+   * - three drivers
+     - 201.0
+     - 169.3
+     - 219.2
+     - 177.1
+   * - lo edge after qb
+     - 587.8
+     - 616.3
+     - 600.9
+     - 619.2
+
+The extraction slows both lines by 50 to 60 ps up to their outputs and speeds up the drivers by 30 to 40 ps, and most of that cancels between the two paths.
+What does not cancel is the early sharpening inverter, 18 ps slower against 7 ps on the late one, together with the slower input edge of the turn inverter behind it.
+The early output carried 30.7 fF of wiring against 11.5 fF on the late output (12.8 fF to vss, 10.2 fF to en and 4.1 fF to vddlo), because it crossed under the late line on Metal4 and climbed the whole late line on Metal3 between en and the vss strap.
+
+Copies of the extracted ss_bcs deck with the wiring changed confirm it (plain ngspice, code 8):
+
+- with the early output's wiring removed, the gap is 51.2 ps;
+- with the wiring of the early and late outputs exchanged, as if the late line lay below, it is 56.1 ps;
+- with the early output's wiring scaled down to the late output's 11.5 fF, it is 31.6 ps (45.4 ps at slow and 27.2 ps at fast on the same netlist with the corner's models), and 13.4, 21.0 and 12.9 ps with the gap units cut from eleven to five.
+
+The excess wiring thus cost about 29 ps of gap at ss_bcs, 31 ps at slow and 14 ps at fast.
+It is a MOS delay, so it grows where the MOS is slow, while the gap units give an RC delay that bcs passives shorten, and ss with bcs passives is where the two meet worst.
+
+We tried these fixes, each drawn and through LVS unless it says otherwise:
+
+- The early output climbs the late line on Metal5 over its old track and crosses under the line on Metal5 too, which leaves it 16.2 fF against 11.5 fF. With the eleven units the gap became 31.2, 18.9 and 21.1 ps at slow, ss_bcs and fast (plain ngspice on the ss_bcs deck with each corner's models and temperature, code 8), too wide at slow (duty down to 21.0%).
+- The same with seven units gave 10.34 ps at slow and 2.26 ps at ss_bcs (clkgen bench, ``signoff sim``, one corner a run), with duty 24.04 to 25.25% and n_max 0 at ss_bcs. The 4.7 fF that the early output still carries above the late one cost about 13 ps at ss_bcs, so one fF there is worth about 2.7 ps at ss and -40 C. Units cut from the eleven-unit netlist had predicted 15.4 and 6.9 ps, because the drawn line also loses the units' plate wiring and some wire on its slope node.
+- Not drawn: 4.7 fF to vss on every late output with six units gave 9.6 ps at ss_bcs and 17.5 ps at slow, and sharpening inverters 1.5 times wider in both lines with seven units 10.2 and 18.1 ps (plain ngspice on the eleven-unit extraction). Neither balances the corners better than a unit more on the Metal5 drawing.
+- A twin of the turn inverter (4u/8u, output open) on every late output, so each sharpening inverter drives one inverter of that size besides its NAND input or its wiring. Its delay then follows the early one's, and the gap units set the gap. With two units the clkgen_width row read 25.42% at slow (``signoff run signoff/clkgen.toml``) and the gap there was 1.6 ps (plain ngspice), with five units the row read 21.94% at slow, and with four units it reads 22.72 to 24.70%.
+
+The design keeps the Metal5 climb, the twin and four gap units.
+
+On that drawing the clkgen bench gives, at mid code and fLO 1.0 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - ss_hot
+     - ff_cold
+     - ff_low_hot
+     - ss_bcs
+     - ff_wcs
+   * - duty min / max
+     - 23.59 / 24.49%
+     - 23.02 / 24.33%
+     - 23.67 / 24.69%
+     - 23.16 / 24.72%
+     - 23.69 / 24.43%
+     - 23.59 / 24.70%
+     - 23.61 / 24.79%
+     - 23.22 / 24.29%
+   * - gap at mid code
+     - 8.53 ps
+     - 11.93 ps
+     - 7.61 ps
+     - 9.53 ps
+     - 8.84 ps
+     - 7.45 ps
+     - 6.88 ps
+     - 11.86 ps
+   * - gap at code 0 / 15
+     - 9.07 / 7.90 ps
+     - 12.50 / 11.12 ps
+     - 7.94 / 7.19 ps
+     - 10.23 / 8.52 ps
+     - 9.04 / 8.48 ps
+     - 7.85 / 6.96 ps
+     - 6.89 / 6.67 ps
+     - 12.63 / 10.90 ps
+   * - step min / mean / max
+     - 2.31 / 2.49 / 2.70 ps
+     - 2.96 / 3.26 / 3.66 ps
+     - 1.87 / 1.98 / 2.13 ps
+     - 2.83 / 3.16 / 3.47 ps
+     - 1.86 / 1.97 / 2.12 ps
+     - 1.97 / 2.08 / 2.24 ps
+     - 2.23 / 2.33 / 2.54 ps
+     - 2.55 / 2.81 / 3.04 ps
+   * - neighbouring steps differ by
+     - 10.8%
+     - 16.3%
+     - 9.3%
+     - 13.6%
+     - 8.7%
+     - 9.5%
+     - 11.5%
+     - 11.0%
+   * - width at codes 0 / 15 less mid code
+     - -0.68 / +0.71 ps
+     - -0.53 / +0.98 ps
+     - -0.37 / +0.48 ps
+     - -0.97 / +1.09 ps
+     - -0.22 / +0.37 ps
+     - -0.50 / +0.57 ps
+     - -0.23 / +0.33 ps
+     - -1.00 / +1.09 ps
+   * - n_max / gap there
+     - 1 / 3.49 ps
+     - 1 / 5.53 ps
+     - 1 / 3.57 ps
+     - 1 / 3.25 ps
+     - 2 / 0.79 ps
+     - 1 / 3.22 ps
+     - 1 / 2.23 ps
+     - 2 / 0.49 ps
+   * - gap at a code difference of 2
+     - -1.60 ps
+     - -1.31 ps
+     - -0.48 ps
+     - -3.35 ps
+     - 0.79 ps
+     - -1.02 ps
+     - -2.59 ps
+     - 0.49 ps
+   * - start, LO cycles
+     - 0.83
+     - 2.39
+     - 0.60
+     - 2.84
+     - 0.58
+     - 0.80
+     - 2.36
+     - 0.64
+   * - vddlo power at fLO 0.9 GHz
+     - 10.27 mW
+     - 7.96 mW
+     - 13.48 mW
+     - 7.97 mW
+     - 13.06 mW
+     - 8.54 mW
+     - 7.90 mW
+     - 13.64 mW
+
+The figures above come from the clkgen bench on the extracted cell, one ``signoff sim`` run a corner (``signoff sim signoff/quirnel.toml clkgen --corner C`` for tt, slow and fast, ``signoff sim benches/crossings.toml clkgen --corner C`` for the crossings, on the design of commit 793bcbd).
+Every clock row and both of the project's clock rows are met at all eight corners, and ``signoff run signoff/clkgen.toml`` passes DRC, LVS and its phase_duty row (22.72 to 24.70% over tt, slow and fast).
+
+The smallest gap at mid code is now 6.88 ps at ss_bcs, and over the corners it spans 6.9 to 11.9 ps, against 2.9 to 14.6 ps before.
+Slow MOS with fast passives no longer stands out, because the twin makes the MOS share of the gap follow the same corners on both sides.
+In the code 8 records two neighbouring phases cross at 0.43 to 0.58 V, below the conduction level at tt, slow, fast and ss_bcs (0.61 to 0.74 V), and every pulse reaches 101.5% of its rail or more.
+The width at codes 0 and 15 now moves by 1.09 ps at most, against 3.49 ps at slow before, because with four units the late line's node is only a little slower than the early one's.
+The steps rose by 3 to 8% and stay inside 1.7 to 4 ps everywhere.
+
+Fewer units cost n_max, which is 1 at every corner but ff_cold and ff_wcs (2 at tt and slow and 3 at fast before), and a code difference of 2 overlaps neighbouring phases by up to 3.35 ps.
+One more unit adds roughly what a difference of 2 lacks at tt, slow and fast, but five units took clkgen_width's duty to 21.94% at slow, under its 22% row, so the trim search must keep neighbouring phases within one code.
 
 Simulator tolerance of the receiver transient
 ---------------------------------------------

@@ -179,7 +179,7 @@ Clock generator
 ---------------
 
 ``layout/draw.py`` draws clkgen as a cell of its own, and ``make layout`` writes ``build/layout/clkgen.gds``.
-The cell is 91.5 um wide and 169 um tall (15,446 um2).
+The cell is 91.5 um wide and 161 um tall (14,769 um2).
 Its top edge abuts the bottom edge of swbank on the same centre line, so each phase line runs straight on into its column.
 
 .. image:: clkgen.png
@@ -188,7 +188,7 @@ Its top edge abuts the bottom edge of swbank on the same centre line, so each ph
 Floorplan
 ~~~~~~~~~
 
-- Each phase has one slice under its swbank column, at the same 16 um pitch (x = -37.77, -21.77, +21.77 and +37.77 um). From the bottom up a slice holds the early trim line, the late trim line with its eleven gap units, the logic row (turn inverter, NAND3 and the first driver) and the driver row with the last two stages at the top edge.
+- Each phase has one slice under its swbank column, at the same 16 um pitch (x = -37.77, -21.77, +21.77 and +37.77 um). From the bottom up a slice holds the early trim line, the late trim line with its four gap units, the logic row (turn inverter, NAND3, the first driver and the turn inverter's twin on the late output) and the driver row with the last two stages at the top edge.
 - The slices are one cell, and the right two are its mirror image, as in swbank. Each of the I and Q pairs then has one outer and one inner slice.
 - The clock input (termination, 0.6 pF tap, feedback resistors, first stages and cross-coupled chains), the master and slave latches and the four output buffers sit one above another between the inner slices.
 - i, q, ib and qb run on Metal4 under the whole width, each between two vss shields, with en below them. Every slice input taps its bus on a Metal3 riser that runs down to the lowest bus, so each bus carries the same wire whichever slice taps it.
@@ -202,13 +202,14 @@ Trim banks
 ~~~~~~~~~~
 
 Each trim line has its drive, receive and sharpening inverters in one row at the bottom, and its bank above them as one column of cells, with r1 and r2 to its right.
-From the bottom up the column holds the eleven gap units (late line only), four cells of bit 3, two of bit 2, one of bit 1 and bit 0.
+From the bottom up the column holds the four gap units (late line only), four cells of bit 3, two of bit 2, one of bit 1 and bit 0.
 
 - A cell is two units at 1.85 um pitch on a Metal5 bottom plate of its own (4.2 by 2.35 um, 0.6 um past the units for MIM.c), with a switch of two 0.5 um fingers under the plate's left margin. Its drain rises through one via stack straight into the plate.
 - Bit 0 is half a cell: one unit and one finger on a plate of the same size.
 - The cells of one bit join on Metal4, from the top margin of the plate below to the drain stack above. Merged, the four switches of bit 3 are the schematic's eight fingers.
 - Neighbouring plates are 2.3 um apart, with a 0.3 um Metal5 vss shield midway. Under each shield a Metal1 bar with a ptap carries vss to the left strap and takes the sources of the switch above it.
-- The four trims, en, both 50% inputs and the early output pass on Metal3 tracks at 0.6 um pitch, 1 um or more from the plates, and a Metal2 jumper takes each trim to its gates. No other Metal3 or Metal4 runs under a plate.
+- The four trims, en and both 50% inputs pass on Metal3 tracks at 0.6 um pitch, 1 um or more from the plates, and a Metal2 jumper takes each trim to its gates. No other Metal3 or Metal4 runs under a plate.
+- The early output crosses under the late line and climbs it on Metal5, over the track that the early input leaves free. It carries 15.7 fF of wiring, against 12.7 fF on the late output, and 30.7 fF when it climbed on Metal3 beside en and the vss strap.
 - r1 sits low beside the bank, and the driver reaches it on Metal4 over the pair row, so the driver node passes no plate. r2 returns to the receiver on Metal2 over the pair row.
 - The TopMetal1 sheet over the column is the trim node.
 
@@ -230,38 +231,38 @@ The wiring is all but the part to the trim node, which lies in parallel with the
      - wiring a unit
    * - bit 0
      - 1
-     - 1.49, 1.42 fF
+     - 1.58, 1.40 fF
      - 0.45 fF
-     - 1.04, 0.97 fF
-     - 0.97 to 1.04 fF
+     - 1.14, 0.96 fF
+     - 0.96 to 1.14 fF
    * - bit 1
      - 2
-     - 1.62, 1.61 fF
+     - 1.61, 1.58 fF
      - 0.40 fF
-     - 1.22, 1.21 fF
-     - 0.61 fF
+     - 1.22, 1.18 fF
+     - 0.59 to 0.61 fF
    * - bit 2
      - 4
-     - 3.46, 3.45 fF
+     - 3.46, 3.40 fF
      - 0.82 fF
-     - 2.64, 2.63 fF
-     - 0.66 fF
+     - 2.64, 2.59 fF
+     - 0.65 to 0.66 fF
    * - bit 3
      - 8
-     - 7.17, 7.19 fF
-     - 1.64, 1.66 fF
-     - 5.53, 5.53 fF
-     - 0.69 fF
+     - 7.17, 7.08 fF
+     - 1.64, 1.67 fF
+     - 5.53, 5.41 fF
+     - 0.68 to 0.69 fF
    * - gap units
-     - 11
-     - 4.82 fF
-     - 1.51 fF
-     - 3.31 fF
-     - 0.30 fF
+     - 4
+     - 2.27 fF
+     - 0.61 fF
+     - 1.66 fF
+     - 0.42 fF
 
 Of each plate's wiring, 60 to 83% goes to vss (shields, substrate and switch sources) and the rest almost all to the DC trim lines (0.36 fF at most, bit 3 to trim3 through its own gate jumpers).
 Magic reports no capacitance between the plates of different bits and none above 0.05 fF to the driver node.
-The largest coupling to a switching net is 0.10 fF, from the early line's bit-0 plate to the early output that passes over it.
+The largest coupling to a switching net is 0.28 fF, from the early line's bit-0 plate to the early output, whose Metal5 crossing runs just above that plate. The late line's plates see 0.12 fF at most from the early output's Metal5 climb.
 Bit 0 carries more wiring than a unit of a cell, because its plate has a cell's edge for one unit, but it also carries 0.25 fF more to the trim node, and the two nearly cancel in its weight.
 
 A first redraw had one plate for each bit (bit 3 as 2 by 4 units on one plate) and bit 0 on a plate of one unit.
@@ -525,6 +526,9 @@ r1 went from 1.0 to 1.09 kohm (3.75 to 4.1 um) to centre the step again, and the
      - 13.49 mW
      - 13.49 mW
 
-The larger r1 slows the trim node, so the width moves more over the codes at slow, because the late line's eleven gap units make its node slower than the early one's.
+The larger r1 slows the trim node, so the width moves more over the codes at slow, because the late line's gap units (eleven at the time) make its node slower than the early one's.
 The receiver figures at every corner on this netlist come from the CI run that the README names.
+
+The early output then moved onto Metal5, the late output got a twin of the turn inverter, and the gap units went from eleven to four, because the early output's wiring had closed the gap at ss with bcs passives.
+The design notes (clock gap on the extracted clock generator) give the clock rows at every corner on that drawing.
 
