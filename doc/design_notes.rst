@@ -580,10 +580,322 @@ Several budget targets are still missed, and each stands on the pending list:
 - The edges do not follow their own clk2x crossings at slow (weights down to 0.18).
   Each ck edge depends on the crossing before it, from the self-biased first stage onward, and the cross-coupled second stage adds to it.
   A first stage three times larger and a second stage twice as large improved the first stage at slow but left ck near 2.4 / 2.6 ps of shift against the ideal 0 / 5 ps, so it was not adopted.
+  The causes and a rework that was not taken are described under edge timing against the clk2x crossings below.
 - clkgen draws 10.5 mW at tt against the 9 mW budget.
 - Neighbouring steps differ by 18 to 21% against 5%, with the steps into odd codes about 10% smaller.
   We suspect the shared multi-finger bit switches, whose drain area per unit differs from bit 0's single finger, and one switch a unit is the next trial.
 - The step spreads by +34% at slow and -22% at ff and -40 C against the 25% target, and the width moves up to 2.0 ps at ss and 85 C against 1 ps.
+
+Edge timing against the clk2x crossings
+---------------------------------------
+
+The clkgen bench's 49.5 and 50.5% runs move only the falling clk2x crossing, by 5.00 ps.
+We reran those two runs with every node of the input buffer and the divider saved (plain ngspice on the deck that ``signoff sim`` wrote for the clkgen bench at slow) and took, for each edge, its shift between the runs over the crossing's shift.
+An edge timed by the rising crossing should read 0 and one timed by the falling crossing 1.
+Both latches' outputs are timed by one crossing each (the master's by the rising one, the slave's by the falling one).
+
+At the pins the crossings are clean, because every level from 0.35 to 0.70 V crosses 0.00 ps later on the rising edge and 5.00 ps later on the falling edge.
+The first stage already mixes them, and the stages behind it widen the error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - ideal
+     - landed, schematic
+     - landed, extracted
+     - reworked, extracted
+   * - fp fall / rise
+     - 0 / 1
+     - 0.39 / 0.64
+     - 0.39 / 0.66
+     - 0.09 / 0.93
+   * - gp rise / fall
+     - 0 / 1
+     - 0.82 / 0.23
+     - 0.80 / 0.26
+     - 0.13 / 0.88
+   * - ck rise / fall
+     - 0 / 1
+     - 0.86 / 0.14
+     - 0.83 / 0.16
+     - 0.13 / 0.87
+   * - m_q rise / fall
+     - 0 / 0
+     - 0.86 / 0.80
+     - 0.79 / 0.59
+     - 0.19 / 0.50
+   * - s_q rise / fall
+     - 1 / 1
+     - 0.14 / 0.21
+     - 0.22 / 0.39
+     - 0.80 / 0.55
+   * - i rise / fall
+     - 0 / 0
+     - 1.01 / 0.77
+     - 1.23 / 0.60
+     - -0.46 / 0.50
+   * - q rise / fall
+     - 1 / 1
+     - 0.00 / 0.24
+     - -0.21 / 0.36
+     - 1.44 / 0.57
+
+The extracted columns are plain ngspice on the same deck with the merged extraction of each version in place of the schematic.
+
+Input buffer
+~~~~~~~~~~~~
+
+The DC blocks hold each pin's mean at the first stage's self-bias, so the zero-mean source with 1% more duty sits lower.
+The high level of clk2x_p fell from 0.853 to 0.845 V and its low level from 0.230 to 0.223 V, with clk2x_n mirrored.
+At ss, -40 C and 1.08 V the 3u/6u first stage reached fp's mid-point 63 ps after the crossing, most of it after its input had reached the flat level, and there its drive follows that level because the overdrive is small.
+Its NMOS-driven fall came 1.9 ps later and its PMOS-driven rise 1.8 ps earlier at 50.5%.
+clk2x_n's stage does the same with the opposite devices, so both chains carry the same error and the cross-coupling cannot remove it.
+The second and third stages then turn the different edge shapes into more of the same error.
+
+These checks located it (plain ngspice at slow):
+
+- One first stage with its load behind the source, the blocks and the termination gives the same 0.39 / 0.65, also with 0.1 ps steps and reltol 1e-6, so the time step plays no part.
+- The whole clkgen deck with the feedback resistors removed and the tap held at 0.537 V gives 0.39 / 0.65 again, so the bias loop does not move within the record.
+- The whole clkgen deck without the four cross-coupled inverters gives 0.82 / 0.15 on ck.
+- The input buffer alone (described below) with the source swing doubled gives 0.08 / 0.92 on fp, and with a 12u/24u first stage 0.05 / 0.95 on ck.
+  This swing tests the cause only, and the bench keeps its own.
+- Source edges of 20 and 60 ps in place of 37.5 ps leave fp's fall at 0.40 and 0.38.
+
+A rework with first stages of 24u/48u in four fingers, a 2u/4u second stage and a 12u/24u third stage lets fp and fn switch while clk2x is still on its edge.
+The sizes came from the input buffer alone (both chains, their cross-coupling and an inverter of 20u/40u on each of ck and ckb for the latches' clock gates, plain ngspice, edge on ck, smaller of 1 less the rise's shift and the fall's shift):
+
+.. list-table::
+   :header-rows: 1
+
+   * - first / second / third stage
+     - slow
+     - tt
+     - fast
+   * - 3u/6u, 4u/8u, 10u/20u (landed)
+     - 0.133
+     - 0.735
+     - 0.878
+   * - 12u/24u, 4u/8u, 10u/20u
+     - 0.73
+     -
+     -
+   * - 24u/48u, 4u/8u, 10u/20u
+     - 0.80
+     -
+     -
+   * - 48u/96u, 4u/8u, 10u/20u
+     - 0.82
+     -
+     -
+   * - 12u/24u, 8u/16u, 10u/20u
+     - 0.62
+     -
+     -
+   * - 24u/48u, 2u/4u, 10u/20u
+     - 0.90
+     - 0.96
+     - 0.98
+   * - 24u/48u, 2u/4u, 12u/24u
+     - 0.965
+     - 0.965
+     - 0.973
+
+A first stage beyond 24u/48u loads itself and gains little, and a heavier second stage slows fp again.
+A 16u/32u third stage behind the 2u/4u second one overshoots (ck's rise moves -0.40 of the shift and its fall 1.39), because the slow gp node then carries part of the previous period into the next edge, which is an error of the opposite sign.
+The four inverters that cross-couple gp with gn and ck with ckb changed nothing measurable here and stay.
+
+Divider at slow
+~~~~~~~~~~~~~~~
+
+With that input buffer, ck follows its own crossings on the extracted cell at slow (0.13 / 0.87), but the latches and the output buffers add an error that the landed cell's buffer had partly cancelled.
+At slow a latch output still creeps towards its rail when the other latch opens.
+On the extracted cell s_q crosses mid-supply 108 ps before the master opens and stands at 0.872 V (49.5%) and 0.861 V (50.5%) when ck crosses mid-supply, so the master's data NMOS starts with a gate level that depends on when the slave switched.
+The output buffers behind the latches add about as much again, and the extracted wiring makes both worse than on the schematic.
+
+We tried these on the divider (the same extracted deck at slow, the weakest of the eight LO edge weights):
+
+.. list-table::
+   :header-rows: 1
+
+   * - divider behind the reworked input buffer
+     - weakest LO edge
+     - result
+   * - landed cell, for comparison
+     - 0.37
+     -
+   * - landed divider
+     - 0.34
+     - taken
+   * - data tristates 8u/16u in place of 6u/12u
+     - 0.45
+     - rejected, the start from mid-supply took 4.40 LO cycles at slow (clkgen bench, ``signoff sim``) against the 4 cycle row
+   * - data tristates 10u/20u
+     - LO edges move -1.1 to 2.1 of the shift
+     - rejected, the divider loses its timing
+   * - data tristates 8u/24u
+     - no figure
+     - rejected, lo2 shows only 2 pulses after settling
+   * - data tristates 8u/16u and keepers 3u/6u
+     - 0.53
+     - not taken, its start was not run, and weaker keepers slow the regeneration that the 8u/16u data tristates already delayed past the start row
+   * - data tristates 8u/16u and output buffer first stages 1u/2u
+     - 0.39
+     - rejected, phase_duty 25.87% at slow in clkgen's own row (``signoff run signoff/clkgen.toml``)
+   * - data tristates 8u/16u and output buffer first stages 3u/6u
+     - 0.40
+     - rejected
+
+On the schematic the same data tristates and 1u/2u output buffer stages gave 0.82 at slow, and clock devices of 6u/12u beside 8u/16u data devices gave 0.82 against 0.85 with equal ones, so the schematic alone would have hidden the extracted divider.
+
+The reworked clock generator, with the phase slices of the time (eleven gap units, r1 at 1.0 kohm), gave these figures on the extracted cell (clkgen bench, ``signoff sim signoff/quirnel.toml clkgen --corner CORNER``) and, in the last column, on the schematic (the same with ``--schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - slow, schematic
+   * - duty min / max
+     - 23.40 / 24.23%
+     - 22.99 / 24.51%
+     - 23.19 / 24.27%
+     - 22.15 / 23.24%
+   * - gap at mid code
+     - 10.1 ps
+     - 9.5 ps
+     - 12.2 ps
+     - 22.6 ps
+   * - step min / max
+     - 2.12 / 2.45 ps
+     - 2.75 / 3.32 ps
+     - 1.71 / 1.94 ps
+     - 3.12 / 3.82 ps
+   * - n_max / gap at n_max
+     - 2 / 0.92 ps
+     - 1 / 3.48 ps
+     - 3 / 1.32 ps
+     - 3 / 1.57 ps
+   * - start, LO cycles
+     - 0.84
+     - 2.39
+     - 0.60
+     - 2.35
+   * - weakest edge weight
+     - 0.937
+     - 0.337
+     - 0.968
+     - 0.773
+   * - I-pair less Q-pair width at 49.5 / 50 / 50.5% duty
+     - -4.56 / -0.15 / +4.26 ps
+     - +2.18 / +1.53 / +0.87 ps
+     - -4.86 / -0.15 / +4.58 ps
+     - -3.52 / -0.32 / +2.89 ps
+   * - clk_power_mw at fLO 0.9 GHz
+     - 10.61
+     - 8.22
+     - 14.55
+     - 8.16
+
+The cell before the rework gave weights of 0.74 at tt and 0.37 at slow extracted and 0.14 at slow on the schematic, and 10.29 mW at tt, so the rework costs 0.32 mW at tt and meets the weight at tt and fast.
+Every clock row is met at the three corners.
+The fast step of 1.71 ps has only 0.01 ps of margin, and the landed cell's fast step on the extracted cell was not run for comparison.
+
+With the edges on their own crossings the I-pair less Q-pair width at tt moves 8.8 ps for 1% of clk2x duty, against 4.8 ps before and the ideal 10 ps.
+The duty records of ``make duty`` were made with the earlier buffer and no longer hold.
+
+clkgen's own row (``signoff run signoff/clkgen.toml``, clkgen_width bench) passes, but its widest phase at slow is lo3 at 24.997% against the 25% limit and 24.54% on the landed cell, because the smallest gap in that bench fell from 13.4 to 10.1 ps.
+We did not find why the gap shrank.
+A 10u/20u third stage gave 25.02% there and failed, so it was not taken.
+
+At the crossings (``signoff sim benches/crossings.toml clkgen --corner CORNER``, extracted cell) the reworked cell gives these figures, with the landed cell beside it where it was run the same way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+     - ss_hot, landed
+     - ss_bcs
+     - ss_bcs, landed
+     - ff_cold
+     - ff_low_hot
+     - ff_wcs
+   * - duty min / max
+     - 23.42 / 25.17%
+     - 23.15 / 24.87%
+     - 24.20 / 25.48%
+     - 23.96 / 25.23%
+     - 23.13 / 23.93%
+     - 23.65 / 24.68%
+     - 22.24 / 23.35%
+   * - gap at mid code
+     - 4.3 ps
+     - 9.0 ps
+     - -1.3 ps
+     - 2.9 ps
+     - 14.2 ps
+     - 6.7 ps
+     - 21.6 ps
+   * - step min / max
+     - 2.62 / 3.14 ps
+     - 2.76 / 3.32 ps
+     - 2.09 / 2.35 ps
+     - 2.23 / 2.50 ps
+     - 1.71 / 1.92 ps
+     - 1.82 / 2.06 ps
+     - 2.35 / 2.77 ps
+   * - start, LO cycles
+     - 2.66
+     - 3.20
+     - 2.34
+     - 2.38
+     - 0.59
+     - 0.80
+     - 0.65
+   * - weakest edge weight
+     - 0.447
+     - 0.492
+     - 0.435
+     - 0.258
+     - 0.975
+     - 0.946
+     - 0.961
+
+The rework costs about 4.5 ps of gap at both ss crossings.
+At ss_hot the widest phase then reaches 25.17% against the 25% row, and at ss_bcs the phases overlap by 1.3 ps, where the landed cell already missed the duty row but kept 2.9 ps of gap.
+Every clock row holds at ff_cold, ff_low_hot and ff_wcs, but the smallest step at ff_cold is 1.705 ps against 1.7 ps.
+The taller input row moves the latches and buffers 9 um down, so we also ran a version that keeps the landed row height (12u/24u first stages in four fingers, the landed third stage and the row started 0.5 um further left to clear the tap's via stack), which gave 0.25 at slow on the extracted deck and, at ss_bcs, a gap of 0.48 ps and 25.57% (the same crossing command).
+The gap therefore shrinks with the buffer's timing, not with the layout's shift, and we have not found how the phase stage takes it up.
+
+The same input buffer on the present phase slices (four gap units, twin turn inverter, r1 at 1.09 kohm) keeps every clock row at the ss crossings, with a gap of 5.22 ps at ss_bcs and 7.79 ps at ss_hot against 6.88 and 9.53 ps without it, and edge weights of 0.44 and 0.47 (``signoff sim benches/crossings.toml clkgen --corner ss_bcs,ss_hot``, extracted).
+We also ran six mismatch samples at tt of both versions (``signoff sim signoff/quirnel.toml clkgen --corner tt --samples 6``, extracted, fixed seeds, which are not paired between the two netlists):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure over six samples
+     - present input buffer
+     - reworked input buffer
+   * - I-pair less Q-pair width at 50% duty, rms
+     - 7.8 ps
+     - 6.7 ps
+   * - I-pair less Q-pair width, extremes
+     - -7.08 and +12.09 ps
+     - -5.35 and +13.87 ps
+   * - smallest gap at mid code
+     - 2.66 ps
+     - -0.66 ps
+   * - weakest edge weight
+     - 0.736 to 0.753
+     - 0.938 to 0.941
+
+The larger first stages do not bring the width spread down by more than six samples can resolve, although the input buffer carried most of it, because the remaining spread comes from the latches and buffers behind ck.
+The rework was therefore not taken: it costs 0.32 mW and 1.7 ps of gap at the ss crossings, leaves the slow corner's weight where it was, and gains no I/Q balance that these runs show.
+
+Mismatch also takes up to 5.9 ps of the 8.53 ps gap at mid code at tt on the present cell (2.66 ps on the worst of the six samples), so the trim search's n_max, which the bench measures without mismatch, needs that margin subtracted.
 
 Clock inputs drifting through the receiver window
 --------------------------------------------------
