@@ -94,21 +94,22 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy all
 end
 
-* neighbouring phases n codes apart, 8 + n against 8 - n, on the even pairs and then the odd ones
+* neighbouring phases n codes apart, mid code against mid code + n, so over the two runs every
+* neighbouring pair is met in both orders
 alterparam code = 8
 foreach n 1 2 3
-  alterparam shift0 = $n
-  alterparam shift1 = -$n
-  alterparam shift2 = $n
-  alterparam shift3 = -$n
+  alterparam shift0 = 0
+  alterparam shift1 = $n
+  alterparam shift2 = 0
+  alterparam shift3 = $n
   reset
   tran 1p 6n 0 2p
   wrdata pair{$n}even.txt v(clk2x_p) v(clk2x_n) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo) v(vton)
   destroy all
-  alterparam shift0 = -$n
-  alterparam shift1 = $n
-  alterparam shift2 = -$n
-  alterparam shift3 = $n
+  alterparam shift0 = $n
+  alterparam shift1 = 0
+  alterparam shift2 = $n
+  alterparam shift3 = 0
   reset
   tran 1p 6n 0 2p
   wrdata pair{$n}odd.txt v(clk2x_p) v(clk2x_n) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo) v(vton)

@@ -1057,6 +1057,11 @@ On the clock generator of commit 2433bd0 (schematic) n_max was 3 at slow and 2 a
 On the extracted clock generator with four gap units n_max is 1 at tt, slow, fast and at every crossing but ff_cold and ff_wcs (where it is 2), so the n_max of slow and fast already keeps the trim search at a difference of 1, which holds everywhere (2.23 ps at ss_bcs at least).
 The section on the clock gap on the extracted clock generator below gives the figures.
 
+The clkgen bench's pair runs set neighbouring phases to 8 + n and 8 - n, so its n was half the code difference that n_max is meant to count.
+Every n_max, gap at n_max and "code difference" figure in these notes that was measured before the bench was corrected therefore counts half the real difference: a difference of 1 there is code 9 against code 7.
+The bench now sets neighbours to 8 and 8 + n, in both orders over its two runs, and the known-answer tests of the clock measurement build their records the same way.
+The README's results give n_max from the corrected bench.
+
 Switch bank path at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

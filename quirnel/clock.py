@@ -10,7 +10,7 @@ PHASES = 4
 SETTLE_PERIODS = 2  # LO periods skipped at the start of every record
 MIN_PULSES = 3  # complete pulses a phase must show after settling
 MID = 8
-PAIRS = (1, 2, 3)  # code differences run by the bench, phase k at 8 + n and phase k + 1 at 8 - n
+PAIRS = (1, 2, 3)  # code differences run by the bench, neighbours at 8 and 8 + n in both orders
 RAIL = 0.95  # fraction of vddlo that every pulse must reach
 COLUMNS = ["time", "v(clk2x_p)", "v(clk2x_n)", "v(lo0)", "v(lo1)", "v(lo2)", "v(lo3)", "v(vddlo)", "v(vton)"]
 

@@ -87,8 +87,8 @@ def write_folder(folder, widths=WIDTHS, steps=STEPS, code_widths=None, extra=Non
     write_record(folder / "power.txt", mid, widths,
                  current=lambda t: -power_ma * 1e-3 * (1 + 0.5 * np.sin(2 * np.pi * t / PERIOD)))
     for n in clock.PAIRS:
-        for side, sign in (("even", 1), ("odd", -1)):
-            codes = [8 + sign * n * (-1) ** k for k in range(4)]
+        for side, first in (("even", 0), ("odd", 1)):
+            codes = [8 + n * ((k + first) % 2) for k in range(4)]
             write_record(folder / f"pair{n}{side}.txt", starts_at([c * s for c, s in zip(codes, steps)]), widths)
     write_start(folder / "start_common.txt", START_COMMON, enable=0.0)
     write_start(folder / "start_enable.txt", START_ENABLE, enable=ENABLE)
@@ -113,8 +113,8 @@ def write_start(path, ordered_from, enable, disorder=True, order=(0, 1, 2, 3)):
 def pair_gap(n, widths=WIDTHS, steps=STEPS):
     """Smallest gap over both pair records at code difference n."""
     result = []
-    for sign in (1, -1):
-        codes = [8 + sign * n * (-1) ** k for k in range(4)]
+    for first in (0, 1):
+        codes = [8 + n * ((k + first) % 2) for k in range(4)]
         result += [PERIOD / 4 + codes[(k + 1) % 4] * steps[(k + 1) % 4] - codes[k] * steps[k] - widths[k]
                    for k in range(4)]
     return min(result)
@@ -353,20 +353,31 @@ def test_worst_permitted_pair(known):
     n_max = 0
     while n_max < len(expected) and expected[n_max] >= 0:
         n_max += 1
-    assert n_max == 1  # 4.6 ps at n = 1, -0.4 ps at n = 2
+    assert n_max == 3  # 6.6, 3.6 and 0.6 ps at differences of 1, 2 and 3
     assert values["n_max"] == n_max
-    assert values["gap_nmax_ps"] == pytest.approx(1e12 * pair_gap(1), abs=0.01)
+    assert values["gap_nmax_ps"] == pytest.approx(1e12 * pair_gap(3), abs=0.01)
     assert values["gap_pair2_ps"] == pytest.approx(1e12 * pair_gap(2), abs=0.01)
 
 
+def test_pair_gap_turns_negative(tmp_path):
+    # 7 ps of gap at mid code, 4.5, 2.0 and -0.5 ps at differences of 1, 2 and 3
+    widths, steps = [243e-12] * 4, [2.5e-12] * 4
+    write_folder(tmp_path, widths=widths, steps=steps)
+    values, _ = clock.figures(tmp_path)
+    assert values["n_max"] == 2
+    assert values["gap_nmax_ps"] == pytest.approx(2.0, abs=0.01)
+    assert values["gap_pair3_ps"] == pytest.approx(1e12 * pair_gap(3, widths, steps), abs=0.01)
+    assert values["gap_pair3_ps"] == pytest.approx(-0.5, abs=0.01)
+
+
 def test_no_permitted_pair_reports_mid_code(tmp_path):
-    # 3 ps of gap at mid code, used up by n = 1
-    widths = [247e-12] * 4
+    # 1 ps of gap at mid code, used up by a difference of 1
+    widths = [249e-12] * 4
     write_folder(tmp_path, widths=widths, steps=[2.5e-12] * 4)
     values, _ = clock.figures(tmp_path)
     assert values["n_max"] == 0
     assert values["gap_nmax_ps"] == pytest.approx(values["gap_min_ps"], abs=1e-9)
-    assert values["gap_nmax_ps"] == pytest.approx(3.0, abs=0.01)
+    assert values["gap_nmax_ps"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_start_cycles(known):
