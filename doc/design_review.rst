@@ -116,17 +116,17 @@ No new simulation was run for them, and where a cause was inferred rather than s
      - At slow the trim cell narrowed and shrank the pulse instead of delaying it. Its node sat after the AND, saw a 25% pulse and did not settle within it, so lo0 was 222, 199 and 143 ps wide at codes 0, 8 and 15.
      - high
      - The trim sits on the AND's 50% inputs, a line on each input with one code, both LO edges from a rising edge on identical lines, and a second RC section that fixes the slope the receiver sees.
-     - The clkgen bench prints ``width_code0_ps``, ``width_code15_ps``, every step, ``step_neighbour_pct`` and ``rail_min_pct`` at every corner, and ``make crossings`` runs it at the crossings. Width change and step linearity still miss their budget (pending).
+     - The clkgen bench prints ``width_code0_ps``, ``width_code15_ps``, every step, ``step_neighbour_pct`` and ``rail_min_pct`` at every corner, and ``make crossings`` runs it at the crossings. On the extracted clkgen the width change stays within 0.98 ps, and step linearity still misses its budget (pending, trim_step_linearity).
    * - 20
      - At slow the divider's edges were not timed by the clk2x crossings meant to time them (lo0 fall weight 0.08), so the I/Q width split became a difference of MOS delays.
      - high
      - ck and ckb come from cross-coupled chains, en is out of the first stage's stack, and the latches have stronger keepers and a common-mode breaker.
-     - The clkgen bench prints each edge's weight (``weight_min``) from its 49.5 and 50.5% runs. The weight is 0.73 at tt, 0.18 at slow and 0.87 at fast, so the case stays open (pending, clock_edge_timing). The divider's start from its common-mode state is the row clk_start.
+     - The clkgen bench prints each edge's weight (``weight_min``) from its 49.5 and 50.5% runs. On the extracted clkgen the weight is 0.74 at tt, 0.37 at slow and 0.88 at fast in the CI run that the README names, so the case stays open (pending, clock_edge_timing), with its causes and three attempts in the design notes. The divider's start from its common-mode state is the row clk_start.
    * - 21
      - The one-cycle coherent DFT read a drift of the records across the window as a quadrature component, so the slow corner's phase error was largely a measurement artefact.
      - high
      - The measurement fits the tones with an offset and a drift. The clock inputs start at their running level, which removed the main drift at slow.
-     - ``tests/test_spectrum.py`` recovers a tone plus a 5 mV exponential of 50 ns within 0.05 dB and 0.2 degree. rx_gain prints the gain and phase of a window from 75 ns beside the 100 ns one. On the extracted core at slow they differ by 0.022 dB and 0.15 degree (rx_gain, ``signoff sim`` at slow).
+     - ``tests/test_spectrum.py`` recovers a tone plus a 5 mV exponential of 50 ns within 0.05 dB and 0.2 degree. rx_gain prints the gain and phase of a window from 75 ns beside the 100 ns one. On the extracted core they agree within 0.04 dB and 0.14 degree at every corner in the CI run that the README names.
    * - 22
      - The extraction is capacitance only, so it cannot show the phase lines' resistance, which at slow could cost 1.2 to 2.7 dB of gain while the VDD/2 rows stay put.
      - high

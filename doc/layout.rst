@@ -527,8 +527,7 @@ r1 went from 1.0 to 1.09 kohm (3.75 to 4.1 um) to centre the step again, and the
      - 13.49 mW
 
 The larger r1 slows the trim node, so the width moves more over the codes at slow, because the late line's gap units (eleven at the time) make its node slower than the early one's.
-The receiver figures at every corner on this netlist come from the CI run that the README names.
-
 The early output then moved onto Metal5, the late output got a twin of the turn inverter, and the gap units went from eleven to four, because the early output's wiring had closed the gap at ss with bcs passives.
 The design notes (clock gap on the extracted clock generator) give the clock rows at every corner on that drawing.
+The receiver figures on that drawing come from the CI run that the README names.
 

@@ -37,50 +37,60 @@ The outputs sit at vcm, about 0.28 V at 1.2 V, and the next stage must accept th
 ## Results
 
 The figures below are at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives).
-The receiver benches simulate swbank extracted from its drawing (capacitance only) and every other block on its schematic with estimated wire loads.
-The clock rows come from the clkgen bench on the schematic, the margins and start-up from the schematics with swbank extracted.
+The receiver benches simulate clkgen and swbank extracted from their drawings (capacitance only, with each device's fingers merged back into one) and capbank, bbamp and bias on their schematics.
+Every figure in the table comes from one whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 7e132c6, 2026-12-23).
 The real-number model does not exist yet.
-Each row names its run in the last column, and rows that are not met stand in `signoff/pending` with their reasons.
+Rows that are not met stand in `signoff/pending` with their reasons.
 
-| row | limit | tt | slow | fast | run | state |
+| row | limit | tt | slow | fast | bench | state |
 |---|---|---|---|---|---|---|
-| conversion gain at fLO+10 MHz | 12 dB min | 16.26 dB | 12.57 dB | 17.44 dB | rx_gain, `signoff sim` | met |
-| gain at +10 MHz less gain at +80 MHz | 15 dB min | 23.28 dB | 26.75 dB | 20.78 dB | rx_gain, `signoff sim` | met |
-| power at fLO 0.9 GHz | 18 mW max (tt) | 16.8 mW | 11.4 mW | 24.5 mW | rx_gain, `signoff sim` | met at tt |
-| blocker desense, -5 dBm at +80 MHz | 1 dB max (slow, fast) | | 0.25 dB | -0.003 dB | blocker, CI | met with swbank extracted and clkgen on its schematic; not rerun since clkgen was drawn |
-| image rejection, untrimmed, three seeds | printed | 27.2 to 33.4 dB | 20.7 to 31.0 dB | 30.8 to 36.3 dB | irr, CI | stretch row, printed; I/Q gain errors of up to 1.34 dB from the clock generator's width mismatch (pending, iq_balance) |
+| conversion gain at fLO+10 MHz | 12 dB min | 16.80 dB | 14.12 dB | 17.74 dB | rx_gain | met |
+| gain at +10 MHz less gain at +80 MHz | 15 dB min | 23.32 dB | 26.14 dB | 21.01 dB | rx_gain | met |
+| power at fLO 0.9 GHz | 18 mW max (tt) | 15.53 mW | 10.44 mW | 22.86 mW | rx_gain | met at tt |
+| blocker desense, -5 dBm at +80 MHz, extracted core | 1 dB max (slow, fast) | | 0.158 dB | 0.011 dB | blocker | met |
+| image rejection, untrimmed, three seeds | printed | 31.0 to 47.7 dB | 27.3 to 35.8 dB | 32.2 to 41.7 dB | irr | stretch row, printed; I/Q gain errors of up to 0.71 dB (pending, iq_balance) |
 | image rejection after trim | 35 dB min | | | | irr | pending: no model or trim procedure yet |
-| shortest phase duty, fLO 1.0 GHz | 22% min | 23.40% | 22.24% | 23.62% | clkgen, `signoff sim` | met |
-| longest phase duty | 25% max | 24.26% | 23.34% | 24.59% | clkgen, `signoff sim` | met |
-| non-overlap gap, mid code | 0 ps min | 11.8 ps | 21.9 ps | 9.0 ps | clkgen, `signoff sim` | met |
-| smallest trim step | 1.7 ps min | 2.32 ps | 3.08 ps | 1.83 ps | clkgen, `signoff sim` | met |
-| largest trim step | 4 ps max | 2.84 ps | 3.78 ps | 2.26 ps | clkgen, `signoff sim` | met |
-| divider start, own row | 4 LO cycles max | 0.80 | 2.31 | 0.59 | clkgen, `signoff sim` | met |
-| gap at the worst permitted code pair, own row | 0 ps min | 1.53 ps | 1.17 ps | 0.89 ps | clkgen, `signoff sim` | met |
-| differential loop phase margin | 55 deg min | 74.3 deg | 67.9 deg | 73.7 deg | ota_loop, `signoff sim` | met |
-| common-mode loop phase margin | 55 deg min | 77.0 deg | 78.4 deg | 70.1 deg | ota_loop, `signoff sim` | met |
-| bias start-up | 10 us max | 0.975 us | 0.979 us | 0.969 us | startup, `signoff sim` | met |
-| bbamp start-up, outputs within 10 mV of vcm | 10 us max | 2.84 us | 4.11 us | 2.68 us | startup, `signoff sim` | met |
-| lowest vcm under the start-up clamps, own row | 95% min | 97.0% | 96.0% | 97.3% | startup, `signoff sim` | met |
-| noise figure, frozen-phase estimate | 8 dB (stretch) | 35.5 dB | 36.5 dB | 34.8 dB | noise, CI | stretch row, printed; reads high, see the design notes |
+| shortest phase duty, fLO 1.0 GHz | 22% min | 23.59% | 23.02% | 23.67% | clkgen | met |
+| longest phase duty | 25% max | 24.49% | 24.33% | 24.69% | clkgen | met |
+| non-overlap gap, mid code | 0 ps min | 8.53 ps | 11.93 ps | 7.61 ps | clkgen | met |
+| smallest trim step | 1.7 ps min | 2.31 ps | 2.96 ps | 1.87 ps | clkgen | met |
+| largest trim step | 4 ps max | 2.70 ps | 3.66 ps | 2.13 ps | clkgen | met |
+| divider start, own row | 4 LO cycles max | 0.83 | 2.39 | 0.60 | clkgen | met |
+| gap at the worst permitted code pair (n_max = 3 at every corner), own row | 0 ps min | 1.06 ps | 2.25 ps | 1.63 ps | clkgen | met |
+| differential loop phase margin | 55 deg min | 74.3 deg | 67.9 deg | 73.7 deg | ota_loop | met |
+| common-mode loop phase margin | 55 deg min | 77.0 deg | 78.4 deg | 70.1 deg | ota_loop | met |
+| bias start-up | 10 us max | 0.975 us | 0.979 us | 0.969 us | startup | met |
+| bbamp start-up, outputs within 10 mV of vcm | 10 us max | 2.84 us | 4.11 us | 2.68 us | startup | met |
+| lowest vcm under the start-up clamps, own row | 95% min | 97.0% | 96.0% | 97.3% | startup | met |
+| noise figure, frozen-phase estimate | 8 dB (stretch) | 35.5 dB | 36.5 dB | 34.8 dB | noise | stretch row, printed; reads high, see the design notes |
 | model against transistors, 0.5 and 0.9 GHz | 1 dB max | | | | model | pending: no model yet |
 
-The drawn switch bank passes its own sign-off (`signoff run signoff/swbank.toml`: DRC, LVS, and a path through Rm or Rn and its switch of 45.1, 47.0 and 44.5 ohm at tt, slow and fast, with Rm and Rn paths within 0.54% of each other over five mismatch seeds).
+The irr bench prints, for each seed, the I/Q gain ratio and phase beside the rejection:
+
+| seed | tt | slow | fast |
+|---|---|---|---|
+| 1 | 47.7 dB, +0.06 dB, 90.20 deg | 35.8 dB, -0.19 dB, 88.65 deg | 41.4 dB, +0.13 dB, 90.44 deg |
+| 2 | 31.0 dB, -0.45 dB, 88.77 deg | 27.3 dB, -0.71 dB, 88.40 deg | 32.2 dB, -0.39 dB, 88.80 deg |
+| 3 | 39.8 dB, -0.00 dB, 88.83 deg | 35.7 dB, -0.02 dB, 88.13 deg | 41.7 dB, -0.03 dB, 89.08 deg |
+
+Both drawn cells pass their own sign-off in the same CI run.
+swbank (`signoff run signoff/swbank.toml`) passes DRC, LVS, its path row through Rm or Rn and its switch (45.1, 47.0 and 44.5 ohm at tt, slow and fast) and its planted layout fault.
+clkgen (`signoff run signoff/clkgen.toml`) passes DRC, LVS and its phase_duty row (widest phase 24.7%).
 Each margin is the worst of both amplifiers, all four held phases, and no load against the full baseband load.
-At tt the I-to-Q phase is +89.8 degrees, so Q leads I for a tone above fLO as the phase order intends, and the power splits into 6.0 mW from vdda and 10.8 mW from vddlo.
-The 75 ns and 100 ns windows of rx_gain agree within 0.05 dB and 0.08 degrees at every corner.
+At tt the I-to-Q phase is +89.96 degrees, so Q leads I for a tone above fLO as the phase order intends, and the power splits into 6.05 mW from vdda and 9.48 mW from vddlo.
+The 75 ns and 100 ns windows of rx_gain agree within 0.04 dB and 0.14 degrees at every corner.
+On the extracted clkgen the width at codes 0 and 15 stays within 0.98 ps of the width at mid code, and the weakest LO edge weight is 0.74, 0.37 and 0.88 at tt, slow and fast (pending, clock_edge_timing).
 
 `make duty` (irr at mid code, tt, schematic, two mismatch seeds, with the first-cut bbamp and clock generator) recorded an untrimmed image rejection of 33.9 and 32.8 dB at 49.5% clk2x duty, 43.9 and 57.6 dB at 50.5%, against 39.0 and 38.3 dB at 50% from the irr bench in the same state.
 It has not been run again on the present design.
-The design notes give the details, the crossings and the open design faults.
+The design notes give the details, the crossings and the open design faults, and the layout note gives the drawn cells.
 
 ### Cost
 
-One whole-receiver transient (rx_gain, 200 ns at a 1.8 GHz clock) takes 15 to 25 minutes of one core with swbank extracted, about twice the schematic's 4.6 minutes, because Magic gives every finger of a switch its own device.
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) took 68.5 minutes on this machine's 8 cores, of which the receiver configuration's spec check took 65 minutes, against the 30 minutes that we aim at.
-Most of it goes to the 16 receiver transients (rx_gain 3, irr 9, blocker 2 decks of two), which now run on the extracted swbank.
-On a machine with 2 cores the same run would pass the 120-minute limit, so fewer devices in the extracted netlist or fewer receiver transients are needed before the model and the trimmed irr add theirs.
-The same CI run reproduced every rx_gain, clkgen, ota_loop and startup figure in the table above to the printed digits.
+One whole-receiver transient (rx_gain at tt, 200 ns at a 1.8 GHz clock) took 8.6 minutes of one core on the extracted core with merged fingers in the CI run named above, with seven other runs on the machine, and an irr sample at tt took 8.3 minutes. With Magic's device for every finger the same transient took about three times as long (design notes, extracted netlists for simulation).
+The whole CI run named above took 25.7 minutes on this machine's 8 cores, of which the receiver configuration's spec check took 24 minutes.
+Most of it goes to the 16 receiver transients (rx_gain 3, irr 9, blocker 2 decks of two).
+On a machine with 2 cores the same work would take about four times as long, so the model and the trimmed irr must share the existing decks.
 
 ## Use
 
