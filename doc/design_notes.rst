@@ -575,7 +575,7 @@ The clock rows and the project's rows at the CI corners (clkgen bench, schematic
 The conduction level is a replica sg13_lv NMOS (10u/0.13u, diode-connected at 100 nA per square) with its source at 0.23 VDD.
 At slow it reads 0.743 V, below the 0.88 V that the plan estimates, so the conduction duty printed there may read high.
 
-Several budget targets are still missed, and each stands on the pending list:
+On the schematic of that time several budget targets were still missed. The pending list carries those that the extracted cell still misses, with its figures:
 
 - The edges do not follow their own clk2x crossings at slow (weights down to 0.18).
   Each ck edge depends on the crossing before it, from the self-biased first stage onward, and the cross-coupled second stage adds to it.

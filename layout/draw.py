@@ -412,6 +412,11 @@ def unit_size():
     return microns(params["w"]), microns(params["l"])
 
 
+def plate_span():
+    """Left and right edge of every bottom plate in the bank column."""
+    return BANK_X - PLATE_MARGIN, BANK_X + UNIT + unit_size()[0] + PLATE_MARGIN
+
+
 def draw_block(drawing, bar, units, switch, gate, below=None):
     """Units over a plate of their own, with their switch under the plate's left margin.
 
@@ -421,8 +426,7 @@ def draw_block(drawing, bar, units, switch, gate, below=None):
     unit_w, unit_l = unit_size()
     rows = (units + 1) // 2
     bottom = bar + 0.65
-    left = BANK_X - PLATE_MARGIN
-    right = BANK_X + UNIT + unit_w + PLATE_MARGIN
+    left, right = plate_span()
     top = bottom + 2 * PLATE_MARGIN + (rows - 1) * UNIT + unit_l
     for index in range(units):
         x = BANK_X + UNIT * (index % 2)
@@ -445,16 +449,14 @@ def draw_block(drawing, bar, units, switch, gate, below=None):
     return top, column
 
 
-def substrate_bar(drawing, y, shield):
+def substrate_bar(drawing, y):
     """vss bar on Metal1 with its ptap, centred on y, and over it the Metal5 shield between two blocks."""
-    drawing.box(METAL1, -LINE_RIGHT, y - 0.5, BANK_X + UNIT + unit_size()[0] + PLATE_MARGIN + 1.0, y + 0.5)
+    left, right = plate_span()
+    drawing.box(METAL1, -LINE_RIGHT, y - 0.5, right + 1.0, y + 0.5)
     drawing.pcell("ptap1", {"w": "9u", "l": "1u"}, -7.0, y - 0.5)
     drawing.via(-SLICE_STRAP, y, "Metal1", "Metal3", 1, 2)
-    if shield:
-        left = BANK_X - PLATE_MARGIN
-        right = BANK_X + UNIT + unit_size()[0] + PLATE_MARGIN
-        drawing.box(METAL5, left - 0.3, y - 0.15, right + 0.3, y + 0.15)
-        drawing.via(right + 0.1, y, "Metal1", "Metal5")
+    drawing.box(METAL5, left - 0.3, y - 0.15, right + 0.3, y + 0.15)
+    drawing.via(right + 0.1, y, "Metal1", "Metal5")
     return y + 0.5
 
 
@@ -495,7 +497,7 @@ def draw_line(layout, name, gap, tracks):
         finger = round(microns(params["w"]) / fingers, 4)
         for _ in range(cells):
             blocks.append((min(2, 2 ** bit), (finger, fingers // cells), "t%d" % bit))
-    bar = substrate_bar(drawing, vdd2 + 2.5, True)
+    bar = substrate_bar(drawing, vdd2 + 2.5)
     columns = {}
     first_mim = bar + 0.65 + PLATE_MARGIN
     for index, (units, switch, trim) in enumerate(blocks):
@@ -503,7 +505,7 @@ def draw_line(layout, name, gap, tracks):
         top, column = draw_block(drawing, bar, units, switch, pins.get(trim), below)
         columns[trim] = column
         if index < len(blocks) - 1:
-            bar = substrate_bar(drawing, top + BLOCK_GAP / 2, True)
+            bar = substrate_bar(drawing, top + BLOCK_GAP / 2)
     if gap:
         # gap switch gate down to the vdd rail
         pad = columns[None].pad
