@@ -1,5 +1,5 @@
 * bbamp
-.subckt bbamp vg_p vg_n out_p out_n fb_p fb_n vcm vclamp ib rdyb vdda vss
+.subckt bbamp vg_p vg_n out_p out_n fb_p fb_n vcm vclamp ib rdyb g0 g1 g2 g3 vdda vss
 
 * BIAS MIRROR
 XMb ib ib vdda vdda sg13_lv_pmos w=30u l=0.4u ng=6    ; 50 uA reference
@@ -62,10 +62,79 @@ XMq bfix vcm fq fq sg13_lv_pmos w=30u l=0.3u ng=6    ; current density of XM1
 XM7f bfix bfix vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 
 * FEEDBACK NETWORK
-XRfp vg_p fb_n vss rsil w=2u l=256u
-XRfn vg_n fb_p vss rsil w=2u l=256u
-XCfp vg_p fb_n cap_cmim w=63u l=63u    ; 6 pF
-XCfn vg_n fb_p cap_cmim w=63u l=63u
+* At mid code the branches of g0 to g2 are in, and with them Rf and Cf make 891.6 ohm and 5.96 pF.
+XRfp vg_p fb_n vss rsil w=2u l=297.25u    ; 1035 ohm, 1.160 times the mid-code network
+XRfn vg_n fb_p vss rsil w=2u l=297.25u
+XCfp vg_p fb_n cap_cmim w=58.48u l=58.48u    ; 5.14 pF, Rf Cf 5.32 ns
+XCfn vg_n fb_p cap_cmim w=58.48u l=58.48u
+
+* GAIN TRIM
+* Each branch is R and C in parallel with the time constant of Rf Cf, so the code moves the gain
+* and not the pole. A set bit opens its switch, the feedback conductance falls and the gain rises.
+* The branch of g0 carries 2.29% of the conductance of Rf, which gives steps of 0.15 to 0.19 dB.
+* The branches are built of equal bars in series (8, 4, 2, 1), so even the head resistance is
+* binary. A chain of N bars acts as if (N^2 - 1) / 6N^2 of its capacitance to the substrate were
+* negative and across it, and its Ct carries that amount on top.
+
+* gate drivers
+XMgp0 on0 g0 vdda vdda sg13_lv_pmos w=1u l=0.13u
+XMgn0 on0 g0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMgp1 on1 g1 vdda vdda sg13_lv_pmos w=1u l=0.13u
+XMgn1 on1 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMgp2 on2 g2 vdda vdda sg13_lv_pmos w=1u l=0.13u
+XMgn2 on2 g2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMgp3 on3 g3 vdda vdda sg13_lv_pmos w=1u l=0.13u
+XMgn3 on3 g3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* branches across Rfp
+XRtp3 fb_n tp3 vss rsil w=0.5u l=415.83u    ; 5616 ohm a bar
+XCtp3 fb_n tp3 cap_cmim w=25.14u l=25.14u    ; 952 fF
+XMtp3 tp3 on3 vg_p vss sg13_lv_nmos w=32u l=0.13u ng=8    ; Ron 0.56% of its branch at tt, 0.95% at slow
+XRtp2a fb_n tp2a vss rsil w=0.5u l=415.83u
+XRtp2b tp2a tp2 vss rsil w=0.5u l=415.83u
+XCtp2 fb_n tp2 cap_cmim w=17.95u l=17.95u    ; 486 fF, 10 fF of it for the bars
+XMtp2 tp2 on2 vg_p vss sg13_lv_nmos w=16u l=0.13u ng=4
+XRtp1a fb_n tp1a vss rsil w=0.5u l=415.83u
+XRtp1b tp1a tp1b vss rsil w=0.5u l=415.83u
+XRtp1c tp1b tp1c vss rsil w=0.5u l=415.83u
+XRtp1d tp1c tp1 vss rsil w=0.5u l=415.83u
+XCtp1 fb_n tp1 cap_cmim w=13.18u l=13.18u    ; 263 fF, 25 fF of it for the bars
+XMtp1 tp1 on1 vg_p vss sg13_lv_nmos w=8u l=0.13u ng=2
+XRtp0a fb_n tp0a vss rsil w=0.5u l=415.83u
+XRtp0b tp0a tp0b vss rsil w=0.5u l=415.83u
+XRtp0c tp0b tp0c vss rsil w=0.5u l=415.83u
+XRtp0d tp0c tp0d vss rsil w=0.5u l=415.83u
+XRtp0e tp0d tp0e vss rsil w=0.5u l=415.83u
+XRtp0f tp0e tp0f vss rsil w=0.5u l=415.83u
+XRtp0g tp0f tp0g vss rsil w=0.5u l=415.83u
+XRtp0h tp0g tp0 vss rsil w=0.5u l=415.83u
+XCtp0 fb_n tp0 cap_cmim w=10.62u l=10.62u    ; 171 fF, 52 fF of it for the bars
+XMtp0 tp0 on0 vg_p vss sg13_lv_nmos w=4u l=0.13u
+
+* branches across Rfn
+XRtn3 fb_p tn3 vss rsil w=0.5u l=415.83u
+XCtn3 fb_p tn3 cap_cmim w=25.14u l=25.14u
+XMtn3 tn3 on3 vg_n vss sg13_lv_nmos w=32u l=0.13u ng=8
+XRtn2a fb_p tn2a vss rsil w=0.5u l=415.83u
+XRtn2b tn2a tn2 vss rsil w=0.5u l=415.83u
+XCtn2 fb_p tn2 cap_cmim w=17.95u l=17.95u
+XMtn2 tn2 on2 vg_n vss sg13_lv_nmos w=16u l=0.13u ng=4
+XRtn1a fb_p tn1a vss rsil w=0.5u l=415.83u
+XRtn1b tn1a tn1b vss rsil w=0.5u l=415.83u
+XRtn1c tn1b tn1c vss rsil w=0.5u l=415.83u
+XRtn1d tn1c tn1 vss rsil w=0.5u l=415.83u
+XCtn1 fb_p tn1 cap_cmim w=13.18u l=13.18u
+XMtn1 tn1 on1 vg_n vss sg13_lv_nmos w=8u l=0.13u ng=2
+XRtn0a fb_p tn0a vss rsil w=0.5u l=415.83u
+XRtn0b tn0a tn0b vss rsil w=0.5u l=415.83u
+XRtn0c tn0b tn0c vss rsil w=0.5u l=415.83u
+XRtn0d tn0c tn0d vss rsil w=0.5u l=415.83u
+XRtn0e tn0d tn0e vss rsil w=0.5u l=415.83u
+XRtn0f tn0e tn0f vss rsil w=0.5u l=415.83u
+XRtn0g tn0f tn0g vss rsil w=0.5u l=415.83u
+XRtn0h tn0g tn0 vss rsil w=0.5u l=415.83u
+XCtn0 fb_p tn0 cap_cmim w=10.62u l=10.62u
+XMtn0 tn0 on0 vg_n vss sg13_lv_nmos w=4u l=0.13u
 
 * START-UP CLAMPS
 XMkp vg_p rdyb vclamp vss sg13_lv_nmos w=8u l=0.13u ng=2    ; charges the rf block through the held mixer switch
