@@ -20,8 +20,8 @@ Cblock rfport rf 1n
 * FRONT END AND BASEBAND
 Xsw rf lo0 lo1 lo2 lo3 vgi_p vgi_n vgq_p vgq_n c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vcm 0 swbank
 Xcap c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vgi_p vgi_n vgq_p vgq_n 0 capbank
-Xbbi vgi_p vgi_n bbi_p bbi_n bbi_p bbi_n vcm vclamp ib_i rdyb vdda 0 bbamp
-Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm vclamp ib_q rdyb vdda 0 bbamp
+Xbbi vgi_p vgi_n bbi_p bbi_n bbi_p bbi_n vcm vclamp ib_i rdyb 0 0 0 vdda vdda 0 bbamp    ; mid code
+Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm vclamp ib_q rdyb 0 0 0 vdda vdda 0 bbamp
 Xbias en ib_i ib_q vcm vclamp rdyb vdda 0 bias
 
 * NEXT STAGE

@@ -5,6 +5,8 @@ ota_loop: bbamp loop gain with the switch-RC kernel and the real bias, each phas
 .include ../circuits/bbamp.sp
 .include ../circuits/bias.sp
 
+.csparam high={vdd}
+
 * ONE HELD PHASE
 * The kernel, the bias and both amplifiers, lo_k at vddlo and the other phases at 0.
 * Each out-to-fb wire holds a probe source (fb side positive) and an injection current into out.
@@ -20,8 +22,14 @@ Xsw rf lo0 lo1 lo2 lo3 vgi_p vgi_n vgq_p vgq_n c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_
 Xcap c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vgi_p vgi_n vgq_p vgq_n vss capbank
 
 Xbias vdda ib_i ib_q vcm vclamp rdyb vdda vss bias    ; en high
-Xbbi vgi_p vgi_n bbi_p bbi_n fbi_p fbi_n vcm vclamp ib_i rdyb vdda vss bbamp
-Xbbq vgq_p vgq_n bbq_p bbq_n fbq_p fbq_n vcm vclamp ib_q rdyb vdda vss bbamp
+Xbbi vgi_p vgi_n bbi_p bbi_n fbi_p fbi_n vcm vclamp ib_i rdyb vss vss vss vdda vdda vss bbamp    ; mid code
+Xbbq vgq_p vgq_n bbq_p bbq_n fbq_p fbq_n vcm vclamp ib_q rdyb gq0 gq1 gq2 gq3 vdda vss bbamp
+
+* gain code of the Q amplifier, set from the control section
+Vcode0 gq0 vss dc 0
+Vcode1 gq1 vss dc 0
+Vcode2 gq2 vss dc 0
+Vcode3 gq3 vss dc {vdd}
 
 * probes
 Vprobe_ip fbi_p bbi_p dc 0 ac 0
@@ -116,56 +124,80 @@ Rl7q o7_qp o7_qn 20k
 set wr_singlescale
 set wr_vecnames
 
-* OPERATING POINT
-op
+* GAIN CODES
+* The I amplifier stays at mid code, and the Q amplifier takes codes 0, 8 and 15 in all copies at
+* once. Each code gets its own operating point and the eight injections below.
 set levels = ( )
 foreach copy 0 1 2 3 4 5 6 7
   set levels = ( $levels v(x{$copy}.vcm) v(x{$copy}.vgi_p) v(x{$copy}.vgi_n) v(x{$copy}.vgq_p) v(x{$copy}.vgq_n) v(o{$copy}_ip) v(o{$copy}_in) v(o{$copy}_qp) v(o{$copy}_qn) )
 end
-wrdata op_levels.data $levels
+foreach code 0 8 15
+  if $code = 0
+    set low = 0
+    set top = 0
+  end
+  if $code = 8
+    set low = 0
+    set top = 1
+  end
+  if $code = 15
+    set low = 1
+    set top = 1
+  end
+  foreach copy 0 1 2 3 4 5 6 7
+    alter @v.x{$copy}.vcode0[dc] = $low * $&high
+    alter @v.x{$copy}.vcode1[dc] = $low * $&high
+    alter @v.x{$copy}.vcode2[dc] = $low * $&high
+    alter @v.x{$copy}.vcode3[dc] = $top * $&high
+  end
 
-* INJECTIONS
-* One amplifier, mode (1 differential, 2 common) and kind (1 voltage, 2 current) at a time, in
-* all eight copies at once, because the copies share only the ideal supply.
-foreach amp i q
-  foreach mode 1 2
-    if $mode = 1
-      set mode_name = dm
-      set n_phase = 180
-    else
-      set mode_name = cm
-      set n_phase = 0
-    end
-    foreach kind 1 2
-      if $kind = 1
-        set kind_name = v
+  * operating point
+  op
+  wrdata op_levels_code{$code}.data $levels
+
+  * injections
+  * One amplifier, mode (1 differential, 2 common) and kind (1 voltage, 2 current) at a time, in
+  * all eight copies at once, because the copies share only the ideal supply.
+  foreach amp i q
+    foreach mode 1 2
+      if $mode = 1
+        set mode_name = dm
+        set n_phase = 180
       else
-        set kind_name = i
+        set mode_name = cm
+        set n_phase = 0
       end
-      foreach copy 0 1 2 3 4 5 6 7
+      foreach kind 1 2
         if $kind = 1
-          alter @v.x{$copy}.vprobe_{$amp}p[acmag] = 1
-          alter @v.x{$copy}.vprobe_{$amp}n[acmag] = 1
-          alter @v.x{$copy}.vprobe_{$amp}n[acphase] = $n_phase
+          set kind_name = v
         else
-          alter @i.x{$copy}.iinject_{$amp}p[acmag] = 1
-          alter @i.x{$copy}.iinject_{$amp}n[acmag] = 1
-          alter @i.x{$copy}.iinject_{$amp}n[acphase] = $n_phase
+          set kind_name = i
         end
-      end
-      ac dec 20 1k 10g
-      set columns = ( )
-      foreach copy 0 1 2 3 4 5 6 7
-        set columns = ( $columns v(o{$copy}_{$amp}p) v(o{$copy}_{$amp}n) v(x{$copy}.fb{$amp}_p) v(x{$copy}.fb{$amp}_n) i(v.x{$copy}.vprobe_{$amp}p) i(v.x{$copy}.vprobe_{$amp}n) )
-      end
-      wrdata loop_{$amp}_{$mode_name}_{$kind_name}.data $columns
-      foreach copy 0 1 2 3 4 5 6 7
-        alter @v.x{$copy}.vprobe_{$amp}p[acmag] = 0
-        alter @v.x{$copy}.vprobe_{$amp}n[acmag] = 0
-        alter @v.x{$copy}.vprobe_{$amp}n[acphase] = 0
-        alter @i.x{$copy}.iinject_{$amp}p[acmag] = 0
-        alter @i.x{$copy}.iinject_{$amp}n[acmag] = 0
-        alter @i.x{$copy}.iinject_{$amp}n[acphase] = 0
+        foreach copy 0 1 2 3 4 5 6 7
+          if $kind = 1
+            alter @v.x{$copy}.vprobe_{$amp}p[acmag] = 1
+            alter @v.x{$copy}.vprobe_{$amp}n[acmag] = 1
+            alter @v.x{$copy}.vprobe_{$amp}n[acphase] = $n_phase
+          else
+            alter @i.x{$copy}.iinject_{$amp}p[acmag] = 1
+            alter @i.x{$copy}.iinject_{$amp}n[acmag] = 1
+            alter @i.x{$copy}.iinject_{$amp}n[acphase] = $n_phase
+          end
+        end
+        ac dec 20 1k 10g
+        set columns = ( )
+        foreach copy 0 1 2 3 4 5 6 7
+          set columns = ( $columns v(o{$copy}_{$amp}p) v(o{$copy}_{$amp}n) v(x{$copy}.fb{$amp}_p) v(x{$copy}.fb{$amp}_n) i(v.x{$copy}.vprobe_{$amp}p) i(v.x{$copy}.vprobe_{$amp}n) )
+        end
+        wrdata loop_{$amp}_{$mode_name}_{$kind_name}_code{$code}.data $columns
+        foreach copy 0 1 2 3 4 5 6 7
+          alter @v.x{$copy}.vprobe_{$amp}p[acmag] = 0
+          alter @v.x{$copy}.vprobe_{$amp}n[acmag] = 0
+          alter @v.x{$copy}.vprobe_{$amp}n[acphase] = 0
+          alter @i.x{$copy}.iinject_{$amp}p[acmag] = 0
+          alter @i.x{$copy}.iinject_{$amp}n[acmag] = 0
+          alter @i.x{$copy}.iinject_{$amp}n[acphase] = 0
+        end
       end
     end
   end

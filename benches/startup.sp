@@ -23,8 +23,8 @@ Vlo3 lo3 vss dc 0
 Xsw rf lo0 lo1 lo2 lo3 vgi_p vgi_n vgq_p vgq_n c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vcm vss swbank
 Xcap c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vgi_p vgi_n vgq_p vgq_n vss capbank
 
-Xbbi vgi_p vgi_n bbi_p bbi_n bbi_p bbi_n vcm vclamp ibi rdyb vdda vss bbamp
-Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm vclamp ibq rdyb vdda vss bbamp
+Xbbi vgi_p vgi_n bbi_p bbi_n bbi_p bbi_n vcm vclamp ibi rdyb vss vss vss vdda vdda vss bbamp    ; mid code
+Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm vclamp ibq rdyb vss vss vss vdda vdda vss bbamp
 Xbias en ib_i ib_q vcm vclamp rdyb vdda vss bias
 Vsense_i ibi ib_i dc 0
 Vsense_q ibq ib_q dc 0
@@ -87,6 +87,18 @@ Xedge supply supplylo enedge 0 frontend
 .ic v(xedge.xbbq.tail)={vdd} v(xedge.xbbq.d1p)={vdd} v(xedge.xbbq.d1n)={vdd} v(xedge.xbbq.sw)={vdd}
 + v(xedge.xbbq.soft)={vdd} v(xedge.xbbq.zp)={vdd} v(xedge.xbbq.zn)={vdd} v(xedge.xbbq.cms)={vdd}
 + v(xedge.xbbq.etail)={vdd} v(xedge.xbbq.bcm)={vdd} v(xedge.xbbq.eb)={vdd} v(xedge.xbbq.bfix)={vdd}
+.ic v(xedge.xbbi.tp3)={vdd} v(xedge.xbbi.tp2a)={vdd} v(xedge.xbbi.tp2)={vdd} v(xedge.xbbi.tp1a)={vdd} v(xedge.xbbi.tp1b)={vdd}
++ v(xedge.xbbi.tp1c)={vdd} v(xedge.xbbi.tp1)={vdd} v(xedge.xbbi.tp0a)={vdd} v(xedge.xbbi.tp0b)={vdd} v(xedge.xbbi.tp0c)={vdd}
++ v(xedge.xbbi.tp0d)={vdd} v(xedge.xbbi.tp0e)={vdd} v(xedge.xbbi.tp0f)={vdd} v(xedge.xbbi.tp0g)={vdd} v(xedge.xbbi.tp0)={vdd}
++ v(xedge.xbbi.tn3)={vdd} v(xedge.xbbi.tn2a)={vdd} v(xedge.xbbi.tn2)={vdd} v(xedge.xbbi.tn1a)={vdd} v(xedge.xbbi.tn1b)={vdd}
++ v(xedge.xbbi.tn1c)={vdd} v(xedge.xbbi.tn1)={vdd} v(xedge.xbbi.tn0a)={vdd} v(xedge.xbbi.tn0b)={vdd} v(xedge.xbbi.tn0c)={vdd}
++ v(xedge.xbbi.tn0d)={vdd} v(xedge.xbbi.tn0e)={vdd} v(xedge.xbbi.tn0f)={vdd} v(xedge.xbbi.tn0g)={vdd} v(xedge.xbbi.tn0)={vdd}
+.ic v(xedge.xbbq.tp3)={vdd} v(xedge.xbbq.tp2a)={vdd} v(xedge.xbbq.tp2)={vdd} v(xedge.xbbq.tp1a)={vdd} v(xedge.xbbq.tp1b)={vdd}
++ v(xedge.xbbq.tp1c)={vdd} v(xedge.xbbq.tp1)={vdd} v(xedge.xbbq.tp0a)={vdd} v(xedge.xbbq.tp0b)={vdd} v(xedge.xbbq.tp0c)={vdd}
++ v(xedge.xbbq.tp0d)={vdd} v(xedge.xbbq.tp0e)={vdd} v(xedge.xbbq.tp0f)={vdd} v(xedge.xbbq.tp0g)={vdd} v(xedge.xbbq.tp0)={vdd}
++ v(xedge.xbbq.tn3)={vdd} v(xedge.xbbq.tn2a)={vdd} v(xedge.xbbq.tn2)={vdd} v(xedge.xbbq.tn1a)={vdd} v(xedge.xbbq.tn1b)={vdd}
++ v(xedge.xbbq.tn1c)={vdd} v(xedge.xbbq.tn1)={vdd} v(xedge.xbbq.tn0a)={vdd} v(xedge.xbbq.tn0b)={vdd} v(xedge.xbbq.tn0c)={vdd}
++ v(xedge.xbbq.tn0d)={vdd} v(xedge.xbbq.tn0e)={vdd} v(xedge.xbbq.tn0f)={vdd} v(xedge.xbbq.tn0g)={vdd} v(xedge.xbbq.tn0)={vdd}
 
 .save i(v.xramp.vsense_i) i(v.xramp.vsense_q) v(xramp.vcm) v(xramp.rdyb)
 + v(xramp.bbi_p) v(xramp.bbi_n) v(xramp.bbq_p) v(xramp.bbq_n)

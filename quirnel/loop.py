@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 AMPLIFIERS = ("i", "q")
+CODES = (0, 8, 15)  # gain codes of the Q amplifier; the I amplifier stays at 8
 MODES = {"dm": -1, "cm": 1}
 COPIES = {copy: (copy % 4, "none" if copy < 4 else "full") for copy in range(8)}  # copy: (held phase, load)
 LATCH_LIMIT = 0.1  # volts from vcm; an amplifier node farther away is in the latched state
@@ -98,11 +99,11 @@ def tian(return_voltage, probe_voltage, probe_current):
     return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 
 
-def loop_gains(folder, amplifier, mode):
-    """T(f) of one amplifier in one mode, for each copy."""
+def loop_gains(folder, amplifier, mode, code):
+    """T(f) of one amplifier in one mode at one gain code, for each copy."""
     sign = MODES[mode]
     base = os.path.join(folder, f"loop_{amplifier}_{mode}")
-    voltage_path, current_path = base + "_v.data", base + "_i.data"
+    voltage_path, current_path = f"{base}_v_code{code}.data", f"{base}_i_code{code}.data"
     frequency, voltage_run = read_complex_table(voltage_path)
     current_frequency, current_run = read_complex_table(current_path)
     if current_frequency.shape != frequency.shape or not np.allclose(current_frequency, frequency):
@@ -157,33 +158,39 @@ def phase_margin(frequency, gain):
 
 
 def margins(folder):
-    """Margin, crossing and low-frequency gain of every state: mode, amplifier and copy."""
-    levels_path = os.path.join(folder, "op_levels.data")
-    check_levels(read_levels(levels_path), levels_path)
+    """Margin, crossing and low-frequency gain of every state: mode, amplifier, copy and gain code."""
     states = {}
-    for mode in MODES:
-        for amplifier in AMPLIFIERS:
-            frequency, gains = loop_gains(folder, amplifier, mode)
-            for copy, gain in gains.items():
-                try:
-                    states[mode, amplifier, copy] = phase_margin(frequency, gain)
-                except LoopError as error:
-                    raise LoopError(f"{mode} loop of amplifier {amplifier}, copy {copy}: {error}") from error
+    for code in CODES:
+        levels_path = os.path.join(folder, f"op_levels_code{code}.data")
+        check_levels(read_levels(levels_path), levels_path)
+        for mode in MODES:
+            for amplifier in AMPLIFIERS:
+                frequency, gains = loop_gains(folder, amplifier, mode, code)
+                for copy, gain in gains.items():
+                    try:
+                        states[mode, amplifier, copy, code] = phase_margin(frequency, gain)
+                    except LoopError as error:
+                        raise LoopError(f"{mode} loop of amplifier {amplifier}, copy {copy}, code {code}: {error}") from error
     return states
 
 
 def figures(states):
-    """Worst margins of both modes, with the crossing of the worst differential state and the lowest DC loop gain."""
+    """Worst margins of both modes, with the crossing of the worst differential state and the lowest DC loop gain,
+    then the worst margins at each gain code."""
     worst = {mode: min((states[key], key) for key in states if key[0] == mode) for mode in MODES}
     (dm_margin, dm_crossing, _), _ = worst["dm"]
     (cm_margin, _, _), _ = worst["cm"]
     dc_gain = min(states[key][2] for key in states if key[0] == "dm")
-    return {
+    result = {
         "pm_deg": dm_margin,
         "cm_pm_deg": cm_margin,
         "ugf_mhz": dm_crossing / 1e6,
         "dc_loop_gain_db": 20 * math.log10(dc_gain),
     }
+    for code in CODES:
+        for mode, name in (("dm", "pm"), ("cm", "cm_pm")):
+            result[f"{name}_code{code}_deg"] = min(states[key][0] for key in states if key[0] == mode and key[3] == code)
+    return result
 
 
 def main(argv):
@@ -195,10 +202,10 @@ def main(argv):
     except LoopError as error:
         print(f"ota_loop: {error}", file=sys.stderr)
         return 1
-    print("mode amp phase load  margin (deg)  crossing (MHz)  low-frequency gain (dB)")
-    for (mode, amplifier, copy), (margin, crossing, gain) in sorted(states.items()):
+    print("mode amp code phase load  margin (deg)  crossing (MHz)  low-frequency gain (dB)")
+    for (mode, amplifier, copy, code), (margin, crossing, gain) in sorted(states.items()):
         phase, load = COPIES[copy]
-        print(f"{mode:4s} {amplifier:3s} {phase:5d} {load:4s} {margin:12.2f} {crossing / 1e6:15.2f} {20 * math.log10(gain):14.2f}")
+        print(f"{mode:4s} {amplifier:3s} {code:4d} {phase:5d} {load:4s} {margin:12.2f} {crossing / 1e6:15.2f} {20 * math.log10(gain):14.2f}")
     for name, value in figures(states).items():
         print(f"{name} = {value:.4f}")
     return 0
