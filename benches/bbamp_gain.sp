@@ -17,15 +17,18 @@ Xbias vdda ib ib_spare vcm vclamp rdyb vdda 0 bias    ; en high
 Vspare ib_spare vdda dc 0
 
 * KERNEL EQUIVALENT
-* Each virtual ground is joined to rf through Rm and its mixer switch (about 50 ohm) for a quarter
-* of every LO cycle, so at baseband it sees a source that follows rf through 200 ohm. Cvg is the
-* capbank's own. This source sets the loop's noise gain, and through it the absolute gain and the
-* phase that the code moves, while the steps follow the feedback conductance. The C2 notch path
-* is left out.
+* Each virtual ground is joined to rf through Rm and its mixer switch for a quarter of every LO
+* cycle, so at baseband it sees a source that follows rf through four times their resistance. An
+* rsil resistor four times Rm and a held switch a quarter of the mixer switch's width make that
+* source, so it follows the corners as the kernel does. Cvg is the capbank's own. The source sets
+* the loop's noise gain, and through it the absolute gain and the phase that the code moves, while
+* the steps follow the feedback conductance. The C2 notch path is left out.
 Vsig_p src_p vcm dc 0 ac 0.5
 Vsig_n src_n vcm dc 0 ac 0.5 180
-Rsrc_p src_p vg_p 200
-Rsrc_n src_n vg_n 200
+XRsrc_p src_p path_p 0 rsil w=10u l=200u
+XRsrc_n src_n path_n 0 rsil w=10u l=200u
+XMsrc_p path_p vdda vg_p 0 sg13_lv_nmos w=28u l=0.13u ng=4
+XMsrc_n path_n vdda vg_n 0 sg13_lv_nmos w=28u l=0.13u ng=4
 Xcap c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vg_p vg_n vgq_p vgq_n 0 capbank
 
 * The bank nodes that no switch reaches here are tied to vcm through 1 Gohm, so the C1 and C2 arrays

@@ -71,12 +71,13 @@ XCfn vg_n fb_p cap_cmim w=58.48u l=58.48u
 * GAIN TRIM
 * Each branch is R and C in parallel with the time constant of Rf Cf, so the code moves the gain
 * and not the pole. A set bit opens its switch, the feedback conductance falls and the gain rises.
-* The branch of g0 carries 2.29% of the conductance of Rf, which gives steps of 0.15 to 0.19 dB.
+* The branch of g0 carries 2.29% of the conductance of Rf, which gives steps of 0.14 to 0.19 dB.
 * The branches are built of equal bars in series (8, 4, 2, 1), so even the head resistance is
 * binary. A chain of N bars acts as if (N^2 - 1) / 6N^2 of its capacitance to the substrate were
-* negative and across it, and its Ct carries that amount on top.
+* negative and across it, and its Ct carries that amount on top. The switch widths scale with
+* the bit as well, so Ron is the same small fraction of every branch.
 
-* gate drivers
+* gate drivers, static
 XMgp0 on0 g0 vdda vdda sg13_lv_pmos w=1u l=0.13u
 XMgn0 on0 g0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMgp1 on1 g1 vdda vdda sg13_lv_pmos w=1u l=0.13u
@@ -89,7 +90,7 @@ XMgn3 on3 g3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * branches across Rfp
 XRtp3 fb_n tp3 vss rsil w=0.5u l=415.83u    ; 5616 ohm a bar
 XCtp3 fb_n tp3 cap_cmim w=25.14u l=25.14u    ; 952 fF
-XMtp3 tp3 on3 vg_p vss sg13_lv_nmos w=32u l=0.13u ng=8    ; Ron 0.56% of its branch at tt, 0.95% at slow
+XMtp3 tp3 on3 vg_p vss sg13_lv_nmos w=32u l=0.13u ng=8    ; Ron 0.65% of its branch at tt, 1.25% at slow
 XRtp2a fb_n tp2a vss rsil w=0.5u l=415.83u
 XRtp2b tp2a tp2 vss rsil w=0.5u l=415.83u
 XCtp2 fb_n tp2 cap_cmim w=17.95u l=17.95u    ; 486 fF, 10 fF of it for the bars
