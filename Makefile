@@ -38,7 +38,7 @@ duty: extracted
 	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 --out build/duty
 
 crossings: extracted
-	$(SIGNOFF) sim benches/crossings.toml clkgen ota_loop startup swbank_ron --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 2 --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml clkgen ota_loop bbamp_gain startup swbank_ron --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 2 --out build/crossings
 
 pending:
 	@echo "Open items (signoff/pending):"

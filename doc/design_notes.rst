@@ -1608,3 +1608,277 @@ At 3e-4 the gain moves by 0.061 dB, the rejection by 0.021 dB and the phase by 0
 Both ran while other simulations shared the machine (the 3e-4 run got 77% of a core, the 1e-4 run 92%), so the CPU time is the fair measure of cost.
 The saving is 18% of it, so the receiver benches keep 1e-4.
 An earlier run at 1e-3 moved the gain by only 0.003 dB, so the error does not shrink steadily with reltol, and one setting that happens to agree proves little.
+
+Gain trim in the Q amplifier
+----------------------------
+
+The I/Q amplitude error comes from the LO pulse widths under the kit's absolute dl and dw draws, which no matching of the clock generator reaches, so it is trimmed in production through the feedback of the Q amplifier.
+The I amplifier is the same cell with its code tied to 8, so both amplifiers load the kernel alike.
+
+Each side of the feedback network is Rf and Cf in parallel with four switched branches.
+A branch is rsil in parallel with a cap_cmim at the time constant of Rf Cf (5.32 ns), and it sits between the fb pin and the virtual ground like Rf, with its switch at the virtual-ground end.
+A set bit opens the switch, so the feedback conductance falls and the gain rises with the code.
+The gate of each switch comes from a static inverter on vdda, which draws no current.
+
+With the conductance of Rf called G0 and that of the g0 branch x G0, the gain against mid code is 20 log((1 + 7x) / (1 + (15 - code) x)).
+The rows set a narrow window for x.
+The code 0 end reaches -1.2 dB at x = 0.0213 and the largest step (14 to 15) reaches 0.20 dB at x = 0.0233, so x must sit within about 4.5% of 0.0223 once the amplifier's own effect is counted.
+The amplifier compresses the range by about 2% at 10 MHz, because its loop gain there is finite and falls as the code raises Zf.
+We size the network for x = 0.0229, which the bench reads back as an effective 0.0223 or so.
+
+Note that x is taken against Rf alone, not against the 891.6 ohm of the mid-code network.
+The g0 branch is therefore R0 / x = 45.2 kohm, not 896 ohm / x = 40 kohm, and its capacitor is 119 fF before the correction below.
+
+Sizes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - size
+     - value at tt
+     - reason
+   * - XRfp, XRfn
+     - rsil 2 x 297.25 um
+     - 1035 ohm
+     - 1.160 times the mid-code network, so the network at code 8 is 891.6 ohm as before
+   * - XCfp, XCfn
+     - cap_cmim 58.48 um square
+     - 5.14 pF
+     - Rf Cf at 5.32 ns, so the network at code 8 is 5.96 pF as before
+   * - bars of the branches
+     - rsil 0.5 x 415.83 um
+     - 5616 ohm, 40 fF to the substrate
+     - 8, 4, 2 and 1 bars in series for g0 to g3, so the head resistance scales with the bit too
+   * - XCt0
+     - cap_cmim 10.62 um square
+     - 171 fF
+     - 119 fF for the time constant and 52 fF for the bars
+   * - XCt1
+     - cap_cmim 13.18 um square
+     - 263 fF
+     - 238 fF and 25 fF
+   * - XCt2
+     - cap_cmim 17.95 um square
+     - 486 fF
+     - 476 fF and 10 fF
+   * - XCt3
+     - cap_cmim 25.14 um square
+     - 952 fF
+     - the time constant alone
+   * - XMt0 to XMt3
+     - sg13_lv_nmos 4, 8, 16 and 32 um, L 0.13 um
+     - Ron 291, 146 and 73 ohm (XMt3 off at mid code)
+     - 0.65% of each branch at tt and 1.25% at slow, equal in every branch
+   * - XMg0 to XMg3
+     - inverters 1 um / 0.5 um, L 0.13 um
+     - static
+     - drive the switch gates only
+
+Each bar is modelled with its substrate capacitance lumped at its two ends.
+A chain of N bars then passes current as if (N^2 - 1) / 6N^2 of its total capacitance were a negative capacitance across it (1/6 for a continuous line), and the branch capacitor carries that amount on top.
+The series switch resistance lowers the branch's time constant by Ron / R, which the capacitors also carry.
+
+We compared the binary bars with unit cells, where every branch is made of parallel 45.2 kohm units (8 bars each).
+Unit cells need 120 bars a side against 15, 4.7 pF of substrate capacitance against 0.59 pF, and eight times the rsil area.
+On ota_loop at tt (schematic, a unit-cell copy of commit 4b404d8) they cost 1.0 degree of differential margin and 1.6 degrees of common-mode margin at mid code, the worst state moves to code 15 (71.0 degrees), and the bench took 6 min 31 s against 45 s.
+bbamp_gain at tt on the same copy read -1.225 and +1.231 dB at the ends against -1.249 and +1.254 dB for the bars, with the bench's first equivalent source (see below).
+The binary bars are kept.
+
+Network alone
+~~~~~~~~~~~~~
+
+The feedback network alone (one side, fb driven at 10 MHz, virtual ground held at vcm, plain ngspice on the network of commit 70427e1, outside the benches) shows what the amplifier adds.
+Over the 16 codes its phase stays within 0.013, 0.042 and 0.023 degrees at tt, slow and fast, so the branches hold the time constant of Rf Cf.
+At mid code its impedance is within 0.04%, 0.11% and 0.02% of the former Rf Cf.
+Alone it gives steps of 0.147 to 0.195 dB and ends of -1.273 and +1.288 dB at tt.
+The g0 branch reads 1.3% lighter than half of the g1 branch at tt (0.7% at slow, 1.8% at fast), a second-order effect of its eight-bar chain at 10 MHz, which alternates the steps by about 0.004 dB.
+
+Kernel equivalent in bbamp_gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bbamp_gain drives one bbamp, with the real bias and the capbank's Cvg on its virtual grounds, through the kernel's baseband equivalent.
+Each virtual ground joins rf through Rm and its mixer switch for a quarter of the LO cycle, so on average it sees four times that resistance.
+The bench builds it from rsil four times as long as Rm and a held switch a quarter of the mixer switch's width, so the source follows the corners as the kernel's does.
+The source sets the loop's noise gain, so it moves the absolute gain and the phase that the code moves, but hardly the steps.
+
+A first version used an ideal 200 ohm resistor.
+It met the rows at tt, slow and fast, but at the ss_hot crossing, where rsil is high and the ideal source is not, the code 0 end came to -1.2008 dB (bbamp_gain, schematic, commit 2a9fa3e with ``benches/crossings.toml``).
+With the corner-following source the same crossing reads -1.2406 dB.
+
+Figures over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - smallest step
+     - largest step
+     - code 0
+     - code 15
+     - span
+     - phase over the range
+     - gain at code 8
+   * - tt
+     - 0.1441 dB
+     - 0.1906 dB
+     - -1.2525 dB
+     - +1.2555 dB
+     - 2.5080 dB
+     - -1.13 deg
+     - 12.74 dB
+   * - slow
+     - 0.1490 dB
+     - 0.1937 dB
+     - -1.2827 dB
+     - +1.2855 dB
+     - 2.5682 dB
+     - -1.37 deg
+     - 11.35 dB
+   * - fast
+     - 0.1424 dB
+     - 0.1902 dB
+     - -1.2448 dB
+     - +1.2470 dB
+     - 2.4918 dB
+     - -0.92 deg
+     - 13.13 dB
+
+These come from bbamp_gain (schematic, ``signoff sim`` at each corner, commit 70427e1), and every step is positive at every corner.
+The span at slow and fast is 1.024 and 0.994 times its tt figure, well inside the 0.8 to 1.2 of the span row, because the branches and Rf are the same rsil.
+The phase over the range is code 15 less code 0, about 0.06 to 0.09 degree a step, which the phase trim covers and the receiver model takes from the bench's table (``bbamp_gain.csv`` in the run folder, complex gain per code).
+At mid code the gain is 0.007, 0.015 and 0.004 dB above the former amplifier's in the same bench, and 0.05 to 0.08 degree later.
+
+At the crossings (``signoff sim benches/crossings.toml bbamp_gain``, same commit) every row holds.
+The tightest are the largest step at ss_bcs (0.1967 dB) and the code 0 end at ss_hot (-1.2406 dB), and the span stays within 0.98 to 1.04 times its tt figure.
+
+The AC curves of bbamp_gain from 100 kHz to 1 GHz at codes 0, 8 and 15 fall as one pole with no peaking at tt, slow and fast.
+Their -3 dB corner is 28.2, 27.6 and 26.9 MHz at tt, against 29.9 MHz for Rf Cf alone.
+The network's own pole does not move with the code (its phase above), so the 2.5% that the corner moves either way comes from the loop, whose bandwidth falls as the code raises Zf.
+The same effect makes the Q channel's gain fall from 10 to 100 MHz by 11.9, 12.4 and 12.9 dB at codes 0, 8 and 15 at tt, so its 80 MHz rejection moves by about 0.5 dB either way with the code.
+
+Switch operating point
+~~~~~~~~~~~~~~~~~~~~~~
+
+The operating point of the bbamp_gain deck at mid code (plain ngspice on the deck that ``signoff sim`` wrote, commit 2a9fa3e) gives the switches of g0 to g2 on and that of g3 off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - virtual ground
+     - Vgs on
+     - Vth
+     - Ron of XMt0
+     - Ron / R
+     - off switch
+   * - tt
+     - 0.293 V
+     - 0.907 V
+     - 0.470 V
+     - 291 ohm
+     - 0.65%
+     - 4.5 pS, Vgs -0.29 V
+   * - slow
+     - 0.270 V
+     - 0.810 V
+     - 0.535 V
+     - 507 ohm
+     - 1.25%
+     - 0.3 pS
+   * - fast
+     - 0.318 V
+     - 1.002 V
+     - 0.395 V
+     - 236 ohm
+     - 0.52%
+     - 145 pS
+
+The overdrive at slow is 0.27 V.
+Ron at slow is 31% above the estimate from a 10 um device with its source at 0.25 V (1.55 kohm um), which set the first widths, and Ron / R stays small enough that the span at slow is within 2.4% of tt's.
+
+Supply current
+~~~~~~~~~~~~~~
+
+One bbamp at mid code draws 2.4645, 1.3733 and 3.8727 mA from vdda at tt, slow and fast in bbamp_gain, and the former amplifier in the same deck 2.4645, 1.3733 and 3.8727 mA.
+The trim adds no static current.
+
+Loop margins at the gain codes
+------------------------------
+
+ota_loop now runs each held state with the Q amplifier at codes 0, 8 and 15 and the I amplifier at 8.
+The code sources are changed inside the control section, with one operating point and the eight injections a code.
+pm_deg and cm_pm_deg are the worst over the codes, both amplifiers, the four held phases and both loads, and the post also prints the worst at each code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pm_deg at codes 0 / 8 / 15
+     - of the Q amplifier alone
+     - cm_pm_deg at codes 0 / 8 / 15
+     - of the Q amplifier alone
+     - pm_deg / cm_pm_deg before the trim
+   * - tt
+     - 71.7 / 73.9 / 73.9
+     - 71.7 / 73.9 / 75.0
+     - 75.8 / 76.5 / 76.5
+     - 75.8 / 76.5 / 76.9
+     - 74.3 / 77.0
+   * - slow
+     - 66.2 / 67.1 / 67.1
+     - 66.2 / 67.1 / 67.1
+     - 76.8 / 77.5 / 77.5
+     - 76.8 / 77.5 / 78.1
+     - 67.9 / 78.4
+   * - fast
+     - 70.7 / 73.8 / 73.8
+     - 70.7 / 73.8 / 76.0
+     - 69.8 / 70.2 / 70.2
+     - 69.8 / 70.2 / 70.6
+     - 73.7 / 70.1
+
+These come from ota_loop (schematic, ``signoff sim`` at each corner, commit 4b404d8), and the last column from the landed design (commit e36346a).
+Code 0 is the worst, because the most feedback gives the highest crossing, and at mid code the branches' substrate capacitance costs up to 0.9 degree against the landed design.
+At the crossings (``signoff sim benches/crossings.toml ota_loop``, commit 70427e1) both margins hold at every code.
+The lowest is pm_deg at ss_bcs, 57.1 degrees at code 0 and 57.8 at mid code (58.6 before), and the lowest cm_pm_deg is 68.2 degrees there (67.0 at ff_wcs before, 69.5 now).
+ss_hot, ff_cold, ff_low_hot and ff_wcs read 76.1, 65.1, 71.4 and 73.2 degrees of differential margin at code 0.
+
+The bench took 45 s at tt against 7.8 s before (``signoff sim`` wall time, one process, on a machine shared with other simulations), 63 s at slow and 59 s at fast.
+Three codes account for a factor of three, and the larger amplifier for the rest.
+
+The planted fault ``tests/faults/bbamp_short_zero_resistor.patch`` still applies to the new netlist without change, and ota_pm fails with it at 48.8, 44.4 and 50.5 degrees at tt, slow and fast (``signoff sim`` on a patched copy of commit 4b404d8).
+
+Start-up and noise with the trim
+--------------------------------
+
+startup and noise place both amplifiers at mid code, and the enable-edge case of startup holds the branch nodes at vdda with the other amplifier nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bias_us
+     - bbamp_us
+     - vcm_min_pct
+     - vcm_max_pct
+   * - tt
+     - 0.975
+     - 2.84
+     - 96.93
+     - 99.84
+   * - slow
+     - 0.979
+     - 4.11
+     - 95.98
+     - 99.91
+   * - fast
+     - 0.970
+     - 2.68
+     - 97.23
+     - 99.33
+
+These come from startup (schematic, ``signoff sim`` at each corner, commit 4b404d8) and differ from the landed design's (commit e36346a) by 0.07 points of vcm at most.
+The noise bench at tt reads 35.36 dB against 35.46 dB before (schematic, same commit), and that row stays open for its own reasons.
