@@ -12,6 +12,9 @@ Cases 11 to 14 were worked out from the plan and the specification in the same w
 Cases 15 to 18 came from reading the first netlists, benches and clkgen waveforms (clkgen simulated at tt through ``signoff sim``).
 Cases 19 to 25 come from a third reading, of the first cut's netlists against the plan and of the records that one whole ``signoff run`` at the corners left behind.
 No new simulation was run for them, and where a cause was inferred rather than shown, the case says so.
+Cases 26 to 31 come from a fourth reading, once the corners had closed.
+Case 26 comes from the records that one whole ``signoff run`` at commit e36346a left behind.
+Cases 27 to 31 come from reading the specification, the plan and the landed netlists, with each figure worked out from the kit's model files and the netlists, and nothing was simulated for them.
 
 .. list-table::
    :header-rows: 1
@@ -71,12 +74,12 @@ No new simulation was run for them, and where a cause was inferred rather than s
      - The trim can close a gap that is only checked at mid code.
      - medium
      - Duty 23 to 24% and a 10 ps gap at mid code.
-     - clkgen prints ``gap_code0_ps`` and ``gap_code15_ps``. The gap at the chosen code comes with the trim procedure (pending).
+     - clkgen prints ``gap_code0_ps`` and ``gap_code15_ps``. The gap at the chosen code comes with the trim procedure (pending). The longest phase misses the 23 to 24% target at every corner (pending, phase_duty_target).
    * - 11
      - The trim search can pick codes that make neighbouring phases overlap. A single tone sees only (t1 + t3) - (t0 + t2), so with lo3 13 ps late a search of phase 1 alone nulls the error at code 3 and leaves lo0/lo1 and lo3/lo0 overlapping by about 3 ps.
      - high
      - The search shares a correction between phases 1 and 3 in alternate steps and never takes a neighbouring code difference above n_max, the largest whose gap stays positive at slow and fast.
-     - A trim-procedure test with lo3 13 ps late, the clkgen gap at the worst permitted code pair as a row, and the gap at the chosen code from irr. All come with the trim procedure (pending).
+     - The clkgen gap at the worst permitted code pair is the row clk_gap_worst_pair at every corner. A trim-procedure test with lo3 13 ps late and the gap at the chosen code from irr come with the trim procedure (pending).
    * - 12
      - No baseband load was defined, so the phase margin could be signed off unloaded. 10 pF more on each output moves the output pole from about 680 to 180 MHz and costs about 17 degrees.
      - medium
@@ -147,3 +150,33 @@ No new simulation was run for them, and where a cause was inferred rather than s
      - low
      - The estimate states its method, corrects for the 4-path operation and the frozen common mode, and is set beside the first-order floor.
      - The noise bench's corrected figure comes with the model's work (pending). The row is a stretch row.
+   * - 26
+     - A delay trim alone cannot reach 35 dB, because the I/Q amplitude error is out of its reach. On one seed irr read a Q to I gain ratio of about -0.7 dB at slow and -0.4 dB at tt and fast, and 0.7 dB alone caps the rejection near 28 dB whatever the phase. The pulse widths cause it. The kit draws dl and dw per device whatever its area, so the I-pair less Q-pair width spreads 9 ps rms at tt, and the best matching attempt reached 4 ps rms for 2.6 mW more.
+     - high
+     - A 4-bit gain trim in the Q amplifier's feedback on trim[19:16], mid code 8. Each bit switches a branch of rsil and cap_cmim with the time constant of Rf Cf, so the code moves the gain and not the baseband pole. A set bit switches its branch out, so the gain rises with the code, in steps of 0.10 to 0.20 dB over -1.2 to +1.1 dB. The switches sit at the virtual-ground end. The I amplifier is the same cell at mid code. The trim procedure sets the gain code first, from the measured I/Q ratio.
+     - bbamp_gain rows (smallest and largest step, both ends of the range, and the range's change at slow and fast against tt) at every corner. ota_loop takes the worst margin over gain codes 0, 8 and 15. A recorded irr run outside CI sets each sample's gain code from its own mid-code ratio and reruns the sample at that code (make target and figures in the design notes). The trimmed rejection on every seed comes with the trim procedure (pending, irr_trimmed and iq_balance).
+   * - 27
+     - The model chooses the codes, but nothing checked it on the I/Q ratio and phase that decide the rejection. At slow a 0.71 dB gain error must be predicted within 0.30 dB for 35 dB. The gain-against-width slope pi cot(pi w/T) is 6.1 at the 151 ps conduction width and 4.3 at the 199 ps width at VDD/2, so a slope 45% off leaves about 0.32 dB (34.6 dB), while both model rows, which allow 1 dB of absolute gain, pass.
+     - high
+     - The model is anchored to each sample. Its mid-code I/Q ratio and phase are replaced by the transistors' own from the same irr deck, and it supplies only the change that each code makes.
+     - irr prints the model's and the transistors' mid-code ratio and phase side by side. This is built with the model and is not done yet (pending, model).
+   * - 28
+     - n_max is set on a sample without mismatch, so the search can still choose overlapping codes. At tt the gap falls 2.49 ps a code, and the worst of six mismatch samples keeps 2.66 ps of the 8.53 ps gap at mid code, so a difference of 2 codes overlaps by 2.3 ps and one of 3 by 4.8 ps. No row held the gap at the chosen code.
+     - medium
+     - On each sample every neighbouring pair may differ by floor((gap - 1 ps) / step) codes, from that sample's own mid-code gaps, and never by more than n_max. With the amplitude trimmed first, one code reaches 0.6 to 1.1 degrees.
+     - irr prints the gap at the chosen code, and a row of the project's own configuration holds it at 0 ps or more on every seed and corner. This is built with the trim procedure and is not done yet (pending, trim_procedure).
+   * - 29
+     - The CI estimate was below the project's own record. 16 receiver transients took 24 of the 25.7 CI minutes, so the 31 transients that the plan first counted for the trimmed run come to about 46 minutes, and the model search runs in series inside each irr deck.
+     - medium
+     - The model's 0.9 GHz comparison takes rx_gain's record, which leaves 28 transients (about 40 minutes on 8 cores). The model search is timed.
+     - The README gives the CI time, the unit transient and the model search time. The shared record and the timed search are built with the model and are not done yet (pending, model).
+   * - 30
+     - Equal time constants do not keep the gain code out of the I/Q phase. The loop gain at 10 MHz is finite (57 to 140), so a code that moves the feedback by 13% moves the Q phase by 0.25 to 0.9 degree over the range, 0.02 to 0.06 degree a step. A budget on the pole alone would not show it.
+     - medium-low
+     - bbamp_gain records the complex gain at every code, driven from the kernel's equivalent source with Cvg, and the model takes the complex gain rather than its magnitude.
+     - bbamp_gain prints the I/Q phase over the range at every corner. The model's use of the complex gain per code is built with the model and is not done yet (pending, model).
+   * - 31
+     - A tester's own I/Q channel mismatch is trimmed into the part. A tester whose Q channel reads 0.2 dB high and 1 degree late leaves a part at about 0.3 dB and 1.35 degrees with the half-step residues, 33.6 dB in the application.
+     - medium
+     - The procedure takes a channel correction, from a record with the tester's I and Q inputs exchanged or one common reference on both, and refuses to trim without one. The model and ngspice devices carry an ideal correction that says so.
+     - A trim test with a planted channel mismatch that must not change the chosen code, and one with no correction that must refuse. Both are built with the trim procedure and are not done yet (pending, trim_procedure).

@@ -18,6 +18,7 @@ A 4-bit delay trim on each LO phase sets the I/Q phase in production, for an ima
                     ├─ lo1 ─ C2_1 ─ vgq_n
                     └─ lo3 ─ C2_3 ─ vgq_p
  clk2x_p/n ─ clkgen (buffer, divide-by-2, AND, 4-bit trim, drivers) ─ lo0..lo3
+ trim[19:16] ─ gain trim in bbamp Q's feedback (bbamp I has the same network at mid code)
  bias (constant-gm reference, start-up, enable, vcm, start-up clamp) ─ both bbamps
 ```
 
@@ -27,7 +28,7 @@ A 4-bit delay trim on each LO phase sets the I/Q phase in production, for an ima
 |---|---|---|
 | rf | in | single-ended RF input from a 50 ohm source, DC blocked off chip (the benches use 1 nF) |
 | clk2x_p, clk2x_n | in | differential clock at 2 fLO (0.8 to 2.0 GHz), AC coupled, duty 49.5 to 50.5% at the differential crossing |
-| trim[15:0] | in | delay code of phase k on trim[4k+3:4k], mid code 8 |
+| trim[19:0] | in | delay code of phase k (0 to 3) on trim[4k+3:4k] and I/Q gain code of the Q amplifier on trim[19:16], mid code 8 on each field, CMOS levels |
 | en | in | high enables the bias and the clock buffer |
 | bbi_p, bbi_n, bbq_p, bbq_n | out | differential I and Q baseband at the common mode vcm = 0.23 VDD; each output drives at most 2 pF to ground, each pair at least 20 kohm across |
 | vdda, vddlo, vss | supply | analog supply, clock supply (both at VDD), ground |
