@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/quirnel.toml
 PYTHON ?= python3
 
-.PHONY: test unit layout extracted picture signoff typical duty crossings pending clean
+.PHONY: test unit layout extracted picture signoff typical duty crossings crossings_rx pending clean
 
 test: unit pending signoff
 
@@ -39,6 +39,9 @@ duty: extracted
 
 crossings: extracted
 	$(SIGNOFF) sim benches/crossings.toml clkgen ota_loop startup swbank_ron --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 2 --out build/crossings
+
+crossings_rx: extracted
+	$(SIGNOFF) sim benches/crossings.toml rx_gain --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 3 --out build/crossings_rx
 
 pending:
 	@echo "Open items (signoff/pending):"
