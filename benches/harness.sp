@@ -1,7 +1,7 @@
 * receiver harness
 .include ../circuits/quirnel_rx.sp
 
-.param flo=0.9e9 code0=8 code1=8 code2=8 code3=8
+.param flo=0.9e9 code0=8 code1=8 code2=8 code3=8 gaincode=8
 
 * SUPPLIES
 Vvdda vdda 0 {vdd}
@@ -42,6 +42,11 @@ Vtrim12 trim12 0 {vddlo*(floor(code3/1) - 2*floor(code3/2))}
 Vtrim13 trim13 0 {vddlo*(floor(code3/2) - 2*floor(code3/4))}
 Vtrim14 trim14 0 {vddlo*(floor(code3/4) - 2*floor(code3/8))}
 Vtrim15 trim15 0 {vddlo*(floor(code3/8) - 2*floor(code3/16))}
+* gain code of the Q amplifier, at vdda levels
+Vtrim16 trim16 0 {vdd*(floor(gaincode/1) - 2*floor(gaincode/2))}
+Vtrim17 trim17 0 {vdd*(floor(gaincode/2) - 2*floor(gaincode/4))}
+Vtrim18 trim18 0 {vdd*(floor(gaincode/4) - 2*floor(gaincode/8))}
+Vtrim19 trim19 0 {vdd*(floor(gaincode/8) - 2*floor(gaincode/16))}
 
 * RF PORT
 * the deck drives rfsrc with its tones
@@ -49,7 +54,8 @@ Rsource rfsrc rfport 50
 Cblock rfport rf 1n
 
 * RECEIVER
-Xdut rf clk2x_p clk2x_n en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 bbi_p bbi_n bbq_p bbq_n vdda vddlo 0 quirnel_rx
+Xdut rf clk2x_p clk2x_n en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19
++ bbi_p bbi_n bbq_p bbq_n vdda vddlo 0 quirnel_rx
 
 * NEXT STAGE
 Cbip bbi_p 0 2p

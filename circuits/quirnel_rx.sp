@@ -6,7 +6,7 @@
 .include bias.sp
 
 .subckt quirnel_rx rf clk2x_p clk2x_n en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
-+ bbi_p bbi_n bbq_p bbq_n vdda vddlo vss
++ trim16 trim17 trim18 trim19 bbi_p bbi_n bbq_p bbq_n vdda vddlo vss
 
 * CLOCK
 Xclk clk2x_p clk2x_n en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 lo0 lo1 lo2 lo3 vddlo vss clkgen
@@ -17,8 +17,9 @@ Xcap c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 vgi_p vgi_n vgq_p vgq_n vss capbank
 
 * BASEBAND
 * The feedback pins are tied to the outputs here, so a loop probe can break them in ota_loop.
-Xbbi vgi_p vgi_n bbi_p bbi_n bbi_p bbi_n vcm vclamp ib_i rdyb vdda vss bbamp
-Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm vclamp ib_q rdyb vdda vss bbamp
+* The I amplifier is held at mid gain code, so both amplifiers load the kernel alike.
+Xbbi vgi_p vgi_n bbi_p bbi_n bbi_p bbi_n vcm vclamp ib_i rdyb vss vss vss vdda vdda vss bbamp
+Xbbq vgq_p vgq_n bbq_p bbq_n bbq_p bbq_n vcm vclamp ib_q rdyb trim16 trim17 trim18 trim19 vdda vss bbamp
 Xbias en ib_i ib_q vcm vclamp rdyb vdda vss bias
 
 * WIRE LOADS
