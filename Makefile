@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/quirnel.toml
 PYTHON ?= python3
 
-.PHONY: test unit layout extracted picture signoff typical duty crossings crossings_rx pending clean
+.PHONY: test unit layout extracted picture signoff typical duty crossings pending clean
 
 test: unit pending signoff
 
@@ -37,11 +37,12 @@ typical: extracted
 duty: extracted
 	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 --out build/duty
 
-crossings: extracted
-	$(SIGNOFF) sim benches/crossings.toml clkgen ota_loop startup swbank_ron --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 2 --out build/crossings
-
+.PHONY: crossings_rx
 crossings_rx: extracted
 	$(SIGNOFF) sim benches/crossings.toml rx_gain --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 3 --out build/crossings_rx
+
+crossings: extracted
+	$(SIGNOFF) sim benches/crossings.toml clkgen ota_loop startup swbank_ron --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 2 --out build/crossings
 
 pending:
 	@echo "Open items (signoff/pending):"
