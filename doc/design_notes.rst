@@ -1103,14 +1103,16 @@ Matching alone would need several times the area again at slow, so the next step
 Corner crossings
 ----------------
 
-Each block's shortest bench and the receiver's rx_gain ran once at the crossings that CI does not run, all at commit 2433bd0, with swbank drawn and extracted and every other block on its schematic.
+Each block's shortest bench ran once at the crossings that CI does not run, at commit 2433bd0, with swbank drawn and extracted and every other block on its schematic.
+The receiver's rx_gain ran there at the same commit, and again on the design with the gain trim (commit 6c78175, 2026-12-23), with clkgen and swbank extracted, capbank, bbamp and bias on their schematics, and the Q amplifier at mid gain code 8.
 The crossings are ss at 1.08 V and 85 C with wcs passives (ss_hot), ff at 1.32 V and -40 C with bcs (ff_cold), ff at 1.08 V and 85 C with bcs (ff_low_hot), ss at 1.08 V and -40 C with bcs (ss_bcs) and ff at 1.32 V and 85 C with wcs (ff_wcs).
 The runs were made with these commands, from the project's root:
 
 - blocks: ``signoff sim benches/crossings.toml clkgen ota_loop startup swbank_ron --corner ss_hot,ff_cold,ff_low_hot -j 1`` and the same with ``--corner ss_bcs,ff_wcs``
-- receiver: ``signoff sim benches/crossings.toml rx_gain --corner ss_hot,ff_cold,ff_low_hot -j 3`` and ``signoff sim benches/crossings.toml rx_gain --corner ss_bcs,ff_wcs -j 2``
+- receiver: ``signoff sim benches/crossings.toml rx_gain --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 3``
 
-``make crossings`` repeats the block runs.
+``make crossings`` repeats the block runs and ``make crossings_rx`` the receiver run.
+The receiver rows of the table are from the run at commit 6c78175.
 
 .. list-table::
    :header-rows: 1
@@ -1214,63 +1216,72 @@ The runs were made with these commands, from the project's root:
      - 56.0 / 7.9 ohm
      - blocks, 2433bd0
    * - rx_gain gain I / Q
-     - 12.85 / 12.89 dB
-     - 17.34 / 17.38 dB
-     - 16.14 / 16.14 dB
-     - 13.14 / 13.17 dB
-     - 16.39 / 16.33 dB
-     - receiver, 2433bd0
+     - 14.21 / 14.14 dB
+     - 17.67 / 17.68 dB
+     - 16.54 / 16.52 dB
+     - 14.16 / 14.12 dB
+     - 16.82 / 16.84 dB
+     - receiver, 6c78175
    * - rx_gain rejection at 80 MHz
-     - 29.57 dB
-     - 16.26 dB
-     - 21.82 dB
-     - 19.67 dB
-     - 26.91 dB
-     - receiver, 2433bd0
+     - 29.13 dB
+     - 16.54 dB
+     - 22.02 dB
+     - 19.49 dB
+     - 26.96 dB
+     - receiver, 6c78175
    * - rx_gain I-to-Q phase
-     - 90.18 deg
-     - 89.96 deg
-     - 90.03 deg
-     - 90.12 deg
-     - 89.72 deg
-     - receiver, 2433bd0
+     - 89.64 deg
+     - 89.75 deg
+     - 89.88 deg
+     - 89.80 deg
+     - 89.70 deg
+     - receiver, 6c78175
    * - rx_gain power (vddlo part)
-     - 13.1 (8.4) mW
-     - 21.1 (13.7) mW
-     - 16.1 (9.0) mW
-     - 12.0 (8.3) mW
-     - 22.9 (14.3) mW
-     - receiver, 2433bd0
+     - 12.1 (7.4) mW
+     - 19.4 (12.0) mW
+     - 15.0 (7.9) mW
+     - 11.1 (7.4) mW
+     - 21.1 (12.5) mW
+     - receiver, 6c78175
    * - rx_gain gain and phase, 100 less 75 ns window
-     - -0.014 dB, -0.19 deg
-     - +0.003 dB, +0.13 deg
-     - -0.006 dB, -0.04 deg
-     - +0.002 dB, +0.09 deg
-     - -0.083 dB, -0.12 deg
-     - receiver, 2433bd0
+     - -0.071 dB, -0.06 deg
+     - +0.033 dB, +0.12 deg
+     - -0.004 dB, -0.08 deg
+     - -0.005 dB, -0.01 deg
+     - -0.009 dB, -0.09 deg
+     - receiver, 6c78175
 
 Every locked clock row, the start and worst-pair rows, the start-up and vcm rows and the receiver's gain and 80 MHz rejection rows hold at every crossing.
-The lowest gain is 12.85 dB at ss_hot and the lowest rejection 16.26 dB at ff_cold.
-The power row applies at tt alone, and the ff crossings at 1.32 V draw 21.1 and 22.9 mW.
+The lowest gain is 14.12 dB at ss_bcs and the lowest rejection 16.54 dB at ff_cold.
+Against the budgets of the architecture (Budgets), the gain meets its 14 dB target at every crossing, with 0.12 dB to spare at ss_bcs and 0.14 dB at ss_hot, and the rejection misses its 17 dB target at ff_cold.
+Both stay well inside the specification's 12 dB and 15 dB rows.
+The power row applies at tt alone, and the ff crossings at 1.32 V draw 19.4 and 21.1 mW.
 The differential margin at ss with bcs passives is 55.4 degrees, within half a degree of its row (58.6 degrees since the rework of the breaker and Cc).
 
 These rows and targets are not met at the crossings, and each stands on the pending list:
 
 - the ota_loop margins at ss_hot, which are not measured, because the bench's operating point lands every bbamp in its second state (see below, since met)
 - swbank's own path_resistance row (40 to 55 ohm) at four crossings
-- the 14 dB gain target at ss_hot (12.85 dB) and ss_bcs (13.14 dB)
-- the 17 dB rejection target at ff_cold (16.26 dB)
+- the 17 dB rejection target at ff_cold (16.54 dB)
 - a positive gap at a neighbouring code difference of 2 at ff_low_hot and ss_bcs (on the extracted clock generator n_max is 1 at slow and fast, so the search no longer uses 2)
 
-The records were read before the figures were used.
-Since the tones and the LO all repeat in 100 ns, the difference between each baseband record and itself 100 ns later shows what has not settled.
-At the start of the window it is under 0.13 mV at every crossing against tones of about 10 mV, except the Q channel at ff_wcs, where it is still 0.42 mV and decays with about 20 ns.
-That channel reads 0.08 dB lower in the 100 ns window than in the 75 ns one, which changes no verdict.
-The LO pulses at ss_hot (the same deck run to 40 ns with the phases saved, plain ngspice) are 252 to 264 ps wide at VDD/2 at 0.9 GHz, steady within 0.4 ps from 20 ns on, reach both rails, and two neighbours cross below 0.40 V, under the switches' conduction level.
+At commit 2433bd0, before clkgen was drawn and reworked and before the bbamp's breaker and compensation changed, the same run gave 12.85 and 13.14 dB of gain at ss_hot and ss_bcs, under the 14 dB target, and 16.26 dB of rejection at ff_cold.
+The gain at the CI corners rose with the same changes, from 16.26 to 16.80 dB at tt and from 12.57 to 14.12 dB at slow (rx_gain at commit 2433bd0, and in the CI run at commit 7e132c6), so the 1.0 to 1.3 dB that the ss crossings gained comes from that work and not from the gain trim, whose network at mid code is sized to keep the former Rf and Cf within 1%.
+
+The baseband records of the run at commit 6c78175 were read at every crossing before the figures were used, and plotted at ff_cold, ss_bcs and ss_hot.
+Since the tones and the LO all repeat in 100 ns, the difference between each record and itself 100 ns later shows what has not settled.
+Averaged over one LO period, it is under 0.15 mV at 90 ns at every crossing against tones of 10 to 13 mV, and largest on the Q channel (0.14 mV at ff_wcs, 0.12 mV at ss_hot).
+At ss_hot the Q channel is still settling at 75 ns (1.5 mV at 50 ns), so its gain reads 0.07 dB lower in the 100 ns window than in the 75 ns one, which changes no verdict.
+At ff_cold the 80 MHz tone rides visibly on the 10 MHz one (0.93 mV against 12.5 mV on each channel), as its 16.54 dB rejection says.
+The outputs stay within 0.243 to 0.264 V at 1.08 V and 0.298 to 0.320 V at 1.32 V, about their common mode and far from either rail.
+The I channel carries a steady differential offset of 0.6 to 2.8 mV (2.8 mV at ss_hot) against 0.5 mV or less on Q, from a fit of both tones with an offset and a slope over the window.
+It is constant across the window, so the tone fit removes it, and we did not trace its cause.
+At commit 2433bd0 the LO pulses at ss_hot (the same deck run to 40 ns with the phases saved, plain ngspice) were 252 to 264 ps wide at VDD/2 at 0.9 GHz, steady within 0.4 ps from 20 ns on, reached both rails, and two neighbours crossed below 0.40 V, under the switches' conduction level.
 
 Gain over the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~
 
+This analysis was made on the receiver run at commit 2433bd0, whose gains it quotes.
 The rsil values are from an operating point of each resistor alone at the corner's resistor library and temperature.
 Rm + Ron is swbank's path figure, at the CI corners from the swbank sign-off.
 

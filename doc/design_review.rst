@@ -59,7 +59,7 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - The CI corners pair wcs with -40 C and bcs with 85 C, which hides the rsil spread. The crossings move the gain by -1.8 and +1.2 dB and the 80 MHz rejection to about 15 dB.
      - medium
      - Targets of 18 dB gain and 23 dB rejection at tt.
-     - rx_gain at the crossings: gain 12.85 dB at ss 85 C and rejection 16.26 dB at ff -40 C hold their rows but miss the 14 and 17 dB targets (pending).
+     - rx_gain at the crossings (``make crossings_rx``). On the design with the gain trim at mid code the gain is 14.12 dB or more at every crossing, and the rejection at ff, -40 C with bcs passives (16.54 dB) holds its row but misses the 17 dB target (pending, crossings).
    * - 8
      - The CI run may not fit 30 minutes and can pass the 120-minute limit.
      - high
