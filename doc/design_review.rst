@@ -151,7 +151,7 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - The estimate states its method, corrects for the 4-path operation and the frozen common mode, and is set beside the first-order floor.
      - The noise bench's corrected figure comes with the model's work (pending). The row is a stretch row.
    * - 26
-     - A delay trim alone cannot reach 35 dB, because the I/Q amplitude error is out of its reach. On one seed irr read a Q to I gain ratio of about -0.7 dB at slow and -0.4 dB at tt and fast, and 0.7 dB alone caps the rejection near 28 dB whatever the phase. The pulse widths cause it. The kit draws dl and dw per device whatever its area, so the I-pair less Q-pair width spreads 9 ps rms at tt, and the best matching attempt reached 4 ps rms for 2.6 mW more.
+     - A delay trim alone cannot reach 35 dB, because the I/Q amplitude error is out of its reach. On one seed irr read a Q to I gain ratio of about -0.7 dB at slow and -0.4 dB at tt and fast, and 0.7 dB alone caps the rejection near 28 dB whatever the phase. The pulse widths cause it. The kit draws dl and dw per device whatever its area, so the I-pair less Q-pair width spreads 9 ps rms at tt on the schematic, and the best matching attempt reached 4 ps rms with a clkgen of 13.1 mW.
      - high
      - A 4-bit gain trim in the Q amplifier's feedback on trim[19:16], mid code 8. Each bit switches a branch of rsil and cap_cmim with the time constant of Rf Cf, so the code moves the gain and not the baseband pole. A set bit switches its branch out, so the gain rises with the code, in steps of 0.10 to 0.20 dB over -1.2 to +1.1 dB. The switches sit at the virtual-ground end. The I amplifier is the same cell at mid code. The trim procedure sets the gain code first, from the measured I/Q ratio.
      - The bbamp_gain rows at every corner: the smallest and largest step (gain_trim_step_min, gain_trim_step_max), both ends of the range (gain_trim_low_end, gain_trim_high_end) and the range's change against tt (gain_trim_span). ota_loop takes the worst margin over gain codes 0, 8 and 15. ``make gaintrim`` runs irr outside CI, sets each sample's gain code from its own mid-code ratio and reruns the sample at that code, and the design notes keep its record. The trimmed rejection on every seed comes with the trim procedure (pending, irr_trimmed and iq_balance).
