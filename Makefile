@@ -37,6 +37,10 @@ typical: extracted
 duty: extracted
 	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 --out build/duty
 
+.PHONY: crossings_rx
+crossings_rx: extracted
+	$(SIGNOFF) sim benches/crossings.toml rx_gain --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 3 --out build/crossings_rx
+
 crossings: extracted
 	$(SIGNOFF) sim benches/crossings.toml clkgen ota_loop bbamp_gain startup swbank_ron --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 2 --out build/crossings
 
