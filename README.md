@@ -4,7 +4,7 @@ Quirnel is a trimmed 4-path mixer-first I/Q receiver front end for the sub-GHz r
 It covers an LO of 0.4 to 1.0 GHz from a differential clock at twice the LO, and it is built in IHP SG13G2 with sg13_lv MOS, rsil, rppd and cap_cmim for a 1.08 to 1.32 V supply and -40 to 85 C.
 The antenna drives the switch network directly.
 A switched C1 bank makes a bandpass at the antenna node, and a series resistor into a switched C2 bank forms a notch path whose current is subtracted at the virtual ground of the baseband amplifier, so the receiver filters to second order ahead of any active stage.
-A 4-bit delay trim on each LO phase sets the I/Q phase in production, for an image rejection of 35 dB after trim.
+A 4-bit delay trim on each LO phase sets the I/Q phase in production, and a 4-bit gain trim in the Q amplifier's feedback sets the I/Q amplitude, for an image rejection of 35 dB after trim.
 
 ```
  rf ──┬── 20k rppd ── vcm
@@ -113,11 +113,17 @@ The drawn core (swbank and clkgen) is written to `build/layout/` by a klayout.db
 
     make layout
 
-Each block's shortest bench (clkgen, ota_loop, startup) at the corner crossings that CI does not run (ss at 85 C, ff at -40 C, ff at 1.08 V and 85 C, and each process with the opposite passives) is a record outside CI:
+Each block's shortest bench (clkgen, ota_loop, bbamp_gain, startup) at the corner crossings that CI does not run (ss at 85 C, ff at -40 C, ff at 1.08 V and 85 C, and each process with the opposite passives) is a record outside CI, and so is rx_gain at the same crossings:
 
     make crossings
+    make crossings_rx
 
-rx_gain has run at the crossings too, and the design notes give every figure there with its command.
+The gain trim on the receiver, at tt and slow on irr's three mismatch seeds, is a record outside CI.
+Each deck runs irr at mid code, sets the gain code from that sample's I/Q amplitude ratio and bbamp_gain's table, and runs the transient again in the same sample:
+
+    make gaintrim
+
+The design notes give every figure of these records with its command.
 
 ## Tools
 
