@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/quirnel.toml
 PYTHON ?= python3
 
-.PHONY: test unit layout extracted picture signoff typical duty crossings pending clean
+.PHONY: test unit layout extracted picture signoff typical duty crossings gaintrim pending clean
 
 test: unit pending signoff
 
@@ -39,6 +39,16 @@ duty: extracted
 
 crossings: extracted
 	$(SIGNOFF) sim benches/crossings.toml clkgen ota_loop startup swbank_ron --corner ss_hot,ff_cold,ff_low_hot,ss_bcs,ff_wcs -j 2 --out build/crossings
+
+# bbamp_gain's table at each corner sets the gain code inside that corner's irr_gaintrim decks.
+GAIN_TABLES := build/gaintrim/bbamp_gain/spec/bbamp_gain
+
+gaintrim: extracted
+	$(SIGNOFF) sim $(CONFIG) bbamp_gain --corner tt,slow --out build/gaintrim/bbamp_gain
+	status=0; for corner in tt slow; do \
+		QUIRNEL_GAIN_TABLE=$(CURDIR)/$(GAIN_TABLES)/$$corner/bbamp_gain.csv \
+		$(SIGNOFF) sim benches/gaintrim.toml irr_gaintrim --corner $$corner --samples 3 -j 3 --out build/gaintrim/$$corner || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

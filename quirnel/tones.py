@@ -126,6 +126,28 @@ def irr(folder):
     }
 
 
+def irr_gaintrim(folder):
+    params = read_params(os.path.join(folder, "irr.par"))
+    near, start, length = need(params, "near", "start", "length")
+    code, clamped, change = need(read_params(os.path.join(folder, "gain_code.par")), "code", "clamped", "change")
+    [(mid_i, mid_q)], _ = channels(read_table(os.path.join(folder, "irr.txt")), (near,), start, length)
+    [(trim_i, trim_q)], _ = channels(read_table(os.path.join(folder, "irr_gain.txt")), (near,), start, length)
+    ratio_mid, ratio_trimmed = db(mid_q / mid_i), db(trim_q / trim_i)
+    return {
+        "irr_untrimmed_db": image_rejection_db(mid_i, mid_q),
+        "iq_gain_ratio_db": ratio_mid,
+        "iq_phase_deg": math.degrees(np.angle(mid_q / mid_i)),
+        "gain_code": code,
+        "gain_code_clamped": clamped,
+        "table_change_db": change,
+        "receiver_change_db": ratio_trimmed - ratio_mid,
+        "irr_gain_trimmed_db": image_rejection_db(trim_i, trim_q),
+        "iq_gain_ratio_trimmed_db": ratio_trimmed,
+        "iq_phase_trimmed_deg": math.degrees(np.angle(trim_q / trim_i)),
+        "iq_gain_residual_db": abs(ratio_trimmed),
+    }
+
+
 def blocker(folder):
     params = read_params(os.path.join(folder, "blocker.par"))
     flo, near, start, length = need(params, "flo", "near", "start", "length")
@@ -139,7 +161,7 @@ def blocker(folder):
     }
 
 
-BENCHES = {"rx_gain": rx_gain, "irr": irr, "blocker": blocker}
+BENCHES = {"rx_gain": rx_gain, "irr": irr, "irr_gaintrim": irr_gaintrim, "blocker": blocker}
 
 
 def main(argv):
