@@ -66,32 +66,49 @@ def choose_code(ratio_db, gains):
     return Choice(code, ratio_db, changes[code], clamped)
 
 
-# DECK SIDE
-# The irr_gaintrim deck calls main() through ngspice's shell after its mid-code transient, with
-# the run folder as argument. main() writes gain_code.ctl, a control script that the deck sources,
-# and gain_code.par for the record. It removes the script first, so a failure leaves nothing to
-# source and ngspice stops the run.
+def neighbour_code(choice, ratio_trimmed_db, gains):
+    """The code next to choice.code that should leave less ratio than the measured ratio_trimmed_db, or None.
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m quirnel.gaincode RUN_FOLDER (gain table in $QUIRNEL_GAIN_TABLE)", file=sys.stderr)
-        return 2
-    folder = argv[1]
-    script = os.path.join(folder, "gain_code.ctl")
-    if os.path.exists(script):
-        os.remove(script)
-    try:
-        table = os.environ.get(TABLE_VARIABLE)
-        if not table:
-            raise RecordError(f"{TABLE_VARIABLE} names no gain table")
-        gains = read_gain_table(table)
-        record = read_table(os.path.join(folder, "irr.txt"))
-        near, start, length = need(read_params(os.path.join(folder, "irr.par")), "near", "start", "length")
-        [(a_i, a_q)], _ = channels(record, (near,), start, length)
-        choice = choose_code(db(a_q / a_i), gains)
-    except RecordError as error:
-        print(f"Error: gain code: {error}", file=sys.stderr)
-        return 1
+    The table's changes are scaled by what the receiver really moved at choice.code, because the
+    amplifier's bench drives it from a source that does not load it as the kernel does.
+    """
+    changes = [db(gains[code] / gains[MID_CODE]) for code in CODES]
+    scale = 1.0
+    if choice.change_db != 0:
+        scale = (ratio_trimmed_db - choice.ratio_db) / choice.change_db
+        if not 0.5 < scale < 2:
+            raise RecordError(f"code {choice.code} moved the ratio by {ratio_trimmed_db - choice.ratio_db:+.3f} dB "
+                              f"against {choice.change_db:+.3f} dB in the table")
+    candidates = [code for code in (choice.code - 1, choice.code + 1) if code in CODES]
+    best = min(candidates, key=lambda code: abs(choice.ratio_db + scale * changes[code]))
+    if abs(choice.ratio_db + scale * changes[best]) < abs(ratio_trimmed_db):
+        return best
+    return None
+
+
+# DECK SIDE
+# The irr_gaintrim deck calls main() through ngspice's shell after each transient, with the run
+# folder as argument. After the mid-code record it writes gain_code.ctl, and after the record at
+# that code (with --check) gain_check.ctl, each a control script that the deck sources. Each
+# script is removed first, so a failure leaves nothing to source and ngspice stops the run.
+
+def tone_ratio(folder, record):
+    near, start, length = need(read_params(os.path.join(folder, "irr.par")), "near", "start", "length")
+    [(a_i, a_q)], _ = channels(read_table(os.path.join(folder, record)), (near,), start, length)
+    return a_i, a_q
+
+
+def gain_table():
+    table = os.environ.get(TABLE_VARIABLE)
+    if not table:
+        raise RecordError(f"{TABLE_VARIABLE} names no gain table")
+    return read_gain_table(table)
+
+
+def first_choice(folder):
+    gains = gain_table()
+    a_i, a_q = tone_ratio(folder, "irr.txt")
+    choice = choose_code(db(a_q / a_i), gains)
     if choice.clamped:
         print(f"gain code: ratio {choice.ratio_db:+.3f} dB is beyond the trim range, code {choice.code} leaves "
               f"{choice.expected_db:+.3f} dB", file=sys.stderr)
@@ -102,8 +119,40 @@ def main(argv):
         handle.write(f"expected {choice.expected_db:.6f}\n")
         handle.write(f"clamped {int(choice.clamped)}\n")
         handle.write(f"irr_mid {image_rejection_db(a_i, a_q):.6f}\n")
+    return f"*ng_script\nalterparam gaincode={choice.code}\n"
+
+
+def neighbour_check(folder):
+    gains = gain_table()
+    code, ratio, change, clamped = need(read_params(os.path.join(folder, "gain_code.par")), "code", "ratio_mid", "change", "clamped")
+    choice = Choice(int(code), ratio, change, bool(clamped))
+    a_i, a_q = tone_ratio(folder, "irr_gain.txt")
+    neighbour = neighbour_code(choice, db(a_q / a_i), gains)
+    with open(os.path.join(folder, "gain_check.par"), "w") as handle:
+        handle.write(f"checked {int(neighbour is not None)}\n")
+        handle.write(f"neighbour {choice.code if neighbour is None else neighbour}\n")
+    if neighbour is None:
+        return "*ng_script\nlet neighbour = 0\n"
+    return f"*ng_script\nalterparam gaincode={neighbour}\nlet neighbour = 1\n"
+
+
+def main(argv):
+    steps = {"gain_code.ctl": first_choice, "gain_check.ctl": neighbour_check}
+    name = "gain_check.ctl" if argv[1:2] == ["--check"] else "gain_code.ctl"
+    words = [word for word in argv[1:] if word != "--check"]
+    if len(words) != 1:
+        print("usage: python3 -m quirnel.gaincode [--check] RUN_FOLDER (gain table in $QUIRNEL_GAIN_TABLE)", file=sys.stderr)
+        return 2
+    script = os.path.join(words[0], name)
+    if os.path.exists(script):
+        os.remove(script)
+    try:
+        text = steps[name](words[0])
+    except RecordError as error:
+        print(f"Error: gain code: {error}", file=sys.stderr)
+        return 1
     with open(script, "w") as handle:
-        handle.write(f"*ng_script\nalterparam gaincode={choice.code}\n")
+        handle.write(text)
     return 0
 
 

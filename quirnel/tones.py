@@ -127,24 +127,37 @@ def irr(folder):
 
 
 def irr_gaintrim(folder):
+    """Mid code, the table's code and, where the deck measured it, its neighbour; the smaller ratio is kept."""
     params = read_params(os.path.join(folder, "irr.par"))
     near, start, length = need(params, "near", "start", "length")
     code, clamped, change = need(read_params(os.path.join(folder, "gain_code.par")), "code", "clamped", "change")
-    [(mid_i, mid_q)], _ = channels(read_table(os.path.join(folder, "irr.txt")), (near,), start, length)
-    [(trim_i, trim_q)], _ = channels(read_table(os.path.join(folder, "irr_gain.txt")), (near,), start, length)
-    ratio_mid, ratio_trimmed = db(mid_q / mid_i), db(trim_q / trim_i)
+    checked, neighbour = need(read_params(os.path.join(folder, "gain_check.par")), "checked", "neighbour")
+
+    def measured(name):
+        [(a_i, a_q)], _ = channels(read_table(os.path.join(folder, name)), (near,), start, length)
+        return a_q / a_i, image_rejection_db(a_i, a_q)
+
+    (mid, irr_mid), (table, irr_table) = measured("irr.txt"), measured("irr_gain.txt")
+    kept, irr_kept, kept_code = table, irr_table, code
+    if checked:
+        other, irr_other = measured("irr_neighbour.txt")
+        if abs(db(other)) < abs(db(table)):
+            kept, irr_kept, kept_code = other, irr_other, neighbour
     return {
-        "irr_untrimmed_db": image_rejection_db(mid_i, mid_q),
-        "iq_gain_ratio_db": ratio_mid,
-        "iq_phase_deg": math.degrees(np.angle(mid_q / mid_i)),
-        "gain_code": code,
+        "irr_untrimmed_db": irr_mid,
+        "iq_gain_ratio_db": db(mid),
+        "iq_phase_deg": math.degrees(np.angle(mid)),
+        "table_code": code,
         "gain_code_clamped": clamped,
         "table_change_db": change,
-        "receiver_change_db": ratio_trimmed - ratio_mid,
-        "irr_gain_trimmed_db": image_rejection_db(trim_i, trim_q),
-        "iq_gain_ratio_trimmed_db": ratio_trimmed,
-        "iq_phase_trimmed_deg": math.degrees(np.angle(trim_q / trim_i)),
-        "iq_gain_residual_db": abs(ratio_trimmed),
+        "receiver_change_db": db(table) - db(mid),
+        "iq_gain_ratio_table_code_db": db(table),
+        "neighbour_checked": checked,
+        "gain_code": kept_code,
+        "irr_gain_trimmed_db": irr_kept,
+        "iq_gain_ratio_trimmed_db": db(kept),
+        "iq_phase_trimmed_deg": math.degrees(np.angle(kept)),
+        "iq_gain_residual_db": abs(db(kept)),
     }
 
 

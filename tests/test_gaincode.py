@@ -80,15 +80,21 @@ def test_deck_script_and_record(tmp_path, monkeypatch):
     assert record["clamped"] == 0
 
 
+def ratio_record(ratio_db, q_lead=math.pi / 2):
+    return receiver_record(8.0, 8.0 * 10 ** (ratio_db / 20), 0.8, 0.8, q_lead=q_lead)
+
+
 def test_trimmed_record_figures(tmp_path):
     gains = table_gains()
-    write_record(tmp_path / "irr.txt", receiver_record(8.0, 8.0 * 10 ** (-0.45 / 20), 0.8, 0.8))
+    write_record(tmp_path / "irr.txt", ratio_record(-0.45))
     trimmed = -0.45 + change_db(gains, 11)
-    write_record(tmp_path / "irr_gain.txt", receiver_record(8.0, 8.0 * 10 ** (trimmed / 20), 0.8, 0.8, q_lead=math.radians(89)))
+    write_record(tmp_path / "irr_gain.txt", ratio_record(trimmed, q_lead=math.radians(89)))
     (tmp_path / "irr.par").write_text(PARAMS)
     (tmp_path / "gain_code.par").write_text(f"code 11\nclamped 0\nchange {change_db(gains, 11)}\n")
+    (tmp_path / "gain_check.par").write_text("checked 0\nneighbour 11\n")
     figures = tones.irr_gaintrim(str(tmp_path))
     assert figures["gain_code"] == 11
+    assert figures["neighbour_checked"] == 0
     assert figures["iq_gain_ratio_db"] == pytest.approx(-0.45, abs=0.01)
     assert figures["iq_gain_ratio_trimmed_db"] == pytest.approx(trimmed, abs=0.01)
     assert figures["receiver_change_db"] == pytest.approx(change_db(gains, 11), abs=0.01)
@@ -98,6 +104,63 @@ def test_trimmed_record_figures(tmp_path):
     expected = 20 * math.log10(abs(1 - 1j * a_q) / abs(1 + 1j * a_q))
     assert 38 < expected < 42
     assert figures["irr_gain_trimmed_db"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("table_ratio, neighbour_ratio, kept", [(0.124, -0.064, 12), (-0.064, 0.124, 13)])
+def test_trimmed_record_keeps_smaller_ratio(tmp_path, table_ratio, neighbour_ratio, kept):
+    write_record(tmp_path / "irr.txt", ratio_record(-0.79))
+    write_record(tmp_path / "irr_gain.txt", ratio_record(table_ratio))
+    write_record(tmp_path / "irr_neighbour.txt", ratio_record(neighbour_ratio))
+    (tmp_path / "irr.par").write_text(PARAMS)
+    (tmp_path / "gain_code.par").write_text("code 13\nclamped 0\nchange 0.877\n")
+    (tmp_path / "gain_check.par").write_text("checked 1\nneighbour 12\n")
+    figures = tones.irr_gaintrim(str(tmp_path))
+    assert figures["table_code"] == 13
+    assert figures["gain_code"] == kept
+    assert figures["iq_gain_ratio_table_code_db"] == pytest.approx(table_ratio, abs=0.005)
+    assert figures["iq_gain_residual_db"] == pytest.approx(0.064, abs=0.005)
+
+
+def test_neighbour_from_the_receiver_step():
+    gains = table_gains()
+    # the receiver moved 4% more than the table, so code 13 overshoots and 12 is predicted closer
+    choice = gaincode.choose_code(-0.80, gains)
+    assert choice.code == 13
+    overshoot = -0.80 + 1.04 * change_db(gains, 13)
+    assert gaincode.neighbour_code(choice, overshoot, gains) == 12
+    # the same miss with the sign swapped goes one code up
+    choice = gaincode.choose_code(-0.58, gains)
+    assert choice.code == 11
+    short = -0.58 + 0.85 * change_db(gains, 11)
+    assert short < -0.1
+    assert gaincode.neighbour_code(choice, short, gains) == 12
+    # a ratio that the table's code met is left alone
+    choice = gaincode.choose_code(-0.45, gains)
+    assert gaincode.neighbour_code(choice, -0.45 + 1.04 * change_db(gains, 11), gains) is None
+
+
+def test_neighbour_refuses_a_step_of_the_wrong_sign():
+    gains = table_gains()
+    choice = gaincode.choose_code(-0.45, gains)
+    with pytest.raises(RecordError):
+        gaincode.neighbour_code(choice, -0.45 - change_db(gains, 11), gains)
+
+
+@pytest.mark.parametrize("trimmed, script, checked", [
+    (0.124, "*ng_script\nalterparam gaincode=12\nlet neighbour = 1\n", 1),
+    (0.03, "*ng_script\nlet neighbour = 0\n", 0),
+])
+def test_deck_check_script(tmp_path, monkeypatch, trimmed, script, checked):
+    gains = table_gains()
+    write_table(tmp_path / "gains.csv", gains)
+    monkeypatch.setenv(gaincode.TABLE_VARIABLE, str(tmp_path / "gains.csv"))
+    (tmp_path / "irr.par").write_text(PARAMS)
+    # code 13 chosen for -0.80 dB, then the receiver's record at code 13
+    write_record(tmp_path / "irr_gain.txt", ratio_record(trimmed))
+    (tmp_path / "gain_code.par").write_text(f"code 13\nratio_mid -0.80\nchange {change_db(gains, 13)}\nclamped 0\n")
+    assert gaincode.main(["gaincode", "--check", str(tmp_path)]) == 0
+    assert (tmp_path / "gain_check.ctl").read_text() == script
+    assert tones.read_params(str(tmp_path / "gain_check.par"))["checked"] == checked
 
 
 def test_missing_table_fails(tmp_path, monkeypatch, capsys):
@@ -135,13 +198,25 @@ def test_garbled_table_fails(tmp_path):
     assert gaincode.read_gain_table(str(tmp_path / "good.csv"))[15] == pytest.approx(gains[15], rel=1e-8)
 
 
-def test_missing_trimmed_record_fails(tmp_path):
+def test_missing_trimmed_record_fails(tmp_path, monkeypatch):
     write_record(tmp_path / "irr.txt", receiver_record(8.0, 8.0, 0.8, 0.8))
     (tmp_path / "irr.par").write_text(PARAMS)
-    (tmp_path / "gain_code.par").write_text("code 8\nclamped 0\nchange 0\n")
+    (tmp_path / "gain_code.par").write_text("code 8\nratio_mid 0\nclamped 0\nchange 0\n")
+    (tmp_path / "gain_check.par").write_text("checked 0\nneighbour 8\n")
     assert tones.main(["tones", "irr_gaintrim", str(tmp_path)]) == 1
     shutil.copy(os.path.join(CASES, "clock_garbled.txt"), tmp_path / "irr_gain.txt")
     assert tones.main(["tones", "irr_gaintrim", str(tmp_path)]) == 1
+    write_record(tmp_path / "irr_gain.txt", receiver_record(8.0, 8.0, 0.8, 0.8))
+    assert tones.main(["tones", "irr_gaintrim", str(tmp_path)]) == 0
+    (tmp_path / "gain_check.par").write_text("checked 1\nneighbour 9\n")
+    assert tones.main(["tones", "irr_gaintrim", str(tmp_path)]) == 1
+
+    write_table(tmp_path / "gains.csv", table_gains())
+    monkeypatch.setenv(gaincode.TABLE_VARIABLE, str(tmp_path / "gains.csv"))
+    (tmp_path / "irr_gain.txt").unlink()
+    (tmp_path / "gain_check.ctl").write_text("*ng_script\nlet neighbour = 0\n")
+    assert gaincode.main(["gaincode", "--check", str(tmp_path)]) == 1
+    assert not (tmp_path / "gain_check.ctl").exists()
 
 
 def test_reads_the_table_that_bbamp_gain_writes(tmp_path):
