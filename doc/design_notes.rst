@@ -1608,3 +1608,130 @@ At 3e-4 the gain moves by 0.061 dB, the rejection by 0.021 dB and the phase by 0
 Both ran while other simulations shared the machine (the 3e-4 run got 77% of a core, the 1e-4 run 92%), so the CPU time is the fair measure of cost.
 The saving is 18% of it, so the receiver benches keep 1e-4.
 An earlier run at 1e-3 moved the gain by only 0.003 dB, so the error does not shrink steadily with reltol, and one setting that happens to agree proves little.
+
+Gain code at the top level
+--------------------------
+
+The Q amplifier's gain code enters on trim16 to trim19 (g0 on trim16), and the I amplifier is the same cell with g3 at vdda and g0 to g2 at vss, so both sit at mid code 8 and load the kernel alike.
+The receiver harness drives trim16 to trim19 at vdda levels from the parameter ``gaincode``, 8 unless a deck sets it, beside the phase codes ``code0`` to ``code3``.
+rx_gain, blocker and irr run at mid code, with no transient added.
+
+We ran rx_gain at tt on the top level with the gain-trim bbamp (``signoff sim signoff/quirnel.toml rx_gain --corner tt``, clkgen and swbank extracted, commit 6c78175) and compare it with the whole CI run at commit e36346a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rx_gain at tt
+     - commit e36346a
+     - commit 6c78175
+   * - gain at fLO+10 MHz (I / Q)
+     - 16.80 dB
+     - 16.80 dB (16.80 / 16.80)
+   * - 80 MHz rejection
+     - 23.32 dB
+     - 23.39 dB
+   * - power
+     - 15.53 mW
+     - 15.53 mW
+   * - I-to-Q phase
+     - +89.96 deg
+     - +89.97 deg
+
+Both channels carry the 10 MHz tone at 14 mV peak with the 80 MHz tone on top, the output common mode sits at 280 mV, and Q leads I by a quarter period.
+From 60 ns on, each output repeats itself 100 ns later within 0.3 mV, so the 100 ns window has settled.
+The same deck on the old bbamp with the four new pins left open gave 16.80 dB, 23.32 dB, 15.53 mW and +89.95 deg, so the wiring alone moves nothing.
+
+I/Q gain trim on the receiver
+-----------------------------
+
+``make gaintrim`` records the gain trim on the transistors at tt and slow, outside CI.
+It first runs bbamp_gain at both corners into ``build/gaintrim``, then one irr_gaintrim deck a mismatch sample (seeds 1 to 3, three decks at a time).
+irr_gaintrim includes irr's deck unchanged, so its netlist and seeds are CI's irr and its mid-code transient is irr's.
+After that transient ``quirnel.gaincode`` reads the I/Q amplitude ratio and that corner's bbamp_gain table and takes the code whose change best cancels the ratio.
+The deck sets the code with alterparam and runs the transient again in the same sample.
+
+The first run (commit 9585d24) stopped there, and slow seed 2 missed the 0.1 dB target.
+Its ratio of -0.788 dB took code 13, whose table change of +0.877 dB should have left +0.089 dB, but the receiver moved by +0.911 dB and was left at +0.124 dB.
+The receiver's change per code is larger than the table's at every sample that moved (+4.4% at tt seed 2, +6.3% and +4.0% at slow seeds 1 and 2), and its I/Q phase per code larger by 33 to 37%.
+Windows starting at 75 ns and at 100 ns give the same change within 0.006 dB, so settling does not cause it, although the ratio itself moves by up to 0.03 dB between the two windows at slow.
+bbamp_gain drives the amplifier through 200 ohm from a stiff source. The kernel most likely loads the virtual ground more lightly, so the loop gain at 10 MHz is higher in the receiver and the code moves the gain closer to the feedback ratio.
+In a copy of bbamp_gain with that resistor at 300, 400 and 600 ohm, the change at code 13 at slow reads 0.895, 0.904 and 0.913 dB, but the phase per code falls instead of rising, so no plain resistor reproduces the kernel.
+The model's complex gain per code from bbamp_gain inherits the same offsets.
+
+The deck now checks one code either way by measurement, as the trim procedure will.
+``quirnel.gaincode --check`` scales the table by the change that the receiver made at the chosen code, and the deck runs the neighbouring code only where that code should leave less ratio.
+The record keeps the smaller of the two measured ratios.
+Only slow seed 2 needed it, and code 12 left -0.063 dB against -0.064 dB predicted.
+
+.. list-table:: ``make gaintrim``, commit 2919cdc, 2026-12-23, clkgen and swbank extracted
+   :header-rows: 1
+
+   * - corner
+     - seed
+     - ratio before
+     - phase before
+     - rejection before
+     - code
+     - ratio after
+     - phase after
+     - rejection after
+   * - tt
+     - 1
+     - +0.051 dB
+     - 89.73 deg
+     - 48.5 dB
+     - 8
+     - +0.051 dB
+     - 89.73 deg
+     - 48.5 dB
+   * - tt
+     - 2
+     - -0.465 dB
+     - 88.40 deg
+     - 30.4 dB
+     - 11
+     - +0.071 dB
+     - 88.09 deg
+     - 35.3 dB
+   * - tt
+     - 3
+     - -0.002 dB
+     - 88.80 deg
+     - 39.6 dB
+     - 8
+     - -0.002 dB
+     - 88.80 deg
+     - 39.6 dB
+   * - slow
+     - 1
+     - -0.218 dB
+     - 87.85 deg
+     - 32.9 dB
+     - 9
+     - -0.041 dB
+     - 87.74 deg
+     - 34.0 dB
+   * - slow
+     - 2
+     - -0.788 dB
+     - 87.68 deg
+     - 26.1 dB
+     - 12 (table 13, +0.124 dB)
+     - -0.063 dB
+     - 87.16 deg
+     - 32.0 dB
+   * - slow
+     - 3
+     - -0.013 dB
+     - 88.22 deg
+     - 36.2 dB
+     - 8
+     - -0.013 dB
+     - 88.22 deg
+     - 36.2 dB
+
+The ratio after trim is within 0.1 dB on every sample (0.071 dB at most), and the deck's own row gain_trim_residual in ``benches/gaintrim.toml`` is met at both corners.
+The rejection now rests on the phase, which is 0.3 to 2.8 degrees from quadrature after the gain trim, and the phase trim is not applied here.
+Where the table gave code 8, the second transient repeats the first, and it reproduced every figure exactly.
+On seed 2 the mid-code ratios are close to the CI run's at commit e36346a (-0.46 and -0.72 dB at tt and slow), although the added devices change the draws, because most of the error comes from clkgen.
+Each transient took about 15 minutes with other simulations sharing the machine, and the whole target 50 minutes.
