@@ -1026,7 +1026,7 @@ The clkgen deck of the same run, rerun alone in plain ngspice with the kit's mis
 Without mismatch the split is -0.38 ps.
 Each pulse's width is now the difference of two independent delay lines (its late and its early input), so the mismatch of their small rppd sections, 2 fF MIM units and receiving inverters moves each width by several ps, where the first cut took both edges of a pulse from one node.
 That is an amplitude error that no delay trim reaches, and it is twice the 0.15 dB budget.
-The fix must keep the trim on the 50% inputs while the lines of a pair match far better, for example with larger units and resistors in the lines and the width-setting gap from one shared source; this stands on the pending list as iq_balance.
+The fix must keep the trim on the 50% inputs while the lines of a pair match far better, for example with larger units and resistors in the lines and the width-setting gap from one shared source; this stood on the pending list as iq_balance until the gain trim in the Q amplifier took the amplitude error over (see the gain trim below).
 
 Split of the I/Q error by block
 -------------------------------

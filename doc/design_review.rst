@@ -154,7 +154,7 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - A delay trim alone cannot reach 35 dB, because the I/Q amplitude error is out of its reach. On one seed irr read a Q to I gain ratio of about -0.7 dB at slow and -0.4 dB at tt and fast, and 0.7 dB alone caps the rejection near 28 dB whatever the phase. The pulse widths cause it. The kit draws dl and dw per device whatever its area, so the I-pair less Q-pair width spreads 9 ps rms at tt on the schematic, and the best matching attempt reached 4 ps rms with a clkgen of 13.1 mW.
      - high
      - A 4-bit gain trim in the Q amplifier's feedback on trim[19:16], mid code 8. Each bit switches a branch of rsil and cap_cmim with the time constant of Rf Cf, so the code moves the gain and not the baseband pole. A set bit switches its branch out, so the gain rises with the code, in steps of 0.10 to 0.20 dB over -1.2 to +1.1 dB. The switches sit at the virtual-ground end. The I amplifier is the same cell at mid code. The trim procedure sets the gain code first, from the measured I/Q ratio.
-     - The bbamp_gain rows at every corner: the smallest and largest step (gain_trim_step_min, gain_trim_step_max), both ends of the range (gain_trim_low_end, gain_trim_high_end) and the range's change against tt (gain_trim_span). ota_loop takes the worst margin over gain codes 0, 8 and 15. ``make gaintrim`` runs irr outside CI, sets each sample's gain code from its own mid-code ratio and reruns the sample at that code, and the design notes keep its record. The trimmed rejection on every seed comes with the trim procedure (pending, irr_trimmed and iq_balance).
+     - The bbamp_gain rows at every corner: the smallest and largest step (gain_trim_step_min, gain_trim_step_max), both ends of the range (gain_trim_low_end, gain_trim_high_end) and the range's change against tt (gain_trim_span). ota_loop takes the worst margin over gain codes 0, 8 and 15. ``make gaintrim`` runs irr outside CI, sets each sample's gain code from its own mid-code ratio and reruns the sample at that code, and the design notes keep its record. In the whole CI run at commit 1555027 every seed's untrimmed ratio lies within the trim's range (-0.79 to +0.13 dB), and the gain code left at most 0.071 dB at tt and slow in ``make gaintrim``. The trimmed rejection on every seed comes with the trim procedure (pending, irr_trimmed).
    * - 27
      - The model chooses the codes, but nothing checked it on the I/Q ratio and phase that decide the rejection. At slow a 0.71 dB gain error must be predicted within 0.30 dB for 35 dB. The gain-against-width slope pi cot(pi w/T) is 6.1 at the 151 ps conduction width and 4.3 at the 199 ps width at VDD/2, so a slope 45% off leaves about 0.32 dB (34.6 dB), while both model rows, which allow 1 dB of absolute gain, pass.
      - high
