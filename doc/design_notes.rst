@@ -2020,3 +2020,9 @@ The rejection now rests on the phase, which is 0.3 to 2.8 degrees from quadratur
 Where the table gave code 8, the second transient repeats the first, and it reproduced every figure exactly.
 On seed 2 the mid-code ratios are close to the CI run's at commit e36346a (-0.46 and -0.72 dB at tt and slow), although the added devices change the draws, because most of the error comes from clkgen.
 Each transient took about 15 minutes with other simulations sharing the machine, and the whole target 50 minutes.
+
+The record above took its table from the first bbamp_gain, with the ideal 200 ohm source.
+``make gaintrim`` was run again the same day on the table of the corner-following source (bbamp_gain as of commit 09e448f, the deck and seeds unchanged).
+That table's changes lie within 1.5% of the receiver's at every sample that moved (code 11 at tt seed 2: 0.514 against 0.536 dB, code 9 at slow seed 1: 0.171 against 0.177 dB, code 12 at slow seed 2: 0.714 against 0.725 dB), where the first table was 4 to 6% low.
+It chose code 12 on slow seed 2 directly, the neighbour check ran on no sample, and every ratio, phase and rejection after trim came out as in the table above.
+The model's complex gain per code therefore comes from the corner-following bench.
