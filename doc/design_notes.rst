@@ -2023,6 +2023,6 @@ Each transient took about 15 minutes with other simulations sharing the machine,
 
 The record above took its table from the first bbamp_gain, with the ideal 200 ohm source.
 ``make gaintrim`` was run again the same day on the table of the corner-following source (bbamp_gain as of commit 09e448f, the deck and seeds unchanged).
-That table's changes lie within 1.5% of the receiver's at every sample that moved (code 11 at tt seed 2: 0.514 against 0.536 dB, code 9 at slow seed 1: 0.171 against 0.177 dB, code 12 at slow seed 2: 0.714 against 0.725 dB), where the first table was 4 to 6% low.
+That table's changes still fall short of the receiver's at every sample that moved, by 4.1% at tt seed 2 (code 11, 0.514 against 0.536 dB), 3.4% at slow seed 1 (code 9, 0.171 against 0.177 dB) and 1.4% at slow seed 2 (code 12, 0.714 against 0.725 dB), so the corner-following source mostly helps at slow.
 It chose code 12 on slow seed 2 directly, the neighbour check ran on no sample, and every ratio, phase and rejection after trim came out as in the table above.
 The model's complex gain per code therefore comes from the corner-following bench.
