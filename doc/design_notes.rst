@@ -1649,21 +1649,10 @@ It first runs bbamp_gain at both corners into ``build/gaintrim``, then one irr_g
 irr_gaintrim includes irr's deck unchanged, so its netlist and seeds are CI's irr and its mid-code transient is irr's.
 After that transient ``quirnel.gaincode`` reads the I/Q amplitude ratio and that corner's bbamp_gain table and takes the code whose change best cancels the ratio.
 The deck sets the code with alterparam and runs the transient again in the same sample.
+It then checks one code either way by measurement, as the trim procedure will: ``quirnel.gaincode --check`` scales the table by the change that the receiver really made, and the deck runs the neighbouring code only where that code should leave less ratio.
+The record keeps the smaller of the measured ratios.
 
-The first run (commit 9585d24) stopped there, and slow seed 2 missed the 0.1 dB target.
-Its ratio of -0.788 dB took code 13, whose table change of +0.877 dB should have left +0.089 dB, but the receiver moved by +0.911 dB and was left at +0.124 dB.
-The receiver's change per code is larger than the table's at every sample that moved (+4.4% at tt seed 2, +6.3% and +4.0% at slow seeds 1 and 2), and its I/Q phase per code larger by 33 to 37%.
-Windows starting at 75 ns and at 100 ns give the same change within 0.006 dB, so settling does not cause it, although the ratio itself moves by up to 0.03 dB between the two windows at slow.
-bbamp_gain drives the amplifier through 200 ohm from a stiff source. The kernel most likely loads the virtual ground more lightly, so the loop gain at 10 MHz is higher in the receiver and the code moves the gain closer to the feedback ratio.
-In a copy of bbamp_gain with that resistor at 300, 400 and 600 ohm, the change at code 13 at slow reads 0.895, 0.904 and 0.913 dB, but the phase per code falls instead of rising, so no plain resistor reproduces the kernel.
-The model's complex gain per code from bbamp_gain inherits the same offsets.
-
-The deck now checks one code either way by measurement, as the trim procedure will.
-``quirnel.gaincode --check`` scales the table by the change that the receiver made at the chosen code, and the deck runs the neighbouring code only where that code should leave less ratio.
-The record keeps the smaller of the two measured ratios.
-Only slow seed 2 needed it, and code 12 left -0.063 dB against -0.064 dB predicted.
-
-.. list-table:: ``make gaintrim``, commit 2919cdc, 2026-12-23, clkgen and swbank extracted
+.. list-table:: ``make gaintrim``, commit 7070e0d, 2026-12-23, clkgen and swbank extracted
    :header-rows: 1
 
    * - corner
@@ -1716,7 +1705,7 @@ Only slow seed 2 needed it, and code 12 left -0.063 dB against -0.064 dB predict
      - -0.788 dB
      - 87.68 deg
      - 26.1 dB
-     - 12 (table 13, +0.124 dB)
+     - 12
      - -0.063 dB
      - 87.16 deg
      - 32.0 dB
@@ -1731,7 +1720,42 @@ Only slow seed 2 needed it, and code 12 left -0.063 dB against -0.064 dB predict
      - 36.2 dB
 
 The ratio after trim is within 0.1 dB on every sample (0.071 dB at most), and the deck's own row gain_trim_residual in ``benches/gaintrim.toml`` is met at both corners.
+The table's code was kept everywhere, and no neighbour was run.
 The rejection now rests on the phase, which is 0.3 to 2.8 degrees from quadrature after the gain trim, and the phase trim is not applied here.
 Where the table gave code 8, the second transient repeats the first, and it reproduced every figure exactly.
 On seed 2 the mid-code ratios are close to the CI run's at commit e36346a (-0.46 and -0.72 dB at tt and slow), although the added devices change the draws, because most of the error comes from clkgen.
-Each transient took about 15 minutes with other simulations sharing the machine, and the whole target 50 minutes.
+Each transient took 10 to 11 minutes with three decks and a CI run sharing the machine, and the whole target 43 minutes.
+
+The receiver moves by more than the table at every sample that changed code, in gain and more so in phase.
+
+.. list-table:: change from mid code, receiver against bbamp_gain (commit 7070e0d)
+   :header-rows: 1
+
+   * - corner, seed, code
+     - gain, receiver / table
+     - I/Q phase, receiver / table
+   * - tt, 2, 11
+     - +0.536 / +0.514 dB
+     - -0.31 / -0.25 deg
+   * - slow, 1, 9
+     - +0.177 / +0.171 dB
+     - -0.11 / -0.09 deg
+   * - slow, 2, 12
+     - +0.725 / +0.714 dB
+     - -0.52 / -0.40 deg
+
+Windows starting at 75 ns and at 100 ns give the same change within 0.006 dB, so settling does not cause it, although the ratio itself moves by up to 0.03 dB between the two windows at slow.
+bbamp_gain leaves out the C2 notch path and drives the amplifier from a resistive source, and the kernel most likely loads the virtual ground more lightly, so the loop gain at 10 MHz is higher in the receiver and the code moves the gain closer to the feedback ratio.
+The model's complex gain per code from bbamp_gain carries the same offsets, up to 4% in gain and 30% in phase.
+
+Gain trim miss at slow with the 200 ohm table
+---------------------------------------------
+
+The first run of the target (commit 9585d24) set the code from the table and stopped there, with bbamp_gain driving the amplifier through a fixed 200 ohm.
+Slow seed 2, at -0.788 dB, took code 13, whose table change of +0.877 dB should have left +0.089 dB, but the receiver moved by +0.911 dB and was left at +0.124 dB, over the 0.1 dB target.
+The other five samples met it with the same figures as in the table above.
+Copies of that bench with the resistor at 300, 400 and 600 ohm read 0.895, 0.904 and 0.913 dB at code 13 at slow, but their phase per code falls while the receiver's is larger, so no plain resistor reproduces the kernel.
+Two changes closed the miss, and both are in the recorded run:
+
+- The deck checks the neighbouring code by measurement (commit 2919cdc). At that commit, slow seed 2 ran code 12, predicted at -0.064 dB from the receiver's own change, and measured -0.063 dB.
+- bbamp_gain's source now follows the corners (rsil four times Rm and a held switch, commit 70427e1), and its table change at code 13 at slow rose to 0.899 dB. The table alone now picks code 12 on that sample, the same transient as the neighbour before, with the same figures.
