@@ -81,7 +81,7 @@ The irr bench prints, for each seed, the rejection with the Q to I gain ratio an
 | 3 | 39.6 dB, -0.00 dB, 88.80 deg | 36.2 dB, -0.01 dB, 88.22 deg | 41.8 dB, -0.03 dB, 89.10 deg |
 
 Every ratio lies within the gain trim's -1.2 to +1.1 dB.
-`make gaintrim` (commit 2919cdc, the same netlist and seeds as irr at tt and slow) set the gain code from each sample's ratio and bbamp_gain's table and left at most 0.071 dB of ratio on every sample, so the trimmed rejection rests on the phase trim (design notes, gain trim on the receiver).
+`make gaintrim` (commit 7070e0d, the same netlist and seeds as irr at tt and slow) set the gain code from each sample's ratio and bbamp_gain's table and left at most 0.071 dB of ratio on every sample, so the trimmed rejection rests on the phase trim (design notes, gain trim on the receiver).
 The gain trim steps are 0.06 to 0.09 degrees of I/Q phase each, 0.9 to 1.4 degrees over the whole range.
 
 Both drawn cells pass their own sign-off in the same CI run.
