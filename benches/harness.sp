@@ -50,8 +50,9 @@ Vtrim19 trim19 0 {vdd*(floor(gaincode/8) - 2*floor(gaincode/16))}
 
 * RF PORT
 * the deck drives rfsrc with its tones
-Rsource rfsrc rfport 50
-Cblock rfport rf 1n
+.param rsource=50 cblock=1n
+Rsource rfsrc rfport {rsource}
+Cblock rfport rf {cblock}
 
 * RECEIVER
 Xdut rf clk2x_p clk2x_n en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19

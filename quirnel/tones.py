@@ -88,11 +88,30 @@ def mean_power(record, supplies, start, length):
     return powers
 
 
+def reflection(pin, source, frequency, resistance, block):
+    """Reflection at the rf pin against the source resistance, from the pin voltage and the source.
+
+    The source (complex amplitude, open circuit) drives the pin through its resistance and the
+    off-chip block capacitor.
+    """
+    block_impedance = 1 / (2j * math.pi * frequency * block)
+    port = (pin + source * block_impedance / resistance) / (1 + block_impedance / resistance)
+    current = (source - port) / resistance
+    if abs(current) == 0:
+        raise RecordError(f"no current into the rf pin at {frequency:.6g} Hz")
+    impedance = pin / current
+    return (impedance - resistance) / (impedance + resistance)
+
+
 def rx_gain(folder):
     record = read_table(os.path.join(folder, "rx_gain.txt"))
     params = read_params(os.path.join(folder, "rx_gain.par"))
     flo, near, far, start, early, length = need(params, "flo", "near", "far", "start", "early", "length")
+    tone, resistance, block = need(params, "tone", "source", "block")
     (gain_near, gain_far), fits = tone_gains(record, flo, (near, far), start, length)
+    pins = fitted(record, "v(rf)", [flo + near, flo + far], start, length).amplitudes
+    # a sine source of amplitude tone is -j tone against exp(j 2 pi f t)
+    s11 = [reflection(pin, -1j * tone, flo + offset, resistance, block) for pin, offset in zip(pins, (near, far))]
     (early_near, _), _ = tone_gains(record, flo, (near, far), early, length)
     powers = mean_power(record, ("vdda", "vddlo"), start, length)
     gain = min(db(value) for value in gain_near)
@@ -111,6 +130,8 @@ def rx_gain(folder):
         "power_mw": 1e3 * sum(powers.values()),
         "power_vdda_mw": 1e3 * powers["vdda"],
         "power_vddlo_mw": 1e3 * powers["vddlo"],
+        "s11_near_db": db(s11[0]),
+        "s11_far_db": db(s11[1]),
     }
 
 

@@ -6,7 +6,7 @@ import pytest
 from quirnel import tones
 
 FLO = 0.9e9
-PARAMS = "flo 9e8\nnear 1e7\nfar 8e7\nstart 1e-7\nearly 7.5e-8\nlength 1e-7\n"
+PARAMS = "flo 9e8\nnear 1e7\nfar 8e7\nstart 1e-7\nearly 7.5e-8\nlength 1e-7\ntone 5e-3\nsource 50\nblock 1e-9\n"
 
 
 def write_record(path, columns):
@@ -134,3 +134,30 @@ def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
     assert tones.main(["tones", "rx_gain", str(tmp_path)]) == 1
     assert " = " not in capsys.readouterr().out
     assert tones.main(["tones", "nonsense", str(tmp_path)]) == 2
+
+
+@pytest.mark.parametrize("near_impedance, far_impedance", [(40 + 15j, 70 - 20j), (70 - 20j, 40 + 15j)])
+def test_rx_gain_input_match(tmp_path, near_impedance, far_impedance):
+    record = receiver_record(8.0, 8.0, 0.8, 0.8)
+    time = record["time"]
+    rf = np.full_like(time, 0.28)
+    for offset, impedance in ((10e6, near_impedance), (80e6, far_impedance)):
+        frequency = FLO + offset
+        block = 1 / (2j * math.pi * frequency * 1e-9)
+        source = -1j * 5e-3  # a 5 mV sine
+        pin = source * impedance / (impedance + block + 50)
+        rf = rf + np.real(pin * np.exp(2j * math.pi * frequency * time))
+    record["v(rf)"] = rf
+    write_record(tmp_path / "rx_gain.txt", record)
+    (tmp_path / "rx_gain.par").write_text(PARAMS)
+    figures = tones.rx_gain(str(tmp_path))
+    for name, impedance in (("s11_near_db", near_impedance), ("s11_far_db", far_impedance)):
+        expected = 20 * math.log10(abs((impedance - 50) / (impedance + 50)))
+        assert figures[name] == pytest.approx(expected, abs=0.02)
+
+
+def test_rx_gain_needs_the_source(tmp_path):
+    write_record(tmp_path / "rx_gain.txt", receiver_record(8.0, 8.0, 0.8, 0.4))
+    (tmp_path / "rx_gain.par").write_text(PARAMS.replace("tone 5e-3\n", ""))
+    with pytest.raises(tones.RecordError):
+        tones.rx_gain(str(tmp_path))
