@@ -2044,3 +2044,25 @@ Two changes closed the miss, and both are in the recorded run:
 
 - The deck checks the neighbouring code by measurement (commit 2919cdc). At that commit, slow seed 2 ran code 12, predicted at -0.064 dB from the receiver's own change, and measured -0.063 dB.
 - bbamp_gain's source now follows the corners (rsil four times Rm and a held switch, commit 70427e1), and its table change at code 13 at slow rose to 0.899 dB. The table alone now picks code 12 on that sample, the same transient as the neighbour before, with the same figures.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from two `.noise` runs in the noise bench, and says so.
+The frozen-phase figure (lo0 held on) is still printed as ``nf_frozen_db``, but it reads about 35 dB because half of the rf current is common mode at the frozen amplifier, and every source is referred through that loss.
+The corrected figure ``nf_db`` is the sum of two parts, both double-sideband for one channel:
+
+- The floor of the source and the path resistance, (pi^2/8)(1 + (Rm + Ron)/Rs), because both fold alike from every odd harmonic of fLO. Rm + Ron comes from the bench at its corner, as a quarter of the resistance of the kernel's baseband equivalent source.
+- The baseband's share. A second I amplifier with its own bias is closed around its feedback from the kernel's baseband equivalent source (rsil four times Rm and a held switch of a quarter width, with the capbank's Cvg, as in bbamp_gain). The output noise of its devices, its Rf and its bias at 10 MHz is divided by the source's noise at the output, which reaches it in both sidebands through the gain from the source's open-circuit voltage.
+
+The assumptions are these:
+
+- Each side of the equivalent source is sinc(1/4) = 0.900 of the rf pin voltage, with opposite signs, so the gain against the pin is 1.8 times the equivalent's differential gain.
+- The pin is matched, so it carries half of the source's open-circuit voltage. rx_gain prints the input match at the pin.
+- The C1 and C2 switches and Rn are left out. The equivalent leaves out the C2 notch path, so its gain against the pin reads above the receiver's. At tt it is 17.85 dB against 16.80 dB from rx_gain, which makes the baseband share up to 2 dB low.
+
+At tt (noise bench, schematic, ``signoff sim`` at the commit that brought this method) the floor is 3.70 dB with Rm + Ron = 44.9 ohm, the baseband share alone is 12.81 dB and the estimate is 13.31 dB, against the frozen figure of 35.36 dB.
+The first-order floor of the design review, about 6.7 dB with Rf's share, leaves out the amplifier's own noise.
+Here the bbamp's input pair gives the largest share (12.3 nV/rtHz of the 22 nV/rtHz at the differential output, each device), then the first-stage loads, the equivalent source's resistors and Rf.
+The kernel drives each virtual ground from about 4(Rm + Ron), near 180 ohm, so the amplifier's input noise reaches the output with a noise gain of about 1 + Rf/180 ohm, near 7.
+The stretch row of 8 dB therefore stands unmet, and a quieter input pair would cost bbamp current that the power row has little room for.
