@@ -2061,7 +2061,7 @@ The assumptions are these:
 - The pin is matched, so it carries half of the source's open-circuit voltage. rx_gain prints the input match at the pin.
 - The C1 and C2 switches and Rn are left out. The equivalent leaves out the C2 notch path, so its gain against the pin reads above the receiver's. At tt it is 17.85 dB against 16.80 dB from rx_gain, which makes the baseband share up to 2 dB low.
 
-At tt (noise bench, schematic, ``signoff sim`` at the commit that brought this method) the floor is 3.70 dB with Rm + Ron = 44.9 ohm, the baseband share alone is 12.81 dB and the estimate is 13.31 dB, against the frozen figure of 35.36 dB.
+At tt (noise bench, schematic, ``signoff sim`` at commit 3b03d17) the floor is 3.70 dB with Rm + Ron = 44.9 ohm, the baseband share alone is 12.81 dB and the estimate is 13.31 dB, against the frozen figure of 35.36 dB.
 The first-order floor of the design review, about 6.7 dB with Rf's share, leaves out the amplifier's own noise.
 Here the bbamp's input pair gives the largest share (12.3 nV/rtHz of the 22 nV/rtHz at the differential output, each device), then the first-stage loads, the equivalent source's resistors and Rf.
 The kernel drives each virtual ground from about 4(Rm + Ron), near 180 ohm, so the amplifier's input noise reaches the output with a noise gain of about 1 + Rf/180 ohm, near 7.
