@@ -2048,7 +2048,7 @@ Two changes closed the miss, and both are in the recorded run:
 Noise estimate
 --------------
 
-ngspice has no periodic noise analysis, so the noise figure is an estimate from two `.noise` runs in the noise bench, and says so.
+ngspice has no periodic noise analysis, so the noise figure is an estimate from two ``.noise`` runs in the noise bench, and says so.
 The frozen-phase figure (lo0 held on) is still printed as ``nf_frozen_db``, but it reads about 35 dB because half of the rf current is common mode at the frozen amplifier, and every source is referred through that loss.
 The corrected figure ``nf_db`` is the sum of two parts, both double-sideband for one channel:
 
