@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/quirnel.toml
 PYTHON ?= python3
 
-.PHONY: test unit layout extracted picture signoff typical duty crossings gaintrim pending clean
+.PHONY: test unit layout extracted picture signoff typical duty crossings gaintrim flow pending clean
 
 test: unit pending signoff
 
@@ -53,6 +53,10 @@ gaintrim: extracted
 		QUIRNEL_GAIN_TABLE=$(CURDIR)/$(GAIN_TABLES)/$$corner/bbamp_gain.csv \
 		$(SIGNOFF) sim benches/gaintrim.toml irr_gaintrim --corner $$corner --samples 3 -j 3 --out build/gaintrim/$$corner || status=1; \
 	done; exit $$status
+
+# rxctl through the OpenROAD flow at the slow and fast corners, in build/flow.
+flow:
+	bash flow/run.sh
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -109,6 +109,7 @@ module rxctl_tb;
     if (running_rx) begin
       #100;
       peaks(100, peak_i, peak_q);
+      $display("%s: outputs peak at %.4f and %.4f V", when, peak_i, peak_q);
       check(peak_i >= MIN_SWING && peak_q >= MIN_SWING,
             $sformatf("%s: outputs peak at %g and %g V, under %g V with en high", when, peak_i, peak_q, MIN_SWING));
     end else begin
@@ -125,13 +126,13 @@ module rxctl_tb;
     // Power-up: the registers start unknown, which the reset must clear.
     #5;
     check($isunknown({receiver.trim, receiver.en, loaded}),
-          "power-up: registers known previous the first reset, so the reset test would see nothing");
+          "power-up: registers known before the first reset, so the reset test would see nothing");
 
     // RESET, then load during reset
     rst_n = 1'b0;
     #1;
-    count_unknown("in reset previous any clock");
-    expect_state(MID_CODE, 1'b0, 1'b0, "reset previous any clock");
+    count_unknown("in reset before any clock");
+    expect_state(MID_CODE, 1'b0, 1'b0, "reset before any clock");
 
     running = 1'b1;
     inputs_at_fall();
@@ -191,7 +192,7 @@ module rxctl_tb;
     rst_n = 1'b0;
     #1;
     count_unknown("in a reset after a load");
-    expect_state(MID_CODE, 1'b0, 1'b0, "reset after a load, previous the next edge");
+    expect_state(MID_CODE, 1'b0, 1'b0, "reset after a load, before the next edge");
     check(bbi == 0 && bbq == 0, "reset after a load: outputs not at zero within 1 ns");
     edges(2);
     expect_state(MID_CODE, 1'b0, 1'b0, "reset after a load, clocked");
@@ -202,8 +203,8 @@ module rxctl_tb;
 
     // ENABLE BEFORE LOAD: en_req has stayed high through the reset
     edges(4);
-    expect_state(MID_CODE, 1'b0, 1'b0, "enable previous load");
-    expect_output(1'b0, "enable previous load");
+    expect_state(MID_CODE, 1'b0, 1'b0, "enable before load");
+    expect_output(1'b0, "enable before load");
     inputs_at_fall();
     trim_in = CODE_A;
     load = 1'b1;
@@ -213,7 +214,7 @@ module rxctl_tb;
     load = 1'b0;
     edges(1);
     expect_state(CODE_A, 1'b1, 1'b1, "first edge after the load");
-    expect_output(1'b1, "enable previous load, then load");
+    expect_output(1'b1, "enable before load, then load");
 
     running = 1'b0;
     $display("failures = %0d", failures);
