@@ -2044,3 +2044,141 @@ Two changes closed the miss, and both are in the recorded run:
 
 - The deck checks the neighbouring code by measurement (commit 2919cdc). At that commit, slow seed 2 ran code 12, predicted at -0.064 dB from the receiver's own change, and measured -0.063 dB.
 - bbamp_gain's source now follows the corners (rsil four times Rm and a held switch, commit 70427e1), and its table change at code 13 at slow rose to 0.899 dB. The table alone now picks code 12 on that sample, the same transient as the neighbour before, with the same figures.
+
+Control logic rxctl
+-------------------
+
+rxctl (``rtl/rxctl.sv``) holds the production trim code and the receiver's enable.
+A reset puts mid code 8 on all five fields (``20'h88888``) and clears en and loaded, asynchronously.
+A clock edge with load high copies all 20 bits of trim_in and sets loaded, and en is the registered AND of en_req and loaded.
+en therefore rises one edge after the load at the earliest, and after a reset the receiver stays off until the code has been loaded again.
+
+.. list-table:: rxctl ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - in
+     - register clock, 50 MHz at most
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - trim_in[19:0]
+     - in
+     - production trim code, the same field order as trim
+   * - load
+     - in
+     - copies trim_in into trim at the next rising edge
+   * - en_req
+     - in
+     - request to receive
+   * - trim[19:0]
+     - out
+     - to the core, delay code of phase k on [4k+3:4k] and gain code on [19:16]
+   * - en
+     - out
+     - to the core, en_req and loaded, registered
+   * - loaded
+     - out
+     - a load has happened since the last reset
+
+Logic bench
+~~~~~~~~~~~
+
+``benches/rxctl_tb.sv`` connects rxctl's trim and en to the receiver model ``quirnel_rx`` in Icarus, and ``benches/rxctl_bench.sh`` compiles and runs it as the command bench rxctl_bench.
+The model reads the ideal parameter set of its own tests (``tests/cases/model_ideal_900.params``), because the bench judges the logic and needs only a model that runs.
+Every check compares the trim and en at the model's ports and counts a failure, and the bench prints failures and reset_unknown only after its last step.
+A compile error, a missing file or a parameter file the model refuses ends the script with a non-zero exit and no figures.
+
+The sequence covers:
+
+- power-up, where the registers must read unknown before the first reset, or the reset test would see nothing
+- reset before any clock edge, with the reset values and no unknown bit on trim, en or loaded
+- load and en_req held high during reset for three edges, which must leave mid code and en low, also after the release
+- reset, load, enable in that order, with the codes ``20'h3C5A7`` and its complement so that every bit is loaded both ways, trim_in changed with load low, and en_req dropped and raised again
+- a reset halfway between edges after a load with the receiver running, where trim, en and the outputs must return before the next edge
+- enable before load, with en_req high through the reset and four more edges, then a load that raises en one edge later
+
+With en high the bench drives a 10 mV tone at fLO + 10 MHz and checks that both outputs peak above 5 mV from 100 to 200 ns after en rises, and with en low that both stay at exactly zero.
+On the ideal parameter set they peak at 27.8 and 25.5 mV.
+
+``signoff sim signoff/quirnel.toml rxctl_bench`` at commit 407b1e3 gives failures = 0 and reset_unknown = 0 in 1.5 s.
+Six slips tried on copies of ``rtl/rxctl.sv`` (not committed) were each caught at the same commit:
+
+.. list-table:: slips in copies of rxctl
+   :header-rows: 1
+
+   * - slip
+     - failures
+     - reset_unknown
+   * - load copies trim_in[15:0] only
+     - 8
+     - 0
+   * - en registered from en_req alone
+     - 3
+     - 0
+   * - en register without reset
+     - 3
+     - 1
+   * - reset to code 0
+     - 6
+     - 0
+   * - en from load or loaded, one edge early
+     - 1
+     - 0
+   * - load taken on every edge until the first load
+     - 7
+     - 0
+
+The first slip is the planted fault rxctl_load_ignores_gain (``tests/faults/rxctl_load_ignores_gain.patch``, row logic_bench).
+On a patched clone at commit 407b1e3, ``signoff sim`` gives failures = 8 and misses the row.
+
+OpenROAD flow
+~~~~~~~~~~~~~
+
+``flow/run.sh`` runs the kit's stock flow (ORFS, platform ihp-sg13g2, sg13g2_stdcell) to the routed design in ``$SIGNOFF_DIR`` or ``build/flow``, and ``make flow`` runs it alone.
+Our own files are the flow configuration ``flow/config.mk``, the SDC and the tool settings beside it.
+The flow repairs at the slow and fast corners in one session (CORNERS, the platform's SLOW_LIB_FILES and FAST_LIB_FILES) with a hold margin of 0.1 ns.
+The clock tree is built with clusters of 8 sinks for the Liberty fanout limit, and timing is repaired after the tree with the SDC read again (``flow/post_cts.tcl``), so the port delays count from the built tree's mean arrival.
+Tracks follow the cells' 0.48 um and 0.42 um pitches on Metal1 to Metal5, the global router's layer adjustment is 0.3, and the fillers carry no decap cells.
+
+The SDC sets:
+
+- a 20 ns clock (50 MHz) with 0.1 ns uncertainty
+- 5% derates, early and late, on cell and net delays
+- input delays of 4.0 ns (max) and 0.2 ns (min), output delays of 4.0 and 0.0 ns, from the mean clock arrival
+- a sg13g2_buf_4 driving every input and 20 fF on every output
+
+OpenSTA then reads the routed netlist and the flow's SPEF once for each corner's Liberty, with the same SDC and recovery and removal checks on (``flow/slack.tcl``), and ``quirnel/flow.py`` turns the reports into the figures.
+violations adds the detailed router's final DRC markers, the nets of the last antenna check and the slew, capacitance and fanout violations at both corners.
+A missing report or an unread line stops the bench, and so does a check_setup that finds an unconstrained endpoint.
+
+.. list-table:: rxctl_flow, signoff sim at commit 407b1e3
+   :header-rows: 1
+
+   * - corner
+     - setup slack
+     - hold slack
+     - figure
+   * - slow (1.08 V, 125 C)
+     - 14.719 ns
+     - 0.281 ns
+     - slack_slow_ns = 0.2812
+   * - fast (1.32 V, -40 C)
+     - 15.406 ns
+     - 0.095 ns
+     - slack_fast_ns = 0.0946
+
+The same run gives violations = 0 (no router marker, no antenna net, no slew, capacitance or fanout violation).
+The worst hold path at fast is a trim register's own feedback through the load multiplexer, and the clock uncertainty takes 0.1 ns of it.
+The routed block has 22 registers among 138 cells (2375 um², 44% of the core) without the fillers.
+The flow took 68 s of wall time for both corners, and the whole bench 69 s, on 2 cores while other simulations shared the machine.
+
+The first run put the core at 55 um square, and the stock power grid stopped with PDN-0185, because its TopMetal straps need more core width than that (13.6 um offset and 40 um of straps).
+The core is now 75 um square in a 110 um die.
+
+KLayout's minimal deck from the flow (``make drc`` of ORFS, run by hand on the same flow files) is not part of violations.
+It reports 15 markers on the routed block, one for each density rule (M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, AFil.g/g1, AFil.g2/g3, GFil.g, TM1.c/d and TM2.c/d), and 13 with the flow's metal fill, which clears the two TopMetal rules.
+These rules judge metal, active and poly density over the whole layout, which the chip's own fill sets, and the block alone does not meet them even with the flow's fill.
