@@ -3,9 +3,9 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/rxctl_bench}
-rtl=${RXCTL_RTL:-$root/rtl/rxctl.sv}
-model=${QUIRNEL_MODEL:-$root/model/quirnel_rx.sv}
-params=${QUIRNEL_PARAMS:-$root/tests/cases/model_ideal_900.params}
+rtl=$root/rtl/rxctl.sv
+model=$root/model/quirnel_rx.sv
+params=$root/tests/cases/model_ideal_900.params
 mkdir -p "$work"
 
 for file in "$rtl" "$model" "$params"; do

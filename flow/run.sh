@@ -8,6 +8,8 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 
 # FLOW
+# Earlier results are removed, because the flow's make would otherwise keep steps whose settings changed.
+rm -rf "$work"/{logs,objects,reports,results}/ihp-sg13g2/rxctl
 start=$(date +%s)
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" QUIRNEL_ROOT="$root" \
   WORK_HOME="$work" NUM_CORES=2 finish > "$work/flow.log" 2>&1 \
