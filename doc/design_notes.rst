@@ -2104,7 +2104,7 @@ The sequence covers:
 With en high the bench drives a 10 mV tone at fLO + 10 MHz and checks that both outputs peak above 5 mV from 100 to 200 ns after en rises, and with en low that both stay at exactly zero.
 On the ideal parameter set they peak at 27.8 and 25.5 mV.
 
-``signoff sim signoff/quirnel.toml rxctl_bench`` at commit 407b1e3 gives failures = 0 and reset_unknown = 0 in 1.5 s.
+``signoff sim signoff/quirnel.toml rxctl_bench`` at commit e323d6b gives failures = 0 and reset_unknown = 0 in 1.5 s.
 Six slips tried on copies of ``rtl/rxctl.sv`` (not committed) were each caught at the same commit:
 
 .. list-table:: slips in copies of rxctl
@@ -2133,7 +2133,7 @@ Six slips tried on copies of ``rtl/rxctl.sv`` (not committed) were each caught a
      - 0
 
 The first slip is the planted fault rxctl_load_ignores_gain (``tests/faults/rxctl_load_ignores_gain.patch``, row logic_bench).
-On a patched clone at commit 407b1e3, ``signoff sim`` gives failures = 8 and misses the row.
+On a patched clone at commit e323d6b, ``signoff sim`` gives failures = 8 and misses the row.
 
 OpenROAD flow
 ~~~~~~~~~~~~~
@@ -2155,7 +2155,7 @@ OpenSTA then reads the routed netlist and the flow's SPEF once for each corner's
 violations adds the detailed router's final DRC markers, the nets of the last antenna check and the slew, capacitance and fanout violations at both corners.
 A missing report or an unread line stops the bench, and so does a check_setup that finds an unconstrained endpoint.
 
-.. list-table:: rxctl_flow, signoff sim at commit 407b1e3
+.. list-table:: rxctl_flow, signoff sim at commit e323d6b
    :header-rows: 1
 
    * - corner
@@ -2174,7 +2174,7 @@ A missing report or an unread line stops the bench, and so does a check_setup th
 The same run gives violations = 0 (no router marker, no antenna net, no slew, capacitance or fanout violation).
 The worst hold path at fast is a trim register's own feedback through the load multiplexer, and the clock uncertainty takes 0.1 ns of it.
 The routed block has 22 registers among 138 cells (2375 um², 44% of the core) without the fillers.
-The flow took 68 s of wall time for both corners, and the whole bench 69 s, on 2 cores while other simulations shared the machine.
+The flow took 69 s of wall time for both corners in that run, and 65 and 68 s in two earlier runs of the same files, on 2 cores while other simulations shared the machine. OpenSTA and the figures add about a second.
 
 The first run put the core at 55 um square, and the stock power grid stopped with PDN-0185, because its TopMetal straps need more core width than that (13.6 um offset and 40 um of straps).
 The core is now 75 um square in a 110 um die.
