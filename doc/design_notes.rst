@@ -2174,7 +2174,8 @@ A missing report or an unread line stops the bench, and so does a check_setup th
 The same run gives violations = 0 (no router marker, no antenna net, no slew, capacitance or fanout violation).
 The worst hold path at fast is a trim register's own feedback through the load multiplexer, and the clock uncertainty takes 0.1 ns of it.
 The routed block has 22 registers among 138 cells (2375 um², 44% of the core) without the fillers.
-The flow took 69 s of wall time for both corners in that run, and 65 and 68 s in two earlier runs of the same files, on 2 cores while other simulations shared the machine. OpenSTA and the figures add about a second.
+The flow took 69 s of wall time for both corners in that run, and 65 and 68 s in two earlier runs of the same files, on 2 cores while other simulations shared the machine.
+OpenSTA and the figures add about a second.
 
 The first run put the core at 55 um square, and the stock power grid stopped with PDN-0185, because its TopMetal straps need more core width than that (13.6 um offset and 40 um of straps).
 The core is now 75 um square in a 110 um die.
