@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/quirnel.toml
 PYTHON ?= python3
 
-.PHONY: test unit layout extracted picture signoff typical duty crossings gaintrim pending plots clean
+.PHONY: test unit layout extracted picture signoff typical duty crossings gaintrim flow pending plots clean
 
 test: unit pending signoff
 
@@ -57,6 +57,10 @@ gaintrim: extracted
 # The datasheet's curves, from the records of the last signoff run of the receiver configuration.
 plots:
 	$(PYTHON) doc/plots.py build/signoff/quirnel/spec doc
+
+# rxctl through the OpenROAD flow at the slow and fast corners, in build/flow.
+flow:
+	bash flow/run.sh
 
 pending:
 	@echo "Open items (signoff/pending):"
