@@ -25,6 +25,7 @@ module quirnel_rx #(
   integer step_fs;  // step length; steps * step_fs is the model's LO period
   real rs, cblock, rtie;  // rf port and the tie to vcm
   real rm, rn;  // kernel resistors
+  real c_rf, c_z, c_y;  // capacitance of the rf, z and y nodes: switch junctions, gate overlap, wires
   real c1, c2;  // bank capacitors of one path
   real cvg_cm, cvg_diff;  // each virtual ground to ground, and between the two of a channel
   real amp_gain, amp_pole1, amp_pole2;  // two-pole open loop with its real load, Hz
@@ -67,10 +68,10 @@ module quirnel_rx #(
   real value[0:12];
 
   // items that take one number, each exactly once
-  localparam int SCALARS = 16;
+  localparam int SCALARS = 19;
   string scalar_names[0:SCALARS-1] = '{"flo", "steps", "step_fs", "rs", "cblock", "rtie", "rm", "rn",
-                                       "c1", "c2", "cvg_cm", "cvg_diff", "amp_gain", "amp_pole1",
-                                       "amp_pole2", "grid"};
+                                       "c_rf", "c_z", "c_y", "c1", "c2", "cvg_cm", "cvg_diff",
+                                       "amp_gain", "amp_pole1", "amp_pole2", "grid"};
   logic scalar_seen[0:SCALARS-1];
   logic trim_seen[0:PHASES-1];
   logic code_seen[0:CODES-1];
@@ -149,6 +150,9 @@ module quirnel_rx #(
       else if (name == "rtie") begin numbers(1); positive(value[0]); rtie = value[0]; end
       else if (name == "rm") begin numbers(1); positive(value[0]); rm = value[0]; end
       else if (name == "rn") begin numbers(1); positive(value[0]); rn = value[0]; end
+      else if (name == "c_rf") begin numbers(1); positive(value[0]); c_rf = value[0]; end
+      else if (name == "c_z") begin numbers(1); positive(value[0]); c_z = value[0]; end
+      else if (name == "c_y") begin numbers(1); positive(value[0]); c_y = value[0]; end
       else if (name == "c1") begin numbers(1); positive(value[0]); c1 = value[0]; end
       else if (name == "c2") begin numbers(1); positive(value[0]); c2 = value[0]; end
       else if (name == "cvg_cm") begin numbers(1); positive(value[0]); cvg_cm = value[0]; end
@@ -275,11 +279,12 @@ module quirnel_rx #(
   endtask
 
   // ONE STEP
-  // Forward Euler on the capacitor and amplifier states. rf, z and y carry no capacitance and are
-  // solved from the states at every step. Path k's mixer switch feeds one virtual ground and its
+  // Forward Euler on the bank and amplifier states. rf, z and y are solved at every step with their
+  // small capacitances by backward Euler, each a conductance C/dt to its last voltage, because their
+  // time constants are a few ps and would need a far shorter step otherwise. Path k's mixer switch feeds one virtual ground and its
   // C2 sits on the opposite input: paths 0 and 2 on vgi_p and vgi_n, 1 and 3 on vgq_p and vgq_n.
 
-  real dt, w1, w2, g_rs, g_rtie, g_rm, g_rn;  // set once the parameters are read
+  real dt, w1, w2, g_rs, g_rtie, g_rm, g_rn, k_rf, k_z, k_y;  // set once the parameters are read
 
   task automatic step(input real source);
     real vgi_p, vgi_n, vgq_p, vgq_n, top_0, top_1, top_2, top_3;
@@ -302,16 +307,16 @@ module quirnel_rx #(
     top_3 = c2_3 + vgq_p;
 
     // z and y as functions of the pin voltage
-    sum_gz = g_rm + gm0 + gm1 + gm2 + gm3;
-    sum_gy = g_rn + gn0 + gn1 + gn2 + gn3;
+    sum_gz = g_rm + gm0 + gm1 + gm2 + gm3 + k_z;
+    sum_gy = g_rn + gn0 + gn1 + gn2 + gn3 + k_y;
     share_z = g_rm / sum_gz;
     share_y = g_rn / sum_gy;
-    base_z = (gm0 * vgi_p + gm1 * vgq_p + gm2 * vgi_n + gm3 * vgq_n) / sum_gz;
-    base_y = (gn0 * top_0 + gn1 * top_1 + gn2 * top_2 + gn3 * top_3) / sum_gy;
+    base_z = (gm0 * vgi_p + gm1 * vgq_p + gm2 * vgi_n + gm3 * vgq_n + k_z * v_z) / sum_gz;
+    base_y = (gn0 * top_0 + gn1 * top_1 + gn2 * top_2 + gn3 * top_3 + k_y * v_y) / sum_gy;
 
     // pin voltage from the node equation of rf
-    load = g_rs + g_rtie + (1 - share_z) * g_rm + (1 - share_y) * g_rn + gc0 + gc1 + gc2 + gc3;
-    drive = (source - v_block) * g_rs + base_z * g_rm + base_y * g_rn
+    load = g_rs + g_rtie + (1 - share_z) * g_rm + (1 - share_y) * g_rn + gc0 + gc1 + gc2 + gc3 + k_rf;
+    drive = (source - v_block) * g_rs + base_z * g_rm + base_y * g_rn + k_rf * v_pin
             + gc0 * c1_0 + gc1 * c1_1 + gc2 * c1_2 + gc3 * c1_3;
     v_pin = drive / load;
     v_z = share_z * v_pin + base_z;
@@ -374,6 +379,9 @@ module quirnel_rx #(
     g_rtie = 1 / rtie;
     g_rm = 1 / rm;
     g_rn = 1 / rn;
+    k_rf = c_rf / dt;
+    k_z = c_z / dt;
+    k_y = c_y / dt;
     clear_states();
     apply_codes();
     ready = 1'b1;

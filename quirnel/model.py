@@ -27,7 +27,7 @@ AMPLITUDE = 5e-3  # open circuit, as rx_gain's tones
 GAIN_FREQUENCY = 10e6  # where bbamp_gain takes the complex gain per code
 NEIGHBOURS = 16  # as quirnel.tones
 EVERY = 2  # model steps a recorded sample
-SCALARS = ("flo", "steps", "step_fs", "rs", "cblock", "rtie", "rm", "rn", "c1", "c2",
+SCALARS = ("flo", "steps", "step_fs", "rs", "cblock", "rtie", "rm", "rn", "c_rf", "c_z", "c_y", "c1", "c2",
            "cvg_cm", "cvg_diff", "amp_gain", "amp_pole1", "amp_pole2", "grid")
 
 
@@ -339,3 +339,169 @@ def tone_gains(evaluation, start=SETTLE, length=WINDOW):
     if abs(pin) == 0:
         raise RecordError("no tone on the model's rf pin")
     return fit_i.amplitudes[0] / pin, fit_q.amplitudes[0] / pin
+
+
+# PARAMETERS FROM BLOCK RECORDS
+
+def node_capacitances(switch, rm, rn):
+    """Capacitance of rf, z and y from the switch deck's AC runs with every switch off.
+
+    z and y lag rf through Rm and Rn by omega C R; rf keeps the rest of the total.
+    """
+    omega = 2 * math.pi * switch["lag_frequency"]
+    c_z = switch["lag_z"] / (omega * rm)
+    c_y = switch["lag_y"] / (omega * rn)
+    c_rf = switch["c_total"] - c_z - c_y
+    for name, value in (("c_rf", c_rf), ("c_z", c_z), ("c_y", c_y)):
+        if not value > 0:
+            raise RecordError(f"node capacitance {name} reads {value}")
+    return {"c_rf": c_rf, "c_z": c_z, "c_y": c_y}
+
+
+def switch_table(records, delta):
+    """swbank's conductance against gate voltage, and Rm, Rn and the rf tie.
+
+    records[k] is phase k's gate sweep (gate, c1, mix, c2, rm, rn, supply), source at vcm and rf
+    delta above it. Leakage reads as a tiny conductance of either sign and is clipped at zero.
+    """
+    if len(records) != PHASES:
+        raise RecordError(f"{len(records)} switch sweeps, one a phase needed")
+    gate = records[0]["gate"]
+    if gate.size < 8 or np.any(np.diff(gate) <= 0):
+        raise RecordError("the switch sweep's gate voltage does not rise")
+    conductance = np.empty((len(KINDS), PHASES, gate.size))
+    for k, record in enumerate(records):
+        if record["gate"].shape != gate.shape or np.any(record["gate"] != gate):
+            raise RecordError(f"phase {k}'s sweep has other gate voltages")
+        for kind, name in enumerate(KINDS):
+            conductance[kind, k] = np.clip(record[name], 0, None)
+        if not np.all(np.diff(conductance[:, k, gate > gate[-1] / 2], axis=-1) > 0):
+            raise RecordError(f"phase {k}'s conductance does not rise with its gate above half supply")
+    rm = float(np.median([record["rm"][-1] for record in records]))
+    rn = float(np.median([record["rn"][-1] for record in records]))
+    rtie = float(delta / np.median([record["supply"][0] for record in records]))
+    for name, value in (("rm", rm), ("rn", rn), ("rtie", rtie)):
+        if not value > 0:
+            raise RecordError(f"{name} reads {value}")
+    return gate, conductance, {"rm": rm, "rn": rn, "rtie": rtie}
+
+
+def bank_capacitances(banks):
+    """C1, C2, and each virtual ground's capacitance to ground and across, from the banks deck."""
+    c1, c2, total, diff, c2_side = (banks[name] for name in ("c1", "c2", "vg_total", "vg_diff", "vg_c2"))
+    cm = total - diff - c2_side
+    for name, value in (("c1", c1), ("c2", c2), ("vg_diff", diff), ("vg_cm", cm)):
+        if not value > 0:
+            raise RecordError(f"bank capacitance {name} reads {value}")
+    return {"c1": c1, "c2": c2, "cvg_cm": cm, "cvg_diff": diff}
+
+
+def feedback_network(amp):
+    """Rf || Cf at mid code as conductance and capacitance, and the amplifier's input capacitance."""
+    omega = 2 * math.pi * amp["frequency"]
+    conductance = amp["feedback_real"]
+    capacitance = amp["feedback_imag"] / omega
+    input_capacitance = (amp["input_imag"] - amp["feedback_imag"]) / omega
+    if not conductance > 0 or not capacitance > 0 or input_capacitance < 0:
+        raise RecordError(f"feedback network reads G = {conductance} S, C = {capacitance} F, "
+                          f"input {input_capacitance} F")
+    return conductance, capacitance, input_capacitance
+
+
+def open_loop_at(frequency, response, at):
+    """|H| at one frequency of a sweep, interpolated on log scales."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise RecordError(f"{at:.4g} Hz is outside the open-loop sweep")
+    return float(10 ** np.interp(math.log10(at), np.log10(frequency), np.log10(np.abs(response))))
+
+
+def two_pole(frequency, gain, pole1, pole2):
+    s = 1j * np.asarray(frequency)
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def two_pole_fit(frequency, response, floor=3.0):
+    """A0, f1 and f2 of A0 / ((1 + jf/f1)(1 + jf/f2)) fitted to the open loop where |H| > floor.
+
+    Above that the feedforward through Cf takes over the measured ratio, which no two-pole
+    amplifier has. The fit weighs log magnitude and phase (radians) alike.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    used = np.abs(response) > floor
+    if np.count_nonzero(used) < 10 or not used[0]:
+        raise RecordError("too few open-loop points above the fit's floor")
+    used &= np.cumsum(~used) == 0
+    f, h = frequency[used], response[used]
+    if abs(np.angle(h[0])) > math.radians(5):
+        raise RecordError("the open-loop sweep starts above the first pole")
+    gain = abs(h[0])
+    corner = f[np.argmin(np.abs(np.abs(h) - gain / math.sqrt(2)))]
+    best = None
+    for scale in np.geomspace(0.5, 2, 41):
+        pole1 = corner * scale
+        for pole2 in np.geomspace(f[-1] / 10, f[-1] * 1000, 321):
+            error = np.log(two_pole(f, gain, pole1, pole2) / h)
+            score = float(np.mean(error.real ** 2 + error.imag ** 2))
+            if best is None or score < best[0]:
+                best = (score, pole1, pole2)
+    score, pole1, pole2 = best
+    if pole2 >= f[-1] * 999:
+        raise RecordError("the open loop shows no second pole")
+    return {"amp_gain": gain, "amp_pole1": pole1, "amp_pole2": pole2, "fit_rms": math.sqrt(score),
+            "fit_top": float(f[-1])}
+
+
+def gain_code_table(points, conductance, capacitance, frequency=GAIN_FREQUENCY):
+    """The Q amplifier's feedback at each code: Rf || Cf at mid code scaled by bbamp_gain's ratio.
+
+    The closed-loop gain follows the feedback impedance, so code c takes the mid-code admittance
+    divided by G(c) / G(8), exact at the table's frequency.
+    """
+    omega = 2 * math.pi * frequency
+    middle = complex(conductance, omega * capacitance)
+    table = []
+    for code in range(CODES):
+        admittance = middle * points[MID_CODE] / points[code]
+        if not admittance.real > 0 or admittance.imag < 0:
+            raise RecordError(f"gain code {code} gives a feedback admittance of {admittance}")
+        table.append((admittance.real, admittance.imag / omega))
+    return table
+
+
+def centroid(wave, period):
+    """Time of a pulse train's weight over one period, by its fundamental."""
+    wave = np.asarray(wave, dtype=float)
+    phase = np.angle(np.sum(wave * np.exp(2j * math.pi * np.arange(wave.size) / wave.size)))
+    return (phase % (2 * math.pi)) / (2 * math.pi) * period
+
+
+def clock_timing(records, flo, gate, conductance, grid=GRID, settle=2):
+    """Mid-code gate waveforms over one period, and each phase's delay per code.
+
+    records maps the codes 0, 8 and 15 to clock records (time, v(lo0) .. v(lo3)); the step is
+    the movement of the mixer switch's conductance centroid from code 0 to 15, over 15.
+    """
+    period = 1 / flo
+    folded = {}
+    for code in (0, MID_CODE, 15):
+        if code not in records:
+            raise RecordError(f"no clock record at code {code}")
+        record = records[code]
+        folded[code] = np.array([fold_period(record["time"], record[f"v(lo{k})"], period, settle * period, grid)
+                                 for k in range(PHASES)])
+    steps = []
+    for k in range(PHASES):
+        mixer = conductance[KINDS.index("mix"), k]
+        early = centroid(np.interp(folded[0][k], gate, mixer), period)
+        late = centroid(np.interp(folded[15][k], gate, mixer), period)
+        shift = (late - early + period / 2) % period - period / 2
+        steps.append(shift / 15)
+    return folded[MID_CODE], steps
+
+
+def conduction_duty(wave):
+    """A switch's conductance over the period as a share of its peak, the width it conducts."""
+    wave = np.asarray(wave, dtype=float)
+    return float(np.mean(wave) / np.max(wave))

@@ -1,7 +1,8 @@
 """Writes model_ideal_900.params: an ideal receiver for the model's tests, not a measured one.
 
 Four 24% pulses with 20 ps edges, one switch conductance ramp from 0.6 to 1.2 V, the banks and
-the feedback at their schematic values and a 1000x amplifier with poles at 1 MHz and 800 MHz.
+the feedback at their schematic values, 10 fF on rf, z and y, and a 1000x
+amplifier with poles at 1 MHz and 800 MHz.
 Run from the project's root: python3 tests/cases/model_ideal.py
 """
 
@@ -40,6 +41,7 @@ def ideal_params(flo=FLO, grid=GRID):
     for kind, name in enumerate(model.KINDS):
         conductance[kind] = ON[name] * np.clip((GATE - VDD / 2) / (VDD / 2), 0, 1)
     scalars = dict(flo=flo, steps=steps, step_fs=step_fs, rs=50.0, cblock=1e-9, rtie=2e4, rm=35.0, rn=35.0,
+                   c_rf=10e-15, c_z=10e-15, c_y=10e-15,
                    c1=36.8e-12, c2=36.8e-12, cvg_cm=6.45e-12, cvg_diff=12e-12, amp_gain=1000.0,
                    amp_pole1=1e6, amp_pole2=800e6, grid=grid)
     # each code moves the Q feedback conductance by 2%, the time constant unchanged
