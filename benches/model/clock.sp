@@ -1,4 +1,4 @@
-model clock: LO gate waveforms with the switch-gate load, codes 0, 8 and 15 at fLO 0.9 GHz and mid code at 0.5 GHz
+model clock: LO gate waveforms with swbank as their load, codes 0, 8 and 15 at fLO 0.9 GHz and mid code at 0.5 GHz
 
 .param code=8 fclk=1.8g duty=0.5
 .param period={1/fclk} edge=37.5p swing=0.6
@@ -41,20 +41,15 @@ xdut clk2x_p clk2x_n en trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 tr
 + trim12 trim13 trim14 trim15 lo0 lo1 lo2 lo3 vddlo 0 clkgen
 
 * SWITCH-GATE LOAD
-* as the clkgen bench: the three switches of a phase with their terminals at vcm, and the line
-.subckt gateload lo src vss
-xc1 src lo src vss sg13_lv_nmos w=168u l=0.13u ng=24
-xmix src lo src vss sg13_lv_nmos w=112u l=0.13u ng=16
-xc2 src lo src vss sg13_lv_nmos w=112u l=0.13u ng=16
-xwire lo vss cparasitic c=60f
-.ends
+* swbank itself, every terminal on vcm, so the phase lines carry the drawn switches and wiring. A
+* stand-in of the three switches alone gave 1.1% of the period less conduction at slow and 0.9 GHz
+* than the receiver's own LO nodes.
 vsrc src 0 {0.23*vddlo}
-xl0 lo0 src 0 gateload
-xl1 lo1 src 0 gateload
-xl2 lo2 src 0 gateload
-xl3 lo3 src 0 gateload
+xsw src lo0 lo1 lo2 lo3 src src src src src src src src src src src src src 0 swbank
 
 .ic v(xdut.m_q)=0 v(xdut.m_qb)={vddlo} v(xdut.s_q)=0 v(xdut.s_qb)={vddlo}
+* The clock inputs start where the running clock holds them, as in the receiver harness.
+.ic v(clk2x_p)={0.516*vddlo} v(clk2x_n)={0.516*vddlo}
 
 .save v(clk2x_p) v(clk2x_n) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo)
 
