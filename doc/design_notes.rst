@@ -2044,3 +2044,158 @@ Two changes closed the miss, and both are in the recorded run:
 
 - The deck checks the neighbouring code by measurement (commit 2919cdc). At that commit, slow seed 2 ran code 12, predicted at -0.064 dB from the receiver's own change, and measured -0.063 dB.
 - bbamp_gain's source now follows the corners (rsil four times Rm and a held switch, commit 70427e1), and its table change at code 13 at slow rose to 0.899 dB. The table alone now picks code 12 on that sample, the same transient as the neighbour before, with the same figures.
+
+Real-number model of the receiver
+---------------------------------
+
+The model (``model/quirnel_rx.sv``) integrates the kernel's state equations on a fixed step with the values that the block decks measure at the corner, and it takes nothing from the schematics directly.
+Its input is the open-circuit source voltage behind 50 ohm and the 1 nF block, so it makes its own rf pin voltage, and the gain is taken against that pin as rx_gain takes it.
+All voltages are small signals about vcm.
+
+The equations, with path k's mixer switch on virtual ground m(k) and its C2 on the opposite input o(k):
+
+- port: Cb dvb/dt = (vs - vb - vrf) / Rs
+- rf, z and y: Kirchhoff's current law with Rtie, Rm, Rn, every switch conductance and Crf, Cz and Cy, solved at each step, the three capacitances by backward Euler
+- C1 bank: C1 dv1k/dt = g1k(t) (vrf - v1k)
+- C2 bank: C2 duk/dt = g2k(t) (vy - uk - v(o(k)))
+- each channel, differential and common mode: (Ccm + 2 Cd + Cf) dvd/dt = ip - in - Gf (vod + vd) - Cf dvod/dt, and (Ccm + Cf) dvc/dt = (ip + in)/2 - Gf vc
+- amplifier: vod = A0 vd / ((1 + s/w1)(1 + s/w2)), with the output common mode held at vcm
+- switches: gxk(t) = gx(vlo,k(t - (code_k - 8) tau_k)), from swbank's conductance against gate voltage and the phase's gate waveform, averaged over each step
+- Q feedback at gain code c: Yf(c) = Yf(8) G(8) / G(c), with G bbamp_gain's complex gain per code at 10 MHz
+
+The bank and amplifier states use forward Euler with a step near 10 ps (111 steps a period at 0.9 GHz, 200 at 0.5 GHz).
+Each phase enters by its conductance waveform, so the model sees the conduction width and not the width at VDD/2 (review case 23).
+A trim code shifts the whole conductance waveform of its phase, and the average over each step keeps a shift of a fraction of a step.
+
+The model bench (``quirnel/model_bench.py``, bench ``model``) runs five decks one after another through signoff's header and netlist, and rx_gain's own deck at 0.5 and 0.9 GHz in two more processes beside them.
+signoff gives every bench its own folder, so the model bench runs its own 0.9 GHz transient rather than taking rx_gain's record.
+
+.. list-table:: model parameters at tt (bench ``model``, signoff sim, commit ec01bf4)
+   :header-rows: 1
+
+   * - parameter
+     - deck
+     - value at tt
+   * - switch conductance against gate voltage, source at vcm (0.292 V from the bias block)
+     - ``benches/model/switch.sp``, DC sweep of each gate
+     - Ron 6.56 ohm (C1), 9.78 ohm (mixer and C2) at 1.2 V
+   * - Rm, Rn, Rtie
+     - same
+     - 35.83, 35.83 ohm, 19.44 kohm
+   * - Crf, Cz, Cy, every switch off, gates held
+     - same, AC at 10 and 900 MHz
+     - 0.58, 0.33, 0.33 pF
+   * - C1, C2, Ccm (with the amplifier's input), Cd
+     - ``benches/model/banks.sp``, AC at 10 MHz
+     - 36.81, 36.81, 7.65, 11.93 pF
+   * - A0, f1, f2
+     - ``benches/model/amp.sp``, vod/vd inside bbamp_gain's loop, fitted where the gain exceeds 3
+     - 73.9, 7.40 MHz, 421 MHz
+   * - Gf, Cf at mid code
+     - same, a second amplifier with its pins on sources
+     - 1/891.9 ohm, 5.96 pF
+   * - complex gain per code
+     - ``benches/bbamp_gain.sp``
+     - feedback ratio 0.863 at code 0, 1.160 at code 15
+   * - gate waveforms, trim step
+     - ``benches/model/clock.sp``, clkgen driving swbank, codes 0, 8 and 15 at 0.9 GHz and 8 at 0.5 GHz
+     - conduction 22.4 to 22.9% at 0.5 GHz, 20.4 to 21.2% at 0.9 GHz, step 2.52 to 2.53 ps
+
+The open loop is read as the amplifier's output over its input inside the closed loop, so the feedback network and the next-stage load are in it.
+Above about 300 MHz the measured ratio levels out near -0.7, the feedthrough of Cf into the loaded output, which no two-pole amplifier has, so the fit stops where the gain falls to 3.
+The fit is 10% high at 10 MHz and 26% low at 194 MHz.
+The trim step is measured at 0.9 GHz and used at both frequencies.
+
+.. list-table:: model against the transistors (bench ``model``, signoff sim, commit ec01bf4, extracted clkgen and swbank)
+   :header-rows: 1
+
+   * - corner, fLO
+     - model
+     - transistors (rx_gain's deck)
+     - error
+     - I-to-Q phase, model / transistors
+   * - tt, 0.5 GHz
+     - 17.248 dB
+     - 16.867 dB
+     - 0.381 dB
+     - 90.03 / 90.48 deg
+   * - tt, 0.9 GHz
+     - 16.911 dB
+     - 16.799 dB
+     - 0.112 dB
+     - 89.98 / 89.97 deg
+   * - slow, 0.5 GHz (decks run one by one on signoff's slow header and netlist, not the bench)
+     - 14.78 dB
+     - 14.79 dB
+     - -0.01 dB
+     - not recorded
+   * - slow, 0.9 GHz (same)
+     - 13.83 dB
+     - 14.13 dB
+     - -0.30 dB
+     - not recorded
+
+We compared the waveforms before taking the figure (the first model with the node capacitance, at tt, below).
+Against the source, the fitted I amplitude was 13.55 mV in the model and 13.34 mV on the transistors at 0.5 GHz, and 12.71 and 12.78 mV at 0.9 GHz, and the two records overlay from about 50 ns on.
+The transistor outputs carry an offset of about 1.5 mV, clock ripple and a drift of up to 0.35 mV across the window, which the fit removes, and the model has none of them.
+
+One evaluation of 200 ns takes about 0.6 s of one core at 0.9 GHz when ten code sets run in one vvp call, and each call adds about 0.15 s to compile and read the parameters.
+The bench took 9.7 minutes at tt (signoff sim, commit ec01bf4): 70 s for the five block decks and the model, then the two receiver transients, 8.0 minutes at 0.5 GHz and 9.7 minutes at 0.9 GHz.
+
+First model without the node capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model solved rf, z and y with no capacitance.
+Run by hand on signoff's tt header and netlist (the block decks and rx_gain's deck as the bench runs them, before commit 9a79f6b), it read 16.81 and 16.02 dB against 16.87 and 16.80 dB, 0.06 dB low at 0.5 GHz and 0.78 dB low at 0.9 GHz.
+Two things showed that the row was passed by luck.
+The figure moved with the step, 17.15, 16.21, 16.09 and 16.02 dB at 20, 10, 5 and 2.5 ps at 0.9 GHz, and the model's pin voltage was 2.07 mV against 1.85 mV on the transistors while the baseband amplitudes agreed within 0.25 dB.
+The input admittance at fLO+10 MHz, from the pin voltage and the source, lacked 0.0094 S of susceptance at 0.9 GHz and 0.0054 S at 0.5 GHz, about 1.65 pF at both, so the receiver's own pin capacitance was missing.
+
+swbank extracted, with every switch off and the gates held, shows 1.25 pF at rf with the 80 fF pad line, of which 0.33 pF each sits on z and y behind Rm and Rn, and the gate overlaps of the switch that is on add to it.
+The switch deck now measures these, and the model solves the three nodes by backward Euler, each capacitance a conductance C/dt to its last voltage, because their time constants are a few ps.
+Halving the step to 5 ps then moves the figure by 0.05 dB.
+
+Gate waveforms from a stand-in load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At commit 9a79f6b the clock deck loaded each phase with the clkgen bench's stand-in, the three switches with their terminals tied and 60 fF of line.
+The bench gave 0.280 and 0.077 dB at tt but 0.288 and 0.855 dB at slow, where the model read 14.50 and 13.27 dB against 14.79 and 14.13 dB (signoff sim, commit 9a79f6b).
+The conduction at slow and 0.9 GHz was 17.1 to 18.1% of the period from the deck against 18.2 to 19.2% from the receiver's own saved LO nodes, and with the receiver's nodes in place (``receiver_timing``) the model read 14.81 and 13.83 dB.
+The stand-in's lo0 rose more slowly over its top and peaked at 1.113 V against 1.121 V in the receiver.
+Starting the clock inputs at their running level, as the receiver harness does, changed nothing.
+With swbank itself on the phase lines (commit ec01bf4) the deck's conduction comes within 0.1% of the receiver's, and the model read 14.78 and 13.83 dB at slow and 17.25 and 16.91 dB at tt by hand on the same netlists, which the bench runs above repeat.
+
+What is left is a model about 0.4 dB high at 0.5 GHz and 0.1 dB high at 0.9 GHz at tt, and at slow about 0.0 dB at 0.5 GHz and 0.3 dB low at 0.9 GHz.
+The trend with frequency is the same at both corners, and we have not traced it; candidates are the gate-to-channel capacitance of the switch that is on, which the node capacitances leave out, and the amplifier's feedthrough above its crossing.
+
+Parameter rows and the planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``model_blocks`` runs the five block decks alone and prints the parameters, and two rows of the project's own configuration hold the amplifier where the model's gain depends on it.
+
+.. list-table:: open-loop gain of the bbamp with its real load, mid code (model_blocks, signoff sim, commit 9a79f6b)
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - with the planted fault (tt, slow, fast)
+   * - model_amp_gain
+     - 60 min
+     - 73.9
+     - 68.2
+     - 72.1
+     - 73.9, 68.2, 72.1
+   * - model_amp_gain_10mhz
+     - 25 min
+     - 40.0
+     - 30.7
+     - 46.7
+     - 26.6, 19.4, 33.1
+
+The limits leave 12% and 19% below the lowest corner.
+The planted fault (``tests/faults/bbamp_miller_oversized.patch``) draws both Miller capacitors at 36 um a side instead of 26 um, as a designer buying phase margin might.
+ota_loop's margins only grow with it, but the gain-bandwidth falls by a third and the receiver's loop gain at the wanted tone with it, and model_amp_gain_10mhz misses at slow.
+The faulted figures come from ``signoff sim`` on a copy of the project with the patch applied; the clock deck has changed since, and these rows do not use it.

@@ -41,7 +41,7 @@ The figures below are at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, 
 The receiver benches simulate clkgen and swbank extracted from their drawings (capacitance only, with each device's fingers merged back into one) and capbank, bbamp and bias on their schematics.
 Every figure in the table comes from one whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 1555027, 2026-12-23).
 The receiver benches run at mid code on every trim field.
-The real-number model does not exist yet.
+The real-number model and its bench are newer than that run, and their figures below come from `signoff sim` runs.
 Rows that are not met stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | slow | fast | bench | state |
@@ -70,7 +70,7 @@ Rows that are not met stand in `signoff/pending` with their reasons.
 | gain at code 15 less mid code, own row | +1.1 dB min | +1.256 dB | +1.286 dB | +1.247 dB | bbamp_gain | met |
 | gain trim span (code 15 less code 0), own row | 2.006 to 3.010 dB | 2.508 dB | 2.568 dB | 2.492 dB | bbamp_gain | met |
 | noise figure, frozen-phase estimate | 8 dB (stretch) | 35.4 dB | 36.4 dB | 34.7 dB | noise | stretch row, printed; reads high, see the design notes |
-| model against transistors, 0.5 and 0.9 GHz | 1 dB max | | | | model | pending: no model yet |
+| model against transistors, 0.5 and 0.9 GHz | 1 dB max | | | | model | not in a CI run yet, see below |
 
 The irr bench prints, for each seed, the rejection with the Q to I gain ratio and the I-to-Q phase beside it:
 
@@ -94,6 +94,10 @@ On the extracted clkgen the width at codes 0 and 15 stays within 0.98 ps of the 
 
 `make duty` (irr at mid code, tt, schematic, two mismatch seeds, with the first-cut bbamp and clock generator) recorded an untrimmed image rejection of 33.9 and 32.8 dB at 49.5% clk2x duty, 43.9 and 57.6 dB at 50.5%, against 39.0 and 38.3 dB at 50% from the irr bench in the same state.
 It has not been run again on the present design.
+The real-number model (`model/quirnel_rx.sv`) takes its parameters from five block decks at the corner, and the model bench compares it with rx_gain's deck at 0.5 and 0.9 GHz.
+It reads 0.381 and 0.112 dB from the transistors at tt (bench model, `signoff sim`, commit ec01bf4); at slow the same decks run one by one on signoff's slow netlists gave 0.01 and 0.30 dB, and fast has not been run at that commit.
+signoff gives each bench its own folder, so the model bench runs its own receiver transients at both frequencies, 0.9 GHz included, rather than taking rx_gain's record.
+
 The design notes give the details, the crossings and the open design faults, and the layout note gives the drawn cells.
 
 ### Cost
@@ -104,6 +108,8 @@ One whole-receiver transient (rx_gain at tt, 200 ns at a 1.8 GHz clock, extracte
 Most of the time goes to the 16 receiver transients (rx_gain 3, irr 9, blocker 2 decks of two).
 ota_loop at three gain codes took 45 s at tt in one `signoff sim` run (commit 4b404d8), against 7.8 s at one code.
 On a machine with 2 cores the same work would take about four times as long, so the model and the trimmed irr must share the existing decks.
+The model bench adds two receiver transients at each corner, six in all, and took 9.7 minutes at tt in one `signoff sim` run (commit ec01bf4), of which the block decks took 70 s.
+One model evaluation of 200 ns takes about 0.6 s of one core in a batch of ten.
 
 ## Use
 
@@ -136,6 +142,13 @@ Each deck runs irr at mid code, sets the gain code from that sample's I/Q amplit
     make gaintrim
 
 The design notes give every figure of these records with its command.
+
+The model bench alone, and the model's block characterisation alone:
+
+    signoff sim signoff/quirnel.toml model --corner tt
+    signoff sim signoff/quirnel.toml model_blocks --corner tt
+
+`quirnel.model.Runner` compiles the model once in a folder and evaluates a batch of trim code sets in one vvp call, each a 200 ns transient with a tone at fLO+10 MHz.
 
 ## Tools
 
