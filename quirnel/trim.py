@@ -1,6 +1,7 @@
 """Production trim of the receiver's I/Q gain and phase codes."""
 
 import argparse
+import json
 import math
 import os
 import subprocess
@@ -553,11 +554,90 @@ def tester_main(argv):
     return 0
 
 
+# IRR DECK
+# The irr deck calls this through ngspice's shell after its mid-code transient. irr_setup.json,
+# written by quirnel.irr beforehand, names the corner's model parameters and gain table and gives
+# the trim step, n_max and vddlo. The search runs on the model with this sample's LO timing,
+# anchored to this sample's mid-code record, and writes trim.par and trim.ctl.
+
+def irr_search(folder):
+    from quirnel import model
+
+    folder = os.path.abspath(folder)
+    with open(os.path.join(folder, "irr_setup.json")) as handle:
+        setup = json.load(handle)
+    table = read_table(os.path.join(folder, "irr.txt"))
+    columns = ["v(bbi_p)", "v(bbi_n)", "v(bbq_p)", "v(bbq_n)"] + [f"v(xdut.lo{k})" for k in range(PHASES)]
+    missing = [name for name in columns if name not in table]
+    if missing:
+        raise RecordError(f"irr.txt: no column {', '.join(missing)}")
+    time = table["time"]
+    record = Record(time, table["v(bbi_p)"] - table["v(bbi_n)"], table["v(bbq_p)"] - table["v(bbq_n)"])
+    transistors = Measurement(CodeSet(), *tone(record))
+    waves = [table[f"v(xdut.lo{k})"] for k in range(PHASES)]
+    gaps = phase_gaps(time, waves, setup["vddlo"] / 2, settle=START)
+    limits = PairLimits.from_gaps([1e12 * gap for gap in gaps], setup["step_ps"], int(setup["n_max"]))
+
+    began = clock.monotonic()
+    sample = os.path.join(folder, "model_sample.par")
+    timed = model.receiver_timing(model.read_params(setup["params"]), time, waves, start=START)
+    model.write_params(sample, timed)
+    runner = model.Runner(os.path.join(folder, "model"), sample)
+
+    def evaluate(code_sets, offset):
+        return [(run.time, run.i, run.q) for run in runner.evaluate([codes.key for codes in code_sets], offset=offset)]
+
+    device = ModelDevice(evaluate)
+    device.anchor(transistors.a_i, transistors.a_q)
+    model_mid = Measurement(CodeSet(), *device.model_mid)
+    prepared = clock.monotonic() - began
+    result = trim(device, read_gain_table(setup["gain_table"]), limits)
+    print(result.report())
+
+    chosen = result.codes
+    figures = {f"code{phase}": code for phase, code in enumerate(chosen.phases)}
+    figures |= {
+        "gain_code": chosen.gain,
+        "irr_predicted_db": result.after.rejection_db,
+        "rx_ratio_mid_db": transistors.ratio_db,
+        "rx_phase_mid_deg": transistors.phase_deg,
+        "model_ratio_mid_db": model_mid.ratio_db,
+        "model_phase_mid_deg": model_mid.phase_deg,
+        "search_s": result.seconds,
+        "model_setup_s": prepared,
+        "search_evaluations": result.evaluations,
+        "gap_mid_ps": 1e12 * min(gaps),
+    }
+    figures |= {f"pair_limit{k}": limit for k, limit in enumerate(limits.limits)}
+    with open(os.path.join(folder, "trim.par"), "w") as handle:
+        handle.write("".join(f"{name} {value:.6f}\n" for name, value in figures.items()))
+    lines = [f"alterparam code{phase}={code}" for phase, code in enumerate(chosen.phases)]
+    with open(os.path.join(folder, "trim.ctl"), "w") as handle:
+        handle.write("*ng_script\n" + "\n".join(lines + [f"alterparam gaincode={chosen.gain}"]) + "\n")
+
+
+def irr_main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m quirnel.trim irr RUN_FOLDER", file=sys.stderr)
+        return 2
+    script = os.path.join(argv[0], "trim.ctl")
+    if os.path.exists(script):
+        os.remove(script)
+    try:
+        irr_search(argv[0])
+    except (TrimError, RecordError, OSError, KeyError, ValueError) as error:
+        print(f"trim search failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv):
     if len(argv) >= 2 and argv[1] == "tester":
         return tester_main(argv[2:])
-    print("usage: python3 -m quirnel.trim tester FOLDER --gain-table CSV --n-max N [--gaps ... --step PS]",
-          file=sys.stderr)
+    if len(argv) >= 2 and argv[1] == "irr":
+        return irr_main(argv[2:])
+    print("usage: python3 -m quirnel.trim tester FOLDER --gain-table CSV --n-max N [--gaps ... --step PS]\n"
+          "       python3 -m quirnel.trim irr RUN_FOLDER", file=sys.stderr)
     return 2
 
 

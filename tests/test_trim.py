@@ -285,7 +285,7 @@ def lo_waves(gaps_ps, width_ps=250, period_ps=1111.1, stop_ps=12000, step_ps=0.5
     period = starts[3] + width_ps + gaps_ps[3]
     waves = []
     for start in starts:
-        position = (time - start - 100) % period
+        position = (time - start - 100 + period / 2) % period - period / 2
         ramp_up = np.clip(position / rise_ps + 0.5, 0, 1)
         ramp_down = np.clip((width_ps - position) / rise_ps + 0.5, 0, 1)
         waves.append(1.2 * np.minimum(ramp_up, ramp_down))

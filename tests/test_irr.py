@@ -1,0 +1,125 @@
+import json
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from quirnel import irr, trim
+from quirnel.spectrum import RecordError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PERIOD = 1 / 0.9e9
+VDDLO = 1.2
+
+
+def receiver_table(ratio_db, phase_deg, gaps_ps, stop=200e-9, step=5e-12):
+    """A record as the irr deck writes it: baseband at fLO+10 MHz and the four LO gate waveforms."""
+    time = np.arange(0, stop + step / 2, step)
+    turn = np.exp(2j * math.pi * 10e6 * time)
+    a_i = 8e-3
+    a_q = a_i * 10 ** (ratio_db / 20) * np.exp(1j * math.radians(phase_deg))
+    i = np.real(a_i * turn) + 2e-3 * np.exp(-time / 40e-9)
+    q = np.real(a_q * turn) - 1e-3 * np.exp(-time / 60e-9)
+    gaps = np.array(gaps_ps) * 1e-12
+    widths = PERIOD / 4 - (gaps + np.roll(gaps, 1)) / 2
+    starts = [0.0]
+    for k in range(3):
+        starts.append(starts[-1] + widths[k] + gaps[k])
+    table = {"time": time, "v(bbi_p)": 0.28 + i / 2, "v(bbi_n)": 0.28 - i / 2, "v(bbq_p)": 0.28 + q / 2,
+             "v(bbq_n)": 0.28 - q / 2}
+    for k in range(4):
+        position = (time - starts[k] - 50e-12 + PERIOD / 2) % PERIOD - PERIOD / 2
+        rise = np.clip(position / 40e-12 + 0.5, 0, 1)
+        fall = np.clip((widths[k] - position) / 40e-12 + 0.5, 0, 1)
+        table[f"v(xdut.lo{k})"] = VDDLO * np.minimum(rise, fall)
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    data = np.column_stack([table[name] for name in names])
+    np.savetxt(path, data, fmt="%.12e", header=" ".join(names), comments="")
+
+
+def test_record_figures_known_answer(tmp_path):
+    write_table(tmp_path / "irr.txt", receiver_table(-0.4, 91.5, [8.5, 6.0, 9.0, 7.5]))
+    measured, gaps = irr.record_figures(tmp_path / "irr.txt", VDDLO)
+    assert measured.ratio_db == pytest.approx(-0.4, abs=0.005)
+    assert measured.phase_deg == pytest.approx(91.5, abs=0.02)
+    expected = -20 * math.log10(math.hypot(1 - 10 ** (-0.02), math.radians(1.5)) / 2)
+    assert measured.rejection_db == pytest.approx(expected, abs=0.3)
+    assert np.array(gaps) * 1e12 == pytest.approx([8.5, 6.0, 9.0, 7.5], abs=0.1)
+
+
+def test_record_without_phase_nodes_fails(tmp_path):
+    table = receiver_table(0, 90, [8.5] * 4)
+    del table["v(xdut.lo2)"]
+    write_table(tmp_path / "irr.txt", table)
+    with pytest.raises(RecordError, match="lo2"):
+        irr.record_figures(tmp_path / "irr.txt", VDDLO)
+
+
+def test_figures_need_the_search_record(tmp_path):
+    write_table(tmp_path / "irr.txt", receiver_table(-0.4, 91.5, [8.5] * 4))
+    write_table(tmp_path / "irr_trim.txt", receiver_table(0.02, 90.1, [8.5, 6.0, 9.0, 7.5]))
+    with pytest.raises(RecordError):
+        irr.figures(tmp_path, VDDLO)
+    (tmp_path / "trim.par").write_text("code0 8\n")
+    with pytest.raises(RecordError, match="code1"):
+        irr.figures(tmp_path, VDDLO)
+
+
+def setup_folder(folder, ratio_db, phase_deg, gaps_ps):
+    write_table(folder / "irr.txt", receiver_table(ratio_db, phase_deg, gaps_ps))
+    from test_gaincode import table_gains, write_table as write_gains
+    write_gains(folder / "bbamp_gain.csv", table_gains())
+    setup = {"params": os.path.join(CASES, "model_ideal_900.params"), "gain_table": str(folder / "bbamp_gain.csv"),
+             "step_ps": 2.5, "n_max": 3, "vddlo": VDDLO}
+    (folder / "irr_setup.json").write_text(json.dumps(setup))
+
+
+def test_search_in_the_deck_writes_codes(tmp_path):
+    setup_folder(tmp_path, -0.4, 91.5, [8.6, 8.6, 8.6, 8.6])
+    assert trim.main(["trim", "irr", str(tmp_path)]) == 0
+    values = {}
+    for line in (tmp_path / "trim.par").read_text().splitlines():
+        name, value = line.split()
+        values[name] = float(value)
+    assert values["rx_ratio_mid_db"] == pytest.approx(-0.4, abs=0.005)
+    assert values["rx_phase_mid_deg"] == pytest.approx(91.5, abs=0.02)
+    assert values["model_phase_mid_deg"] != pytest.approx(91.5, abs=0.5)
+    assert values["gap_mid_ps"] == pytest.approx(8.6, abs=0.1)
+    assert [values[f"pair_limit{k}"] for k in range(4)] == [3, 3, 3, 3]
+    assert values["gain_code"] > 8
+    # Q leads by 1.5 degrees too many, so phases 1 and 3 move earlier or phase 2 later
+    assert values["code1"] + values["code3"] - values["code0"] - values["code2"] < 0
+    assert values["code0"] == 8
+    assert values["irr_predicted_db"] > 40
+    script = (tmp_path / "trim.ctl").read_text().splitlines()
+    assert script[0] == "*ng_script"
+    assert f"alterparam gaincode={int(values['gain_code'])}" in script
+    assert f"alterparam code1={int(values['code1'])}" in script
+
+
+def test_failed_search_leaves_no_script(tmp_path):
+    setup_folder(tmp_path, -0.4, 91.5, [8.5] * 4)
+    (tmp_path / "trim.ctl").write_text("*ng_script\nalterparam code1=3\n")
+    (tmp_path / "irr.txt").write_text("time v(bbi_p)\n0 zero\n")
+    assert trim.main(["trim", "irr", str(tmp_path)]) == 1
+    assert not (tmp_path / "trim.ctl").exists()
+
+
+def test_command_outside_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert irr.main(["irr", str(tmp_path)]) == 1
+
+
+def test_deck_includes_no_circuit_file():
+    deck = irr.receiver_deck("/run/header.spice", "/run/cells.spice")
+    includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert includes == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
+    assert "set num_threads=1" in deck
+    assert deck.count("tran 5p") == 2 and "source trim.ctl" in deck and "reset" in deck
+    assert ".subckt quirnel_rx" in deck and "Xdut rf" in deck
