@@ -83,19 +83,99 @@ def simulate(deck, folder, name):
 
 
 # BLOCKS
-# The model of this corner, bbamp_gain's table for the first gain code, and the trim step and n_max
-# from the clock generator's characterisation, all simulated here on this run's header and netlist.
+# The model takes its blocks at this corner without mismatch, as the model bench does, and this
+# sample enters it through its own LO waveforms and the anchor. n_max is defined without mismatch
+# too. The header's mismatch sections are swapped for the plain ones in a copy.
 
 FLO = 0.9e9
+PAIRS = (1, 2, 3)
+
+
+def nominal_header(header, folder):
+    text = Path(header).read_text()
+    nominal, count = re.subn(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", text)
+    if count == 0 and "_mismatch" in text:
+        raise RecordError(f"{header}: mismatch sections that this command cannot replace")
+    path = folder / "header_nominal.spice"
+    path.write_text(nominal)
+    return path
+
+
+def clock_pairs_deck(header, netlist, root=ROOT):
+    """The clkgen bench at mid code and at neighbouring codes n apart, in both orders."""
+    # the bench's one include is its cell, which the netlist holds
+    text = without_includes(root / "benches" / "clkgen.sp").split("\n", 1)[1]
+    begin, end = text.find(".control"), text.find(".endc")
+    if begin < 0 or end < 0:
+        raise RecordError("benches/clkgen.sp has no control block")
+    nodes = "v(clk2x_p) v(clk2x_n) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo) v(vton)"
+    control = f"""\
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+alterparam code = 8
+reset
+tran 1p 6n 0 2p
+wrdata code8.txt {nodes}
+destroy all
+foreach n {' '.join(map(str, PAIRS))}
+  alterparam shift0 = 0
+  alterparam shift1 = $n
+  alterparam shift2 = 0
+  alterparam shift3 = $n
+  reset
+  tran 1p 6n 0 2p
+  wrdata pair{{$n}}even.txt {nodes}
+  destroy all
+  alterparam shift0 = $n
+  alterparam shift1 = 0
+  alterparam shift2 = $n
+  alterparam shift3 = 0
+  reset
+  tran 1p 6n 0 2p
+  wrdata pair{{$n}}odd.txt {nodes}
+  destroy all
+end
+"""
+    return f'Quirnel irr: clkgen gaps at neighbouring code differences\n.include "{header}"\n.include "{netlist}"\n' \
+        + text[:begin] + control + text[end:] + "\n"
+
+
+def n_max_from(folder):
+    """The largest n up to 3 whose gap, and that of every smaller n, stays at 0 ps or more, and its gap."""
+    from quirnel import clock
+
+    gaps = {0: clock.analyse(clock.read_record(folder / "code8.txt"))["gap_min"]}
+    for n in PAIRS:
+        gaps[n] = min(clock.analyse(clock.read_record(folder / f"pair{n}{side}.txt"))["gap_min"]
+                      for side in ("even", "odd"))
+    n_max = 0
+    while n_max + 1 in gaps and gaps[n_max + 1] >= 0:
+        n_max += 1
+    return n_max, gaps
 
 
 def characterise(folder, header, netlist):
+    """Model parameters at FLO, bbamp_gain's table, the largest trim step and n_max at this corner."""
     from quirnel import model_bench
+    from quirnel.gain import read_points, write_table
 
     blocks = folder / "blocks"
     blocks.mkdir(exist_ok=True)
-    found = model_bench.characterise(blocks, [FLO])
-    return {"params": str(found[FLO]), **model_bench.trim_figures(blocks)}
+    plain = nominal_header(header, folder)
+    paths, block_figures = model_bench.characterise(blocks, plain, netlist, flos=(FLO,))
+    table = blocks / "bbamp_gain.csv"
+    write_table(table, read_points(blocks / "bbamp_gain.data"))
+    steps = [abs(block_figures[f"trim_step_lo{k}_ps"]) for k in range(4)]
+
+    pairs = folder / "pairs"
+    pairs.mkdir(exist_ok=True)
+    simulate(clock_pairs_deck(plain, netlist), pairs, "pairs")
+    n_max, gaps = n_max_from(pairs)
+    return {"params": str(paths[FLO]), "gain_table": str(table), "step_ps": max(steps), "n_max": n_max,
+            "gap_nmax_ps": 1e12 * gaps[n_max], "steps_ps": steps}
 
 
 # FIGURES
@@ -170,6 +250,7 @@ def main(argv):
         if not (folder / "trim.ctl").exists():
             raise RecordError(f"the trim search wrote no codes, see {folder / 'irr_trim.log'}")
         values = figures(folder, vddlo)
+        values |= {"n_max": setup["n_max"], "gap_nmax_ps": setup["gap_nmax_ps"], "trim_step_ps": setup["step_ps"]}
     except (RecordError, trim.TrimError, OSError, ValueError) as error:
         print(f"irr: {error}", file=sys.stderr)
         return 1

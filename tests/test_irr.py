@@ -123,3 +123,45 @@ def test_deck_includes_no_circuit_file():
     assert "set num_threads=1" in deck
     assert deck.count("tran 5p") == 2 and "source trim.ctl" in deck and "reset" in deck
     assert ".subckt quirnel_rx" in deck and "Xdut rf" in deck
+
+
+# BLOCKS
+
+def test_nominal_header_drops_mismatch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n.lib /kit/cornerRES.lib res_wcs_mismatch\n"
+                      ".lib /kit/cornerDIO.lib dio_ss\n.option seed=20002 reltol=1e-4\n.param vdd=1.08\n")
+    text = irr.nominal_header(header, tmp_path).read_text()
+    assert ".lib /kit/cornerMOSlv.lib mos_ss\n" in text and ".lib /kit/cornerRES.lib res_wcs\n" in text
+    assert "_mismatch" not in text and ".param vdd=1.08" in text
+
+
+@pytest.mark.parametrize("width_ps, n_max", [(244, 2), (240, 3), (248, 0)])
+def test_n_max_from_pair_records(tmp_path, width_ps, n_max):
+    from test_clock import starts_at, write_record
+
+    # every phase 2.5 ps a code, so the gap at a difference of n is the mid-code gap less 2.5 n ps
+    steps = [2.5e-12] * 4
+    widths = [width_ps * 1e-12, (width_ps - 3) * 1e-12, width_ps * 1e-12, (width_ps - 2) * 1e-12]
+    write_record(tmp_path / "code8.txt", starts_at([8 * step for step in steps]), widths)
+    for n in irr.PAIRS:
+        for side, first in (("even", 0), ("odd", 1)):
+            codes = [8 + n * ((k + first) % 2) for k in range(4)]
+            write_record(tmp_path / f"pair{n}{side}.txt", starts_at([c * s for c, s in zip(codes, steps)]), widths)
+    found, gaps = irr.n_max_from(tmp_path)
+    assert found == n_max
+    assert gaps[0] * 1e12 == pytest.approx(250 - width_ps, abs=0.05)
+    assert gaps[n_max] * 1e12 == pytest.approx(250 - width_ps - 2.5 * n_max, abs=0.05)
+
+
+def test_n_max_needs_every_pair_record(tmp_path):
+    with pytest.raises(RecordError):
+        irr.n_max_from(tmp_path)
+
+
+def test_clock_pairs_deck():
+    deck = irr.clock_pairs_deck("/run/plain.spice", "/run/cells.spice")
+    includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert includes == ['.include "/run/plain.spice"', '.include "/run/cells.spice"']
+    assert deck.count(".control") == 1 and deck.count(".endc") == 1
+    assert "set num_threads=1" in deck and "pair{$n}odd.txt" in deck and "xdut clk2x_p" in deck
