@@ -29,7 +29,7 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - The rejection formula had the wrong sign for our phase order. Q leads I for a tone above fLO, so the old formula gave -44 dB for a perfect part.
      - high
      - Wanted sideband A_I - jA_Q, image A_I + jA_Q. A negative rejection means swapped I and Q.
-     - ``tests/test_spectrum.py`` and ``tests/test_tones.py`` check the sign for Q leading and lagging. rx_gain prints ``iq_phase_deg``, which must be +90. The trim procedure tests at fLO+10 and fLO-10 MHz and the swapped-record test come with the trim procedure (pending).
+     - ``tests/test_spectrum.py`` and ``tests/test_tones.py`` check the sign for Q leading and lagging. rx_gain prints ``iq_phase_deg``, which must be +90. ``tests/test_trim.py`` trims a part whose tone sits at fLO+10 and at fLO-10 MHz and reads opposite rejections, and a part with I and Q swapped fails.
    * - 2
      - Nothing held the virtual grounds at RF. With only Cf the node steps by about 0.7 of the rf voltage within a pulse.
      - high
@@ -74,12 +74,12 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - The trim can close a gap that is only checked at mid code.
      - medium
      - Duty 23 to 24% and a 10 ps gap at mid code.
-     - clkgen prints ``gap_code0_ps`` and ``gap_code15_ps``. The gap at the chosen code comes with the trim procedure (pending). The longest phase misses the 23 to 24% target at every corner (pending, phase_duty_target).
+     - clkgen prints ``gap_code0_ps`` and ``gap_code15_ps``. irr prints ``gap_chosen_ps`` from its transient at the chosen codes, held by the row irr_gap_chosen. The longest phase misses the 23 to 24% target at every corner (pending, phase_duty_target).
    * - 11
      - The trim search can pick codes that make neighbouring phases overlap. A single tone sees only (t1 + t3) - (t0 + t2), so with lo3 13 ps late a search of phase 1 alone nulls the error at code 3 and leaves lo0/lo1 and lo3/lo0 overlapping by about 3 ps.
      - high
      - The search shares a correction between phases 1 and 3 in alternate steps and never takes a neighbouring code difference above n_max, the largest whose gap stays positive at slow and fast.
-     - The clkgen gap at the worst permitted code pair is the row clk_gap_worst_pair at every corner. A trim-procedure test with lo3 13 ps late and the gap at the chosen code from irr come with the trim procedure (pending).
+     - The clkgen gap at the worst permitted code pair is the row clk_gap_worst_pair at every corner. ``tests/test_trim.py`` recovers a part with lo3 13 ps late without asking for any code set beyond the pair limits, and irr's row irr_gap_chosen holds the gap at the chosen code.
    * - 12
      - No baseband load was defined, so the phase margin could be signed off unloaded. 10 pF more on each output moves the output pole from about 680 to 180 MHz and costs about 17 degrees.
      - medium
@@ -159,12 +159,12 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - The model chooses the codes, but nothing checked it on the I/Q ratio and phase that decide the rejection. At slow a 0.71 dB gain error must be predicted within 0.30 dB for 35 dB. The gain-against-width slope pi cot(pi w/T) is 6.1 at the 151 ps conduction width and 4.3 at the 199 ps width at VDD/2, so a slope 45% off leaves about 0.32 dB (34.6 dB), while both model rows, which allow 1 dB of absolute gain, pass.
      - high
      - The model is anchored to each sample. Its mid-code I/Q ratio and phase are replaced by the transistors' own from the same irr deck, and it supplies only the change that each code makes.
-     - irr prints the model's and the transistors' mid-code ratio and phase side by side. This is built with the model and is not done yet (pending, model).
+     - irr prints the model's and the transistors' mid-code ratio and phase side by side (``model_ratio_mid_db``, ``rx_ratio_mid_db``, ``model_phase_mid_deg``, ``rx_phase_mid_deg``), and ``tests/test_trim.py`` checks that the anchored model device returns the part's own ratio and phase at mid code.
    * - 28
      - n_max is set on a sample without mismatch, so the search can still choose overlapping codes. At tt the gap falls 2.49 ps a code, and the worst of six mismatch samples keeps 2.66 ps of the 8.53 ps gap at mid code, so a difference of 2 codes overlaps by 2.3 ps and one of 3 by 4.8 ps. No row held the gap at the chosen code.
      - medium
      - On each sample every neighbouring pair may differ by floor((gap - 1 ps) / step) codes, from that sample's own mid-code gaps, and never by more than n_max. With the amplitude trimmed first, one code reaches 0.6 to 1.1 degrees.
-     - irr prints the gap at the chosen code, and a row of the project's own configuration holds it at 0 ps or more on every seed and corner. This is built with the trim procedure and is not done yet (pending, trim_procedure).
+     - irr takes each pair's limit from the gaps of its own mid-code transient and prints the gap at the chosen code, which the row irr_gap_chosen of the project's own configuration holds at 0 ps or more on every seed and corner.
    * - 29
      - The CI estimate was below the project's own record. 16 receiver transients took 24 of the 25.7 CI minutes, so the 31 transients that the plan first counted for the trimmed run come to about 46 minutes, and the model search runs in series inside each irr deck.
      - medium
@@ -179,4 +179,4 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - A tester's own I/Q channel mismatch is trimmed into the part. A tester whose Q channel reads 0.2 dB high and 1 degree late leaves a part at about 0.3 dB and 1.35 degrees with the half-step residues, 33.6 dB in the application.
      - medium
      - The procedure takes a channel correction, from a record with the tester's I and Q inputs exchanged or one common reference on both, and refuses to trim without one. The model and ngspice devices carry an ideal correction that says so.
-     - A trim test with a planted channel mismatch that must not change the chosen code, and one with no correction that must refuse. Both are built with the trim procedure and are not done yet (pending, trim_procedure).
+     - ``tests/test_trim.py`` plants a tester whose Q channel reads 0.2 dB high and 1 degree late, corrects it from a record with the inputs exchanged and gets the clean part's codes, while the same tester trusted without a correction gives other codes. A device with no correction is refused before any record is asked for.
