@@ -23,6 +23,7 @@ OFFSET = 10e6  # tone at fLO + OFFSET
 START = 100e-9
 LENGTH = 100e-9
 MAX_STEPS = 24  # accepted single-code moves of the phase search
+MAX_ROUNDS = 4  # gain checks and phase searches in turn
 RATIO_LIMIT_DB = 6.0  # an I/Q ratio beyond this is a broken channel, not a receiver
 
 
@@ -468,9 +469,21 @@ class Trim:
         if mid.rejection_db < 0:
             raise TrimError(f"rejection {mid.rejection_db:.2f} dB at mid codes: I and Q are swapped")
         result.before = mid
+        # A delay code moves the I/Q ratio a little too (about 0.05 dB a code on the receiver), so
+        # the gain code is checked again at the phase codes found, and the phases searched again
+        # after any change, until neither moves.
         best = self.gain_code(mid)
-        best = self.phase_search(best)
-        result.after = best
+        ends = []
+        for _ in range(MAX_ROUNDS):
+            best = self.phase_search(best)
+            ends.append(best)
+            checked = self.gain_check(best)
+            if checked.codes == best.codes:
+                break
+            best = checked
+        else:
+            self.note(f"gain and phase codes still moving after {MAX_ROUNDS} rounds, the best round kept")
+        result.after = max(ends, key=lambda measurement: measurement.rejection_db)
         result.seconds = clock.monotonic() - began
         return result
 
@@ -487,6 +500,16 @@ class Trim:
                                + ", ".join(f"code {m.codes.gain} {m.ratio_db:+.3f} dB" for m in measured)
                                + f", kept {best.codes.gain}")
         return best
+
+    def gain_check(self, best):
+        """One gain code either way at the present phase codes, the smallest I/Q ratio kept."""
+        codes = [best.codes.with_gain(code) for code in (best.codes.gain - 1, best.codes.gain + 1) if code in CODES]
+        measured = [best] + self.measure(codes)
+        kept = min(measured, key=lambda measurement: abs(measurement.ratio_db))
+        self.result.log.append(f"gain code checked at phase codes {' '.join(map(str, best.codes.phases))}, "
+                               + ", ".join(f"code {m.codes.gain} {m.ratio_db:+.3f} dB" for m in measured)
+                               + f", kept {kept.codes.gain}")
+        return kept
 
     def phase_search(self, best):
         # A later Q phase raises the I-to-Q phase, and a higher code delays its phase. Phases 1 and 3

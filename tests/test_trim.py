@@ -23,13 +23,14 @@ class Analytic(trim.Device):
     name = "analytic"
 
     def __init__(self, late_ps=(0, 0, 0, 0), gain_error_db=0.0, steps_ps=(STEP_PS,) * 4, offset=10e6,
-                 tester=1.0, correction="ideal", swapped=False, points=4001, stop=200e-9):
+                 tester=1.0, correction="ideal", swapped=False, points=4001, stop=200e-9, coupling_db=0.0):
         self.late = np.array(late_ps, dtype=float) * 1e-12
         self.steps = np.array(steps_ps, dtype=float) * 1e-12
         self.gain_error = 10 ** (gain_error_db / 20)
         self.offset = offset
         self.tester = tester  # the tester's Q channel gain over its I channel gain
         self.swapped = swapped
+        self.coupling = coupling_db  # Q gain change a code of phase 1 or 3, as the receiver shows
         self.points = points
         self.stop = stop
         self.gains = table_gains()
@@ -46,6 +47,7 @@ class Analytic(trim.Device):
             change = np.conj(change)
         a_i = 4e-3 * (paths[0] - paths[2])
         a_q = 4e-3 * (paths[1] - paths[3]) * self.gain_error * change
+        a_q *= 10 ** (self.coupling * (codes.phases[1] + codes.phases[3] - 16) / 20)
         return a_i, a_q
 
     def waveform(self, a_i, a_q):
@@ -101,6 +103,25 @@ def test_planted_phase_and_gain_error_recovered(late_ps, gain_error_db):
     assert result.after.rejection_db > 45
     assert result.evaluations == len(set(device.asked))
     assert "rejection before trim" in result.report() and "evaluations" in result.report()
+
+
+@pytest.mark.parametrize("late_ps, coupling_db", [((0, 0, 0, -10.4), 0.05), ((0, 10.4, 0, 0), 0.05), ((0, -10.4, 0, 0), -0.05)])
+def test_gain_code_checked_again_after_phase_moves(late_ps, coupling_db):
+    # the phase codes move the ratio by about 0.2 dB, which one pass of gain then phase would leave
+    device = Analytic(late_ps, -0.45, coupling_db=coupling_db)
+    result = trim.trim(device, table_gains(), wide_limits())
+    assert abs(phase_sum(result.codes)) >= 3
+    assert abs(result.after.ratio_db) < 0.1
+    assert abs(result.after.phase_error_deg) < 0.35
+    assert result.after.rejection_db > 45
+    assert sum("gain code checked" in line for line in result.log) >= 1
+
+
+def test_gain_code_moves_again_when_phases_pull_the_ratio():
+    result = trim.trim(Analytic((0, 0, 0, -10.4), -0.45, coupling_db=0.05), table_gains(), wide_limits())
+    table_code = trim.choose_code(result.before.ratio_db, table_gains()).code
+    assert result.codes.gain == table_code - 1
+    assert abs(result.after.ratio_db) < 0.05
 
 
 def test_gain_code_follows_ratio_sign():
