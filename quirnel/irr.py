@@ -1,0 +1,267 @@
+"""irr with the trim: block characterisation, then one receiver deck a mismatch sample."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from quirnel.spectrum import RecordError, db, read_table
+from quirnel.tones import read_params
+from quirnel import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+BASEBAND = ["v(bbi_p)", "v(bbi_n)", "v(bbq_p)", "v(bbq_n)"]
+PHASE_NODES = [f"v(xdut.lo{k})" for k in range(4)]
+STOP = "200n"
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|Unable to open input file|could not open|can't open|"
+                   r"^Undefined parameter|^Too (few|many) parameters for subcircuit", re.M)
+
+
+# RECEIVER DECK
+
+def without_includes(path):
+    return "".join(line for line in open(path) if not re.match(r"(?i)\s*\.include\b", line))
+
+
+def receiver_deck(header, netlist, duty=0.5, root=ROOT):
+    """Mid-code transient, the trim search on the anchored model, and the transient at the chosen codes.
+
+    Both transients run in one ngspice session, so alterparam and reset keep the sample's mismatch.
+    """
+    saved = " ".join(BASEBAND + PHASE_NODES)
+    python = f"PYTHONPATH={root} OPENBLAS_NUM_THREADS=1 {sys.executable}"
+    return f"""Quirnel irr: mid codes, trim search on the anchored model, chosen codes, one mismatch sample
+.include "{header}"
+.include "{netlist}"
+
+{without_includes(root / "circuits" / "quirnel_rx.sp")}
+{without_includes(root / "benches" / "harness.sp")}
+.param duty={duty}
+
+* TONE
+.param near=10e6 tone=5m
+Vnear rfsrc 0 sin(0 {{tone}} {{flo+near}})
+
+.save {saved}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {STOP} 0 10p
+wrdata irr.txt {saved}
+
+* The search writes trim.ctl, an *ng_script of alterparam lines, after removing any old one, so
+* a failed search leaves nothing to source and the command finds the error in the log.
+shell {python} -m quirnel.trim irr .
+source trim.ctl
+reset
+tran 5p {STOP} 0 10p
+wrdata irr_trim.txt {saved}
+.endc
+.end
+"""
+
+
+def simulate(deck, folder, name):
+    """Run one deck with ngspice in folder; any error line, a non-zero exit or a missing record fails."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    found = [match.group(0).strip() for match in ERROR.finditer(text)]
+    if status != 0 or found:
+        raise RecordError(f"ngspice failed on {path.name} (exit {status}{', ' + found[0] if found else ''}), see {log}")
+    return text
+
+
+# BLOCKS
+# The model takes its blocks at this corner without mismatch, as the model bench does, and this
+# sample enters it through its own LO waveforms and the anchor. n_max is defined without mismatch
+# too. The header's mismatch sections are swapped for the plain ones in a copy.
+
+FLO = 0.9e9
+PAIRS = (1, 2, 3)
+
+
+def nominal_header(header, folder):
+    text = Path(header).read_text()
+    nominal, count = re.subn(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", text)
+    if count == 0 and "_mismatch" in text:
+        raise RecordError(f"{header}: mismatch sections that this command cannot replace")
+    path = folder / "header_nominal.spice"
+    path.write_text(nominal)
+    return path
+
+
+def clock_pairs_deck(header, netlist, root=ROOT):
+    """The clkgen bench at mid code and at neighbouring codes n apart, in both orders."""
+    # the bench's one include is its cell, which the netlist holds
+    text = without_includes(root / "benches" / "clkgen.sp").split("\n", 1)[1]
+    begin, end = text.find(".control"), text.find(".endc")
+    if begin < 0 or end < 0:
+        raise RecordError("benches/clkgen.sp has no control block")
+    nodes = "v(clk2x_p) v(clk2x_n) v(lo0) v(lo1) v(lo2) v(lo3) v(vddlo) v(vton)"
+    control = f"""\
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+alterparam code = 8
+reset
+tran 1p 6n 0 2p
+wrdata code8.txt {nodes}
+destroy all
+foreach n {' '.join(map(str, PAIRS))}
+  alterparam shift0 = 0
+  alterparam shift1 = $n
+  alterparam shift2 = 0
+  alterparam shift3 = $n
+  reset
+  tran 1p 6n 0 2p
+  wrdata pair{{$n}}even.txt {nodes}
+  destroy all
+  alterparam shift0 = $n
+  alterparam shift1 = 0
+  alterparam shift2 = $n
+  alterparam shift3 = 0
+  reset
+  tran 1p 6n 0 2p
+  wrdata pair{{$n}}odd.txt {nodes}
+  destroy all
+end
+"""
+    return f'Quirnel irr: clkgen gaps at neighbouring code differences\n.include "{header}"\n.include "{netlist}"\n' \
+        + text[:begin] + control + text[end:] + "\n"
+
+
+def n_max_from(folder):
+    """The largest n up to 3 whose gap, and that of every smaller n, stays at 0 ps or more, and its gap."""
+    from quirnel import clock
+
+    gaps = {0: clock.analyse(clock.read_record(folder / "code8.txt"))["gap_min"]}
+    for n in PAIRS:
+        gaps[n] = min(clock.analyse(clock.read_record(folder / f"pair{n}{side}.txt"))["gap_min"]
+                      for side in ("even", "odd"))
+    n_max = 0
+    while n_max + 1 in gaps and gaps[n_max + 1] >= 0:
+        n_max += 1
+    return n_max, gaps
+
+
+def characterise(folder, header, netlist):
+    """Model parameters at FLO, bbamp_gain's table, the largest trim step and n_max at this corner."""
+    from quirnel import model_bench
+    from quirnel.gain import read_points, write_table
+
+    blocks = folder / "blocks"
+    blocks.mkdir(exist_ok=True)
+    plain = nominal_header(header, folder)
+    paths, block_figures = model_bench.characterise(blocks, plain, netlist, flos=(FLO,))
+    table = blocks / "bbamp_gain.csv"
+    write_table(table, read_points(blocks / "bbamp_gain.data"))
+    steps = [abs(block_figures[f"trim_step_lo{k}_ps"]) for k in range(4)]
+
+    pairs = folder / "pairs"
+    pairs.mkdir(exist_ok=True)
+    simulate(clock_pairs_deck(plain, netlist), pairs, "pairs")
+    n_max, gaps = n_max_from(pairs)
+    return {"params": str(paths[FLO]), "gain_table": str(table), "step_ps": max(steps), "n_max": n_max,
+            "gap_nmax_ps": 1e12 * gaps[n_max], "steps_ps": steps}
+
+
+# FIGURES
+
+def channels(table):
+    return trim.Record(table["time"], table["v(bbi_p)"] - table["v(bbi_n)"], table["v(bbq_p)"] - table["v(bbq_n)"])
+
+
+def record_figures(path, vddlo):
+    """Rejection, I/Q ratio and phase at fLO+10 MHz, and the smallest neighbouring gap at VDD/2."""
+    table = read_table(path)
+    missing = [name for name in BASEBAND + PHASE_NODES if name not in table]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)}")
+    measured = trim.Measurement(trim.CodeSet(), *trim.tone(channels(table)))
+    waves = [table[node] for node in PHASE_NODES]
+    gaps = trim.phase_gaps(table["time"], waves, vddlo / 2, settle=trim.START)
+    return measured, gaps
+
+
+def figures(folder, vddlo):
+    folder = Path(folder)
+    before, gaps_before = record_figures(folder / "irr.txt", vddlo)
+    after, gaps_after = record_figures(folder / "irr_trim.txt", vddlo)
+    search = read_params(folder / "trim.par")
+    values = {
+        "irr_untrimmed_db": before.rejection_db,
+        "irr_trimmed_db": after.rejection_db,
+        "gap_chosen_ps": 1e12 * min(gaps_after),
+        "gap_mid_ps": 1e12 * min(gaps_before),
+        "iq_gain_ratio_db": before.ratio_db,
+        "iq_phase_deg": before.phase_deg,
+        "iq_gain_ratio_trimmed_db": after.ratio_db,
+        "iq_phase_trimmed_deg": after.phase_deg,
+    }
+    for name in ("code0", "code1", "code2", "code3", "gain_code", "rx_ratio_mid_db", "model_ratio_mid_db",
+                 "rx_phase_mid_deg", "model_phase_mid_deg", "irr_predicted_db", "search_s", "model_setup_s",
+                 "search_evaluations", "pair_limit0", "pair_limit1", "pair_limit2", "pair_limit3"):
+        if name not in search:
+            raise RecordError(f"trim.par: no {name}")
+        values[name] = search[name]
+    for k in range(4):
+        values[f"gap_chosen_lo{k}_ps"] = 1e12 * gaps_after[k]
+    return values
+
+
+# COMMAND
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RecordError(f"${name} is not set: run this through signoff")
+    return value
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m quirnel.irr RUN_FOLDER (from signoff, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST)",
+              file=sys.stderr)
+        return 2
+    folder = Path(argv[1]).resolve()
+    try:
+        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+        vddlo = float(environment("SIGNOFF_VDDLO"))
+        duty = float(os.environ.get("SIGNOFF_DUTY") or 0.5)
+        setup = characterise(folder, header, netlist)
+        setup["vddlo"] = vddlo
+        (folder / "irr_setup.json").write_text(json.dumps(setup, indent=1) + "\n")
+        for stale in ("irr.txt", "irr_trim.txt", "trim.ctl", "trim.par"):
+            (folder / stale).unlink(missing_ok=True)
+        log = simulate(receiver_deck(header, netlist, duty), folder, "irr_trim")
+        if not (folder / "trim.ctl").exists():
+            raise RecordError(f"the trim search wrote no codes, see {folder / 'irr_trim.log'}")
+        values = figures(folder, vddlo)
+        values |= {"n_max": setup["n_max"], "gap_nmax_ps": setup["gap_nmax_ps"], "trim_step_ps": setup["step_ps"]}
+    except (RecordError, trim.TrimError, OSError, ValueError) as error:
+        print(f"irr: {error}", file=sys.stderr)
+        return 1
+    print(log[log.find("channel correction"):log.find("evaluations") + len("evaluations")])
+    for name, value in values.items():
+        if not math.isfinite(value):
+            print(f"irr: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
