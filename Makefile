@@ -34,8 +34,10 @@ signoff: layout extracted
 typical: extracted
 	$(SIGNOFF) sim $(CONFIG) rx_gain --corner tt
 
+DUTY_JOBS ?= 4
+
 duty: extracted
-	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 --out build/duty
+	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 -j $(DUTY_JOBS) --out build/duty
 
 .PHONY: crossings_rx
 crossings_rx: extracted

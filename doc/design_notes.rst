@@ -2359,3 +2359,101 @@ The limits leave 12% and 19% below the lowest corner.
 The planted fault (``tests/faults/bbamp_miller_oversized.patch``) draws both Miller capacitors at 36 um a side instead of 26 um, as a designer buying phase margin might.
 ota_loop's margins only grow with it, but the gain-bandwidth falls by a third and the receiver's loop gain at the wanted tone with it, and model_amp_gain_10mhz misses at slow.
 The faulted figures come from ``signoff sim`` on a copy of the project with the patch applied; the clock deck has changed since, and these rows do not use it.
+
+Image rejection after trim
+--------------------------
+
+The irr bench (``quirnel/irr.py``) runs, for each mismatch sample, the model's five block decks on the corner's header without mismatch, a clkgen deck at neighbouring code differences of 1 to 3 for n_max, and then one receiver deck.
+That deck runs the mid-code transient with the LO nodes saved, calls the trim search through ngspice's shell, sources the alterparam lines that the search writes, and runs the transient again, so both transients share one draw.
+The search runs on the model with this sample's own LO waveforms and anchored to this sample's mid-code I/Q ratio and phase, and it limits each neighbouring pair to floor((gap - 1 ps) / step) codes from the sample's own mid-code gaps, never above n_max.
+
+.. list-table:: irr with the trim (``signoff sim signoff/quirnel.toml irr --corner C -j 3``, commit 1fad9e5 with the working tree's pending list, extracted clkgen and swbank)
+   :header-rows: 1
+
+   * - corner, seed
+     - mid code
+     - chosen codes (phase 0 to 3, gain)
+     - model's prediction
+     - transistors at the chosen codes
+     - Q/I ratio and I-to-Q phase after trim
+     - smallest gap at the chosen codes
+   * - tt, 1
+     - 48.51 dB
+     - 8 8 8 8, 8
+     - 48.51 dB
+     - 48.51 dB
+     - +0.051 dB, 89.73 deg
+     - 7.77 ps
+   * - tt, 2
+     - 30.45 dB
+     - 8 11 8 10, 9
+     - 45.13 dB
+     - 42.67 dB
+     - -0.121 dB, 89.73 deg
+     - 1.70 ps
+   * - tt, 3
+     - 39.50 dB
+     - 8 10 8 10, 7
+     - 58.08 dB
+     - 47.01 dB
+     - -0.036 dB, 90.45 deg
+     - 9.93 ps
+   * - slow, 1
+     - 32.99 dB
+     - 8 11 8 10, 8
+     - 55.30 dB
+     - 42.31 dB
+     - -0.133 dB, 90.05 deg
+     - 1.84 ps
+   * - slow, 2
+     - 26.11 dB
+     - 8 11 8 10, 11
+     - 39.51 dB
+     - 40.60 dB
+     - -0.140 dB, 89.46 deg
+     - 2.47 ps
+   * - slow, 3
+     - 36.18 dB
+     - 8 10 8 9, 7
+     - 49.06 dB
+     - 43.17 dB
+     - -0.114 dB, 89.75 deg
+     - 9.03 ps
+   * - fast, 1
+     - 42.60 dB
+     - 8 8 8 8, 7
+     - 48.72 dB
+     - 49.79 dB
+     - -0.045 dB, 90.23 deg
+     - 6.48 ps
+   * - fast, 2
+     - 32.36 dB
+     - 8 11 8 10, 9
+     - 45.96 dB
+     - 49.49 dB
+     - -0.028 dB, 89.66 deg
+     - 1.30 ps
+   * - fast, 3
+     - 41.83 dB
+     - 8 9 8 9, 8
+     - 45.31 dB
+     - 49.79 dB
+     - +0.036 dB, 89.72 deg
+     - 9.94 ps
+
+Every seed meets the 35 dB row at every corner, and the 40 dB stretch row too.
+The model's prediction is not the figure, and it errs both ways by up to 11 dB, because above 45 dB a residual of 0.1 dB or 0.5 degree decides the rejection.
+Two errors of the model show in the trimmed records.
+At slow the transistors end 0.11 to 0.14 dB below the model's ratio on every seed, and at tt 0.04 to 0.12 dB, so the model's change of ratio per phase code and per gain code is too small.
+The transistors' I-to-Q phase also moves further per phase code than the model's, 1.67 degrees against about 1.2 for two codes on each of phases 1 and 3 at tt seed 3, which overshoots quadrature.
+The anchor removes the model's own mid-code error, which reaches 0.69 degrees in phase and 0.11 dB in ratio at tt and 1.72 degrees at slow seed 1, and the search still lands within 0.55 degrees and 0.14 dB of the target on the transistors.
+
+At slow seed 2 the pair limits hold the search, the gaps of lo2 to lo3 and lo3 to lo0 at mid code being 10.43 and 9.48 ps with a step of 3.35 ps, so each of those pairs may differ by two codes.
+The model predicted 39.5 dB there and the transistors gave 40.6 dB.
+
+The search takes 9 to 24 s of wall time for 6 to 16 model evaluations, and preparing the model from the sample's LO nodes takes 1.1 to 1.6 s.
+The bench took 39 minutes at tt, 37 minutes at slow and 39 minutes at fast, with three samples on three cores, of which about 4 minutes went to the block decks and the clkgen pairs, and the rest to the two receiver transients.
+
+The I channel in these records carries a DC offset of about -6 to -11 mV that settles over the whole 200 ns, while Q stays near zero (tt seed 2).
+The tone fit takes a constant and a linear drift, and we have neither traced the settling nor measured what its curvature leaves in the fitted tone.
+The untrimmed figures agree with the CI run at commit 1555027 within 0.1 dB.

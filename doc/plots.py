@@ -14,8 +14,9 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
+from quirnel import model, tones  # noqa: E402
 from quirnel.loop import loop_gains  # noqa: E402
-from quirnel.spectrum import RecordError, read_table  # noqa: E402
+from quirnel.spectrum import RecordError, db, read_table  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
@@ -130,7 +131,46 @@ def image_rejection(spec, out):
     plt.close(fig)
 
 
-PLOTS = {"lo_pulses": lo_pulses, "loop_gain": loop_gain, "image_rejection": image_rejection}
+# GAIN AGAINST OFFSET FREQUENCY
+# The model at each corner's fLO 0.9 GHz parameters, at mid codes, at offsets that are whole
+# cycles of its 100 ns window; the transistor points are rx_gain's own record at +10 and +80 MHz.
+
+OFFSETS_MHZ = list(range(10, 160, 10))
+
+
+def gain_offset(spec, out):
+    import tempfile
+
+    fig, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        color = f"C{CORNERS.index(corner)}"
+        [folder] = run_folders(spec, "model", corner)
+        params = os.path.join(folder, "blocks", "model_900.params")
+        with tempfile.TemporaryDirectory() as scratch:
+            runner = model.Runner(scratch, params)
+            gains = []
+            for offset in OFFSETS_MHZ:
+                [evaluation] = runner.evaluate([(model.MID_CODE,) * (model.PHASES + 1)], offset=offset * 1e6)
+                gains.append(min(db(gain) for gain in model.tone_gains(evaluation)))
+        axis.plot(OFFSETS_MHZ, gains, color=color, lw=1, marker=".", label=f"model, {corner}")
+        [rx] = run_folders(spec, "rx_gain", corner)
+        record = read_table(os.path.join(rx, "rx_gain.txt"))
+        params_rx = tones.read_params(os.path.join(rx, "rx_gain.par"))
+        flo, near, far, start, length = tones.need(params_rx, "flo", "near", "far", "start", "length")
+        (gain_near, gain_far), _ = tones.tone_gains(record, flo, (near, far), start, length)
+        points = [min(db(value) for value in gain_near), min(db(value) for value in gain_far)]
+        axis.plot([near / 1e6, far / 1e6], points, ls="none", marker="o", mfc="none", color=color,
+                  label=f"transistors, {corner}")
+    axis.set_xlabel("offset from fLO (MHz), fLO 0.9 GHz, mid codes")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "gain_offset.png"), dpi=90)
+    plt.close(fig)
+
+
+PLOTS = {"gain_offset": gain_offset, "lo_pulses": lo_pulses, "loop_gain": loop_gain, "image_rejection": image_rejection}
 
 
 def main(argv):
