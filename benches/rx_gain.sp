@@ -14,6 +14,8 @@ Vfar rfmid 0 sin(0 {tone} {flo+far})
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 digits, since the step after a breakpoint can be under 1 fs
+option numdgt=12
 let stop = start + length
 tran 5p $&stop 0 10p
 wrdata rx_gain.txt v(rf) v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(vdda) i(vvdda) v(vddlo) i(vvddlo)

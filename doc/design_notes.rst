@@ -2457,3 +2457,66 @@ The bench took 39 minutes at tt, 37 minutes at slow and 39 minutes at fast, with
 The I channel in these records carries a DC offset of about -6 to -11 mV that settles over the whole 200 ns, while Q stays near zero (tt seed 2).
 The tone fit takes a constant and a linear drift, and we have neither traced the settling nor measured what its curvature leaves in the fitted tone.
 The untrimmed figures agree with the CI run at commit 1555027 within 0.1 dB.
+
+Trimmed rejection at the ends of the clk2x duty range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make duty DUTY_JOBS=2`` (commit 1fad9e5 with the working tree of commit 69b7fad, tt, seeds 1 and 2, extracted clkgen and swbank, 75 minutes on two cores beside other runs) runs the irr command with the trim at 49.5 and 50.5% clk2x duty.
+
+.. list-table:: irr with the trim at the ends of the duty range, tt
+   :header-rows: 1
+
+   * - duty, seed
+     - mid code
+     - Q/I ratio and I-to-Q phase at mid code
+     - chosen codes (phase 0 to 3, gain)
+     - after trim
+     - smallest gap at the chosen codes
+   * - 49.5%, 1
+     - 38.56 dB
+     - +0.200 dB, 90.29 deg
+     - 8 7 8 8, 7
+     - 58.66 dB
+     - 7.31 ps
+   * - 49.5%, 2
+     - 33.66 dB
+     - -0.317 dB, 88.87 deg
+     - 8 11 8 9, 9
+     - 55.32 dB
+     - 4.29 ps
+   * - 50%, 1 (irr bench, above)
+     - 48.51 dB
+     - +0.051 dB, 89.73 deg
+     - 8 8 8 8, 8
+     - 48.51 dB
+     - 7.77 ps
+   * - 50%, 2 (irr bench, above)
+     - 30.45 dB
+     - -0.461 dB, 88.39 deg
+     - 8 11 8 10, 9
+     - 42.67 dB
+     - 1.70 ps
+   * - 50.5%, 1
+     - 39.94 dB
+     - -0.118 dB, 89.15 deg
+     - 8 10 8 9, 8
+     - 56.19 dB
+     - 2.52 ps
+   * - 50.5%, 2
+     - 27.83 dB
+     - -0.623 dB, 87.82 deg
+     - 8 11 8 10, 10
+     - 39.48 dB
+     - 1.70 ps
+
+The trimmed rejection stays above 35 dB at both ends, and its lowest figure, 39.48 dB on seed 2 at 50.5%, is where the pair limit of lo3 to lo0 holds the search at codes 8 11 8 10 with 1.3 degrees of phase left before trim reaches it.
+The duty moves the I/Q ratio by 0.31 to 0.32 dB and the phase by 1.05 to 1.14 degrees from end to end on each seed. Worked out from those changes alone, a part trimmed at one end of the range and run at the other would read about 33.5 dB, so the tester's clk2x duty must match the application's.
+The trimmed figure is not monotonic in the duty, since the chosen codes differ at each point and the residual after the search decides the figure above 45 dB.
+
+Repeated time stamps in rx_gain's record
+----------------------------------------
+
+In the whole CI run at commit 69b7fad the model bench failed at tt, because its copy of rx_gain's deck at 0.9 GHz wrote a record whose time did not increase.
+Near 173.31 ns ngspice cut the step below 1 fs, and wrdata's default of 9 significant digits printed five rows at 1.73314583e-07 and 1.73314584e-07, which the record reader refuses.
+rx_gain's deck now sets numdgt to 12, which prints 13 digits and resolves steps down to about 1e-20 s at 200 ns.
+The other corners and the rx_gain bench itself were not hit in that run. The irr and blocker decks also print at 9 digits, passed in the same run, and are left as they are.

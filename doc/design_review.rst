@@ -89,7 +89,7 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - rxctl had no load rule and no reset value for en, so a wake-up reset could run the receiver at mid code, untrimmed.
      - medium
      - Reset gives mid code, en low and loaded low. en is en_req and loaded, so the receiver runs only after the production code was loaded since reset.
-     - The logic bench runs reset, load and enable in order and the wrong orders, and the reset test fails on any unknown output. Both come with rxctl (pending).
+     - ``benches/rxctl_tb.sv`` around the model in Icarus drives reset, load and enable in order and the wrong orders (enable before load, load during reset) and prints its failures (row logic_bench), and its reset test counts unknown outputs (row logic_reset). The planted fault rxctl_load_ignores_gain drops the gain field from the load and is caught by logic_bench.
    * - 14
      - The clk2x duty had no stated range. A 51.5% clock at 0.9 GHz gives an amplitude error near 4.7%, which limits rejection to 32.6 dB at every code.
      - high
@@ -139,22 +139,22 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - A model fed the VDD/2 duty reads about 2 dB high at slow, because the switches conduct only above vcm + Vt.
      - medium
      - The model takes each phase's conduction width or the conductance from its recorded gate waveform.
-     - The model rows at slow and a model unit case with a known gate waveform, which come with the model (pending).
+     - The model rows model_gain_500 and model_gain_900 at every corner, slow included, and ``tests/test_model.py`` checks the conduction width that the model takes from a known gate waveform.
    * - 24
      - CI passes 30 minutes once the trim and the model run (31 minutes measured on one machine).
      - medium
      - The mid-code and chosen-code transients of a sample share one deck, the model's LO timing comes from that deck, and faults go on short benches only.
-     - Both planted faults sit on short benches (ota_loop and swbank's LVS). The CI time and the unit transient are in the README.
+     - The circuit and layout faults sit on short benches (ota_loop, model_blocks and swbank's LVS) and the logic fault on the logic bench. The CI time, the unit transient and the model search time are in the README. The whole CI run is still longer than 30 minutes, and the README gives its time and where it goes.
    * - 25
      - The noise estimate reads 35 dB, because a frozen phase shows half of the rf current to the amplifier as common mode.
      - low
      - The estimate states its method, corrects for the 4-path operation and the frozen common mode, and is set beside the first-order floor.
-     - The noise bench's corrected figure comes with the model's work (pending). The row is a stretch row.
+     - The noise bench prints the frozen-phase figure, the figure corrected for the 4-path operation and the frozen common mode, and the first-order floor beside them (design notes, noise estimate). The row is a stretch row, and the corrected figure misses it (pending, noise_estimate).
    * - 26
      - A delay trim alone cannot reach 35 dB, because the I/Q amplitude error is out of its reach. On one seed irr read a Q to I gain ratio of about -0.7 dB at slow and -0.4 dB at tt and fast, and 0.7 dB alone caps the rejection near 28 dB whatever the phase. The pulse widths cause it. The kit draws dl and dw per device whatever its area, so the I-pair less Q-pair width spreads 9 ps rms at tt on the schematic, and the best matching attempt reached 4 ps rms with a clkgen of 13.1 mW.
      - high
      - A 4-bit gain trim in the Q amplifier's feedback on trim[19:16], mid code 8. Each bit switches a branch of rsil and cap_cmim with the time constant of Rf Cf, so the code moves the gain and not the baseband pole. A set bit switches its branch out, so the gain rises with the code, in steps of 0.10 to 0.20 dB over -1.2 to +1.1 dB. The switches sit at the virtual-ground end. The I amplifier is the same cell at mid code. The trim procedure sets the gain code first, from the measured I/Q ratio.
-     - The bbamp_gain rows at every corner: the smallest and largest step (gain_trim_step_min, gain_trim_step_max), both ends of the range (gain_trim_low_end, gain_trim_high_end) and the range's change against tt (gain_trim_span). ota_loop takes the worst margin over gain codes 0, 8 and 15. ``make gaintrim`` runs irr outside CI, sets each sample's gain code from its own mid-code ratio and reruns the sample at that code, and the design notes keep its record. In the whole CI run at commit 1555027 every seed's untrimmed ratio lies within the trim's range (-0.79 to +0.13 dB), and the gain code left at most 0.071 dB at tt and slow in ``make gaintrim``. The trimmed rejection on every seed comes with the trim procedure (pending, irr_trimmed).
+     - The bbamp_gain rows at every corner: the smallest and largest step (gain_trim_step_min, gain_trim_step_max), both ends of the range (gain_trim_low_end, gain_trim_high_end) and the range's change against tt (gain_trim_span). ota_loop takes the worst margin over gain codes 0, 8 and 15. ``make gaintrim`` runs irr outside CI, sets each sample's gain code from its own mid-code ratio and reruns the sample at that code, and the design notes keep its record. In the whole CI run at commit 1555027 every seed's untrimmed ratio lies within the trim's range (-0.79 to +0.13 dB), and the gain code left at most 0.071 dB at tt and slow in ``make gaintrim``. irr sets the gain code first on every seed and prints the trimmed ratio beside the trimmed rejection (rows irr_trimmed and irr_trimmed_stretch).
    * - 27
      - The model chooses the codes, but nothing checked it on the I/Q ratio and phase that decide the rejection. At slow a 0.71 dB gain error must be predicted within 0.30 dB for 35 dB. The gain-against-width slope pi cot(pi w/T) is 6.1 at the 151 ps conduction width and 4.3 at the 199 ps width at VDD/2, so a slope 45% off leaves about 0.32 dB (34.6 dB), while both model rows, which allow 1 dB of absolute gain, pass.
      - high
@@ -168,13 +168,13 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
    * - 29
      - The CI estimate was below the project's own record. 16 receiver transients took 24 of the 25.7 CI minutes, so the 31 transients that the plan first counted for the trimmed run come to about 46 minutes, and the model search runs in series inside each irr deck.
      - medium
-     - The model's 0.9 GHz comparison takes rx_gain's record, which leaves 28 transients (about 40 minutes on 8 cores). The model search is timed.
-     - The README gives the CI time, the unit transient and the model search time. The shared record and the timed search are built with the model and are not done yet (pending, model).
+     - The model's 0.9 GHz comparison was to take rx_gain's record, which would leave 28 transients (about 40 minutes on 8 cores), but signoff gives every bench its own folder, so the model bench runs its own. The model search is timed.
+     - irr prints the search time (``search_s``) and the model's preparation time (``model_setup_s``) of every sample, and the README gives the CI time and the unit transient. signoff shares no record between benches, so the model bench runs rx_gain's own deck again at 0.9 GHz (pending, model_rx_record, a 'tool:' row).
    * - 30
      - Equal time constants do not keep the gain code out of the I/Q phase. The loop gain at 10 MHz is finite (57 to 140), so a code that moves the feedback by 13% moves the Q phase by 0.25 to 0.9 degree over the range, 0.02 to 0.06 degree a step. A budget on the pole alone would not show it.
      - medium-low
      - bbamp_gain records the complex gain at every code, driven from the kernel's equivalent source with Cvg, and the model takes the complex gain rather than its magnitude.
-     - bbamp_gain prints the I/Q phase over the range at every corner. The model's use of the complex gain per code is built with the model and is not done yet (pending, model).
+     - bbamp_gain prints the I/Q phase over the range at every corner, and the model takes its complex gain per code (``tests/test_model.py`` checks that the gain code scales the feedback admittance). The table's change per code is still smaller than the receiver's (pending, model_gain_code).
    * - 31
      - A tester's own I/Q channel mismatch is trimmed into the part. A tester whose Q channel reads 0.2 dB high and 1 degree late leaves a part at about 0.3 dB and 1.35 degrees with the half-step residues, 33.6 dB in the application.
      - medium

@@ -52,8 +52,8 @@ def run_folders(spec, bench, corner):
 
 
 def bench_figures(folder):
-    """Figures of one run: a deck's post script prints to post.log, a command to run.log."""
-    for name in ("post.log", "run.log"):
+    """Figures of one run: a deck's post script prints to post.log, a command to command.log."""
+    for name in ("post.log", "command.log", "run.log"):
         path = os.path.join(folder, name)
         if os.path.exists(path):
             try:

@@ -123,9 +123,17 @@ The tests, which CI runs through `.ci/run`:
 
 `make test` runs the unit tests of the measurement code, prints the open items of `signoff/pending`, draws the layout, runs `signoff run signoff/swbank.toml` and `signoff run signoff/clkgen.toml` (DRC, LVS and each drawn block's own row) and then `signoff run signoff/quirnel.toml` over every bench at the tt, slow and fast corners.
 
-The receiver's image rejection at the two ends of the clk2x duty range, at tt on two mismatch seeds, is a record outside CI:
+The receiver's image rejection before and after trim at the two ends of the clk2x duty range, at tt on two mismatch seeds, is a record outside CI (DUTY_JOBS sets the cores, 4 by default):
 
     make duty
+
+The production trim of one part from tester records (the datasheet gives its use):
+
+    python3 -m quirnel.trim tester PART_FOLDER --gain-table bbamp_gain.csv --n-max 3
+
+The datasheet's curves, from the records of the last `signoff run signoff/quirnel.toml` in `build/signoff/quirnel`:
+
+    make plots
 
 The drawn core (swbank and clkgen) is written to `build/layout/` by a klayout.db script, and `make picture` redraws its picture in `doc/`:
 
