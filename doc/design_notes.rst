@@ -2451,7 +2451,7 @@ The anchor removes the model's own mid-code error, which reaches 0.69 degrees in
 At slow seed 2 the pair limits hold the search, the gaps of lo2 to lo3 and lo3 to lo0 at mid code being 10.43 and 9.48 ps with a step of 3.35 ps, so each of those pairs may differ by two codes.
 The model predicted 39.5 dB there and the transistors gave 40.6 dB.
 
-The search takes 9 to 24 s of wall time for 6 to 16 model evaluations, and preparing the model from the sample's LO nodes takes 1.1 to 1.6 s.
+In these runs the search took 7.4 to 24 s of wall time for 6 to 16 model evaluations, and preparing the model from the sample's LO nodes 1.1 to 1.6 s; in the CI run at commit 6c0eeda the search took 5.7 to 17.0 s.
 The bench took 39 minutes at tt, 37 minutes at slow and 39 minutes at fast, with three samples on three cores, of which about 4 minutes went to the block decks and the clkgen pairs, and the rest to the two receiver transients.
 
 The I channel in these records carries a DC offset of about -6 to -11 mV that settles over the whole 200 ns, while Q stays near zero (tt seed 2).
