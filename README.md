@@ -6,34 +6,9 @@ The antenna drives the switch network directly.
 A switched C1 bank makes a bandpass at the antenna node, and a series resistor into a switched C2 bank forms a notch path whose current is subtracted at the virtual ground of the baseband amplifier, so the receiver filters to second order ahead of any active stage.
 A 4-bit delay trim on each LO phase sets the I/Q phase in production, and a 4-bit gain trim in the Q amplifier's feedback sets the I/Q amplitude, for an image rejection of 35 dB after trim.
 
-```
- rf ──┬── 20k rppd ── vcm
- 50R  ├───────────────── C1 bank (4 x C1, lo0..lo3) ── vss
-      ├── Rm ── z ──┬─ lo0 ─ vgi_p ┐
-      │             ├─ lo2 ─ vgi_n ┴─ bbamp I ─ bbi_p/n       Rf||Cf around each bbamp
-      │             ├─ lo1 ─ vgq_p ┐                          Cvg on each virtual ground
-      │             └─ lo3 ─ vgq_n ┴─ bbamp Q ─ bbq_p/n
-      └── Rn ── y ──┬─ lo0 ─ C2_0 ─ vgi_n   (opposite input: the notch current subtracts)
-                    ├─ lo2 ─ C2_2 ─ vgi_p
-                    ├─ lo1 ─ C2_1 ─ vgq_n
-                    └─ lo3 ─ C2_3 ─ vgq_p
- clk2x_p/n ─ clkgen (buffer, divide-by-2, AND, 4-bit trim, drivers) ─ lo0..lo3
- trim[19:16] ─ gain trim in bbamp Q's feedback (bbamp I has the same network at mid code)
- bias (constant-gm reference, start-up, enable, vcm, start-up clamp) ─ both bbamps
-```
-
 ## Ports
 
-| port | direction | function |
-|---|---|---|
-| rf | in | single-ended RF input from a 50 ohm source, DC blocked off chip (the benches use 1 nF) |
-| clk2x_p, clk2x_n | in | differential clock at 2 fLO (0.8 to 2.0 GHz), AC coupled, duty 49.5 to 50.5% at the differential crossing |
-| trim[19:0] | in | delay code of phase k (0 to 3) on trim[4k+3:4k] and I/Q gain code of the Q amplifier on trim[19:16], mid code 8 on each field, CMOS levels |
-| en | in | high enables the bias and the clock buffer |
-| bbi_p, bbi_n, bbq_p, bbq_n | out | differential I and Q baseband at the common mode vcm = 0.23 VDD; each output drives at most 2 pF to ground, each pair at least 20 kohm across |
-| vdda, vddlo, vss | supply | analog supply, clock supply (both at VDD), ground |
-
-The outputs sit at vcm, 0.27 to 0.32 V over the corners (datasheet), and the next stage must accept that common mode.
+The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives the block diagram, the ports of the core and of rxctl, the operating conditions and the output common mode of 0.27 to 0.32 V that the next stage must accept.
 
 ## Results
 

@@ -31,6 +31,8 @@ Each LO phase has a 4-bit delay trim and the Q amplifier a 4-bit gain trim, and 
 | rf | in | single-ended RF input from a 50 ohm source, DC blocked off chip (1 nF in every bench) |
 | clk2x_p, clk2x_n | in | differential clock at twice the LO, AC coupled |
 | bbi_p, bbi_n, bbq_p, bbq_n | out | differential I and Q baseband at the common mode vcm |
+| trim[19:0] | in (core) | delay code of phase k on trim[4k+3:4k] and the Q amplifier's gain code on trim[19:16], mid code 8 on each field, CMOS levels, from rxctl |
+| en | in (core) | high enables the bias and the clock buffer, from rxctl |
 | vdda, vddlo, vss | supply | analog supply, clock supply (both at VDD), ground |
 | clk | in | register clock of rxctl, up to 50 MHz |
 | rst_n | in | asynchronous reset of rxctl, active low |
