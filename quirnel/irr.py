@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BASEBAND = ["v(bbi_p)", "v(bbi_n)", "v(bbq_p)", "v(bbq_n)"]
 PHASE_NODES = [f"v(xdut.lo{k})" for k in range(4)]
 STOP = "200n"
+LOW_END = 0.4e9
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|Unable to open input file|could not open|can't open|"
                    r"^Undefined parameter|^Too (few|many) parameters for subcircuit", re.M)
@@ -53,6 +54,8 @@ Vnear rfsrc 0 sin(0 {{tone}} {{flo+near}})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 13 digits, since the step after a breakpoint can be under 1 fs
+option numdgt=12
 tran 5p {STOP} 0 10p
 wrdata irr.txt {saved}
 
@@ -63,6 +66,13 @@ source trim.ctl
 reset
 tran 5p {STOP} 0 10p
 wrdata irr_trim.txt {saved}
+
+* LOW END OF THE LO RANGE
+* The production trim at fLO 0.9 GHz gives one code, which rxctl then holds at every fLO.
+alterparam flo={LOW_END / 1e9:g}e9
+reset
+tran 5p {STOP} 0 10p
+wrdata irr_400.txt {saved}
 .endc
 .end
 """
@@ -200,6 +210,7 @@ def figures(folder, vddlo):
     folder = Path(folder)
     before, gaps_before = record_figures(folder / "irr.txt", vddlo)
     after, gaps_after = record_figures(folder / "irr_trim.txt", vddlo)
+    low, gaps_low = record_figures(folder / "irr_400.txt", vddlo)
     search = read_params(folder / "trim.par")
     values = {
         "irr_untrimmed_db": before.rejection_db,
@@ -210,6 +221,10 @@ def figures(folder, vddlo):
         "iq_phase_deg": before.phase_deg,
         "iq_gain_ratio_trimmed_db": after.ratio_db,
         "iq_phase_trimmed_deg": after.phase_deg,
+        "irr_trimmed_400_db": low.rejection_db,
+        "iq_gain_ratio_400_db": low.ratio_db,
+        "iq_phase_400_deg": low.phase_deg,
+        "gap_400_ps": 1e12 * min(gaps_low),
     }
     for name in ("code0", "code1", "code2", "code3", "gain_code", "rx_ratio_mid_db", "model_ratio_mid_db",
                  "rx_phase_mid_deg", "model_phase_mid_deg", "irr_predicted_db", "search_s", "model_setup_s",
@@ -244,7 +259,7 @@ def main(argv):
         setup = characterise(folder, header, netlist)
         setup["vddlo"] = vddlo
         (folder / "irr_setup.json").write_text(json.dumps(setup, indent=1) + "\n")
-        for stale in ("irr.txt", "irr_trim.txt", "trim.ctl", "trim.par"):
+        for stale in ("irr.txt", "irr_trim.txt", "irr_400.txt", "trim.ctl", "trim.par"):
             (folder / stale).unlink(missing_ok=True)
         log = simulate(receiver_deck(header, netlist, duty), folder, "irr_trim")
         if not (folder / "trim.ctl").exists():

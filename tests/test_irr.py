@@ -64,11 +64,36 @@ def test_record_without_phase_nodes_fails(tmp_path):
 def test_figures_need_the_search_record(tmp_path):
     write_table(tmp_path / "irr.txt", receiver_table(-0.4, 91.5, [8.5] * 4))
     write_table(tmp_path / "irr_trim.txt", receiver_table(0.02, 90.1, [8.5, 6.0, 9.0, 7.5]))
+    with pytest.raises(RecordError, match="irr_400"):
+        irr.figures(tmp_path, VDDLO)
+    write_table(tmp_path / "irr_400.txt", receiver_table(0.3, 89.5, [8.5, 6.0, 9.0, 7.5]))
     with pytest.raises(RecordError):
         irr.figures(tmp_path, VDDLO)
     (tmp_path / "trim.par").write_text("code0 8\n")
     with pytest.raises(RecordError, match="code1"):
         irr.figures(tmp_path, VDDLO)
+
+
+SEARCH_NAMES = ("code0", "code1", "code2", "code3", "gain_code", "rx_ratio_mid_db", "model_ratio_mid_db",
+                "rx_phase_mid_deg", "model_phase_mid_deg", "irr_predicted_db", "search_s", "model_setup_s",
+                "search_evaluations", "pair_limit0", "pair_limit1", "pair_limit2", "pair_limit3")
+
+
+def test_figures_of_each_transient(tmp_path):
+    write_table(tmp_path / "irr.txt", receiver_table(-0.4, 91.5, [8.5] * 4))
+    write_table(tmp_path / "irr_trim.txt", receiver_table(0.02, 90.1, [8.5, 6.0, 9.0, 7.5]))
+    write_table(tmp_path / "irr_400.txt", receiver_table(0.3, 89.5, [9.5, 7.0, 5.5, 8.5]))
+    (tmp_path / "trim.par").write_text("".join(f"{name} 1\n" for name in SEARCH_NAMES))
+    values = irr.figures(tmp_path, VDDLO)
+    assert values["iq_gain_ratio_db"] == pytest.approx(-0.4, abs=0.005)
+    assert values["iq_gain_ratio_trimmed_db"] == pytest.approx(0.02, abs=0.005)
+    assert values["iq_gain_ratio_400_db"] == pytest.approx(0.3, abs=0.005)
+    assert values["iq_phase_400_deg"] == pytest.approx(89.5, abs=0.02)
+    low = -20 * math.log10(math.hypot(1 - 10 ** (0.3 / 20), math.radians(0.5)) / 2)
+    assert values["irr_trimmed_400_db"] == pytest.approx(low, abs=0.3)
+    assert values["irr_trimmed_400_db"] < values["irr_trimmed_db"]
+    assert values["gap_chosen_ps"] == pytest.approx(6.0, abs=0.1)
+    assert values["gap_400_ps"] == pytest.approx(5.5, abs=0.1)
 
 
 def setup_folder(folder, ratio_db, phase_deg, gaps_ps):
@@ -121,7 +146,8 @@ def test_deck_includes_no_circuit_file():
     includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
     assert includes == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
     assert "set num_threads=1" in deck
-    assert deck.count("tran 5p") == 2 and "source trim.ctl" in deck and "reset" in deck
+    assert deck.count("tran 5p") == 3 and "source trim.ctl" in deck and "reset" in deck
+    assert deck.index("source trim.ctl") < deck.index("alterparam flo=0.4e9") < deck.index("wrdata irr_400.txt")
     assert ".subckt quirnel_rx" in deck and "Xdut rf" in deck
 
 
