@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/quirnel.toml
 PYTHON ?= python3
 
-.PHONY: test unit layout extracted picture signoff typical duty crossings gaintrim flow pending plots clean
+.PHONY: test unit layout extracted picture signoff typical duty bands crossings gaintrim flow pending plots clean
 
 test: unit pending signoff
 
@@ -38,6 +38,10 @@ DUTY_JOBS ?= 4
 
 duty: extracted
 	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 -j $(DUTY_JOBS) --out build/duty
+
+# The trimmed rejection at every edge of the LO bands, at slow, where the I/Q ratios are largest.
+bands: extracted
+	$(SIGNOFF) sim benches/bands.toml irr_bands --corner slow -j 3 --out build/bands
 
 .PHONY: crossings_rx
 crossings_rx: extracted

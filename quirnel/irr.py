@@ -1,5 +1,6 @@
 """irr with the trim: block characterisation, then one receiver deck a mismatch sample."""
 
+import argparse
 import json
 import math
 import os
@@ -18,7 +19,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BASEBAND = ["v(bbi_p)", "v(bbi_n)", "v(bbq_p)", "v(bbq_n)"]
 PHASE_NODES = [f"v(xdut.lo{k})" for k in range(4)]
 STOP = "200n"
-LOW_END = 0.4e9
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|Unable to open input file|could not open|can't open|"
                    r"^Undefined parameter|^Too (few|many) parameters for subcircuit", re.M)
@@ -30,14 +30,65 @@ def without_includes(path):
     return "".join(line for line in open(path) if not re.match(r"(?i)\s*\.include\b", line))
 
 
-def receiver_deck(header, netlist, duty=0.5, root=ROOT):
-    """Mid-code transient, the trim search on the anchored model, and the transient at the chosen codes.
+class Check:
+    """A transient at flo with the codes that the trim search chose for band."""
 
-    Both transients run in one ngspice session, so alterparam and reset keep the sample's mismatch.
+    def __init__(self, flo, band=None):
+        self.flo = flo
+        self.band = band or trim.band_of(flo)
+
+    @property
+    def name(self):
+        """The fLO in MHz, led by 'below_' where the codes are those of the band under flo."""
+        mhz = f"{round(self.flo / 1e6)}"
+        return mhz if self.band is trim.band_of(self.flo) else f"below_{mhz}"
+
+    @property
+    def record(self):
+        return f"irr_trim_{self.name}.txt"
+
+
+# both ends of the LO range, each with the code of its own band
+CHECKS = (Check(0.4e9), Check(1.0e9))
+
+
+def bands_of(checks):
+    """The binding rows' band first, then every other band that a check needs, highest first."""
+    first = trim.band_of(trim.IRR_FLO)
+    others = {check.band for check in checks} - {first}
+    return [first] + sorted(others, key=lambda band: -band.flo)
+
+
+def ghz(flo):
+    return f"{flo / 1e9:g}e9"
+
+
+def receiver_deck(header, netlist, duty=0.5, checks=CHECKS, root=ROOT):
+    """For each band: mid-code transient, trim search on the anchored model, transients at the chosen codes.
+
+    Every transient runs in one ngspice session, so alterparam and reset keep the sample's mismatch.
     """
     saved = " ".join(BASEBAND + PHASE_NODES)
     python = f"PYTHONPATH={root} OPENBLAS_NUM_THREADS=1 {sys.executable}"
-    return f"""Quirnel irr: mid codes, trim search on the anchored model, chosen codes, one mismatch sample
+    transient = f"tran 5p {STOP} 0 10p"
+    control = []
+    for index, band in enumerate(bands_of(checks)):
+        files = trim.irr_files(band.flo)
+        control.append(f"* {band.low / 1e9:.1f} TO {band.high / 1e9:.1f} GHZ BAND")
+        if index:
+            control += [f"alterparam code{k}={trim.MID_CODE}" for k in range(trim.PHASES)]
+            control += [f"alterparam gaincode={trim.MID_CODE}", f"alterparam flo={ghz(band.flo)}", "reset"]
+        argument = "" if index == 0 else f" {band.mhz}"
+        control += [transient, f"wrdata {files['record']} {saved}",
+                    f"shell {python} -m quirnel.trim irr .{argument}", f"source {files['script']}"]
+        if index == 0:
+            control += ["reset", transient, f"wrdata irr_trim.txt {saved}"]
+        for check in checks:
+            if check.band is band:
+                control += [f"alterparam flo={ghz(check.flo)}", "reset", transient, f"wrdata {check.record} {saved}"]
+        control.append("")
+    body = "\n".join(control)
+    return f"""Quirnel irr: for each LO band mid codes, trim search on the anchored model, chosen codes, one mismatch sample
 .include "{header}"
 .include "{netlist}"
 
@@ -56,23 +107,10 @@ set wr_singlescale
 set wr_vecnames
 * 13 digits, since the step after a breakpoint can be under 1 fs
 option numdgt=12
-tran 5p {STOP} 0 10p
-wrdata irr.txt {saved}
 
-* The search writes trim.ctl, an *ng_script of alterparam lines, after removing any old one, so
-* a failed search leaves nothing to source and the command finds the error in the log.
-shell {python} -m quirnel.trim irr .
-source trim.ctl
-reset
-tran 5p {STOP} 0 10p
-wrdata irr_trim.txt {saved}
-
-* LOW END OF THE LO RANGE
-* The production trim at fLO 0.9 GHz gives one code, which rxctl then holds at every fLO.
-alterparam flo={LOW_END / 1e9:g}e9
-reset
-tran 5p {STOP} 0 10p
-wrdata irr_400.txt {saved}
+* Each search writes its script, an *ng_script of alterparam lines, after removing any old one,
+* so a failed search leaves nothing to source and the command finds the error in the log.
+{body}
 .endc
 .end
 """
@@ -206,34 +244,51 @@ def record_figures(path, vddlo):
     return measured, gaps
 
 
-def figures(folder, vddlo):
+SEARCH_FIGURES = ("code0", "code1", "code2", "code3", "gain_code", "rx_ratio_mid_db", "model_ratio_mid_db",
+                  "rx_phase_mid_deg", "model_phase_mid_deg", "irr_predicted_db", "search_s", "model_setup_s",
+                  "search_evaluations", "pair_limit0", "pair_limit1", "pair_limit2", "pair_limit3")
+
+
+def search_figures(folder, flo, prefix=""):
+    name = trim.irr_files(flo)["figures"]
+    search = read_params(folder / name)
+    missing = [figure for figure in SEARCH_FIGURES if figure not in search]
+    if missing:
+        raise RecordError(f"{name}: no {', '.join(missing)}")
+    return {prefix + figure: search[figure] for figure in SEARCH_FIGURES}
+
+
+def figures(folder, vddlo, checks=CHECKS):
     folder = Path(folder)
     before, gaps_before = record_figures(folder / "irr.txt", vddlo)
     after, gaps_after = record_figures(folder / "irr_trim.txt", vddlo)
-    low, gaps_low = record_figures(folder / "irr_400.txt", vddlo)
-    search = read_params(folder / "trim.par")
     values = {
         "irr_untrimmed_db": before.rejection_db,
         "irr_trimmed_db": after.rejection_db,
-        "gap_chosen_ps": 1e12 * min(gaps_after),
         "gap_mid_ps": 1e12 * min(gaps_before),
         "iq_gain_ratio_db": before.ratio_db,
         "iq_phase_deg": before.phase_deg,
         "iq_gain_ratio_trimmed_db": after.ratio_db,
         "iq_phase_trimmed_deg": after.phase_deg,
-        "irr_trimmed_400_db": low.rejection_db,
-        "iq_gain_ratio_400_db": low.ratio_db,
-        "iq_phase_400_deg": low.phase_deg,
-        "gap_400_ps": 1e12 * min(gaps_low),
     }
-    for name in ("code0", "code1", "code2", "code3", "gain_code", "rx_ratio_mid_db", "model_ratio_mid_db",
-                 "rx_phase_mid_deg", "model_phase_mid_deg", "irr_predicted_db", "search_s", "model_setup_s",
-                 "search_evaluations", "pair_limit0", "pair_limit1", "pair_limit2", "pair_limit3"):
-        if name not in search:
-            raise RecordError(f"trim.par: no {name}")
-        values[name] = search[name]
+    values |= search_figures(folder, trim.IRR_FLO)
+    chosen = [gaps_after]
+    for band in bands_of(checks)[1:]:
+        prefix = f"band{band.mhz}_"
+        mid, _ = record_figures(folder / trim.irr_files(band.flo)["record"], vddlo)
+        values |= {prefix + "irr_untrimmed_db": mid.rejection_db, prefix + "iq_gain_ratio_db": mid.ratio_db,
+                   prefix + "iq_phase_deg": mid.phase_deg}
+        values |= search_figures(folder, band.flo, prefix)
+    for check in checks:
+        measured, gaps = record_figures(folder / check.record, vddlo)
+        chosen.append(gaps)
+        values |= {f"irr_trimmed_{check.name}_db": measured.rejection_db,
+                   f"iq_gain_ratio_{check.name}_db": measured.ratio_db,
+                   f"iq_phase_{check.name}_deg": measured.phase_deg, f"gap_{check.name}_ps": 1e12 * min(gaps)}
+    # every transient at chosen codes, since an overlap at any of them shorts two paths
+    values["gap_chosen_ps"] = 1e12 * min(min(gaps) for gaps in chosen)
     for k in range(4):
-        values[f"gap_chosen_lo{k}_ps"] = 1e12 * gaps_after[k]
+        values[f"gap_chosen_lo{k}_ps"] = 1e12 * min(gaps[k] for gaps in chosen)
     return values
 
 
@@ -246,30 +301,58 @@ def environment(name):
     return value
 
 
+def parse_checks(checks, below):
+    """Checks at the listed fLO in MHz, and at the listed band edges with the codes of the band under each."""
+    found = []
+    for word in filter(None, checks.split(",")):
+        found.append(Check(float(word) * 1e6))
+    for word in filter(None, below.split(",")):
+        flo = float(word) * 1e6
+        under = [band for band in trim.BANDS if round(band.high) == round(flo)]
+        if not under or trim.band_of(flo) is under[0]:
+            raise ValueError(f"{word} MHz is not an edge between two bands")
+        found.append(Check(flo, under[0]))
+    return tuple(found)
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m quirnel.irr RUN_FOLDER (from signoff, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST)",
-              file=sys.stderr)
-        return 2
-    folder = Path(argv[1]).resolve()
+    parser = argparse.ArgumentParser(prog="python3 -m quirnel.irr",
+                                     description="irr with the trim in each LO band, from signoff with "
+                                                 "$SIGNOFF_HEADER and $SIGNOFF_NETLIST")
+    parser.add_argument("folder")
+    parser.add_argument("--checks", default="400,1000", help="fLO in MHz of the transients at their band's codes")
+    parser.add_argument("--below", default="", help="band edges in MHz, each run at the codes of the band under it")
     try:
+        args = parser.parse_args(argv[1:])
+    except SystemExit:
+        return 2
+    folder = Path(args.folder).resolve()
+    try:
+        checks = parse_checks(args.checks, args.below)
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vddlo = float(environment("SIGNOFF_VDDLO"))
         duty = float(os.environ.get("SIGNOFF_DUTY") or 0.5)
         setup = characterise(folder, header, netlist)
         setup["vddlo"] = vddlo
         (folder / "irr_setup.json").write_text(json.dumps(setup, indent=1) + "\n")
-        for stale in ("irr.txt", "irr_trim.txt", "irr_400.txt", "trim.ctl", "trim.par"):
-            (folder / stale).unlink(missing_ok=True)
-        log = simulate(receiver_deck(header, netlist, duty), folder, "irr_trim")
-        if not (folder / "trim.ctl").exists():
-            raise RecordError(f"the trim search wrote no codes, see {folder / 'irr_trim.log'}")
-        values = figures(folder, vddlo)
+        stale = ["irr_trim.txt"] + [check.record for check in checks]
+        for band in bands_of(checks):
+            files = trim.irr_files(band.flo)
+            stale += [files["record"], files["figures"], files["script"]]
+        for name in stale:
+            (folder / name).unlink(missing_ok=True)
+        log = simulate(receiver_deck(header, netlist, duty, checks), folder, "irr_trim")
+        for band in bands_of(checks):
+            if not (folder / trim.irr_files(band.flo)["script"]).exists():
+                raise RecordError(f"the trim search at fLO {band.flo / 1e9:g} GHz wrote no codes, "
+                                  f"see {folder / 'irr_trim.log'}")
+        values = figures(folder, vddlo, checks)
         values |= {"n_max": setup["n_max"], "gap_nmax_ps": setup["gap_nmax_ps"], "trim_step_ps": setup["step_ps"]}
     except (RecordError, trim.TrimError, OSError, ValueError) as error:
         print(f"irr: {error}", file=sys.stderr)
         return 1
-    print(log[log.find("channel correction"):log.find("evaluations") + len("evaluations")])
+    for report in re.findall(r"^fLO [0-9.]+ GHz$.*?evaluations$", log, re.M | re.S):
+        print(report)
     for name, value in values.items():
         if not math.isfinite(value):
             print(f"irr: {name} is not finite", file=sys.stderr)

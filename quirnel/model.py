@@ -221,21 +221,27 @@ def switch_waveforms(gates, gate, conductance):
     return waves
 
 
-def receiver_timing(params, time, lo, start=SETTLE):
+def receiver_timing(params, time, lo, start=SETTLE, flo=None):
     """params with its phase timing replaced by a receiver transient's own LO gate waveforms.
 
     time and lo[0..3] are the record of v(xdut.lo0) .. v(xdut.lo3); the trim steps, the
-    amplifier and the banks stay as characterised. The LO must run at the parameters' fLO.
+    amplifier and the banks stay as characterised. The LO runs at flo, by default the
+    parameters' own fLO, and the model's step grid follows it.
     """
-    period = 1 / params.scalars["flo"]
-    grid = int(params.scalars["grid"])
+    scalars = dict(params.scalars)
+    if flo is not None:
+        steps, step_fs = step_grid(flo)
+        scalars.update(flo=flo, steps=steps, step_fs=step_fs)
+    period = 1 / scalars["flo"]
+    grid = int(scalars["grid"])
     gates = np.array([fold_period(time, wave, period, start, grid) for wave in lo])
     for k, wave in enumerate(gates):
         if np.ptp(wave) < 0.5 * np.max(params.gate):
             raise RecordError(f"lo{k} does not swing over the switch's range")
-    return Params(dict(params.scalars), list(params.trim_step), list(params.gain_code),
+    return Params(scalars, list(params.trim_step), list(params.gain_code),
                   switch_waveforms(gates, params.gate, params.conductance), params.gate.copy(),
-                  params.conductance.copy(), params.notes + ["phase timing from a receiver transient"])
+                  params.conductance.copy(),
+                  params.notes + [f"phase timing from a receiver transient at fLO {scalars['flo'] / 1e9:g} GHz"])
 
 
 # RUNNER

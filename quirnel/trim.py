@@ -31,6 +31,40 @@ class TrimError(RuntimeError):
     """The procedure cannot trim this part."""
 
 
+# LO BANDS
+# An I/Q width error is a fixed time, so the I/Q ratio that it makes grows with fLO, while the gain
+# code's correction does not. Each band gets its own code, trimmed at its middle, and the
+# application loads the code of the band that holds its LO through rxctl's trim_in and load.
+
+class Band:
+    def __init__(self, low, high, flo):
+        self.low, self.high, self.flo = low, high, flo
+
+    @property
+    def mhz(self):
+        return round(self.flo / 1e6)
+
+    @property
+    def folder(self):
+        """The tester's records of this band, inside the part's folder."""
+        return f"flo-{self.mhz}"
+
+    def describe(self):
+        return f"{self.low / 1e9:.1f} to {self.high / 1e9:.1f} GHz, trimmed at fLO {self.flo / 1e9:.1f} GHz"
+
+
+BANDS = (Band(0.4e9, 0.6e9, 0.5e9), Band(0.6e9, 0.8e9, 0.7e9), Band(0.8e9, 1.0e9, 0.9e9))
+
+
+def band_of(flo):
+    """The band whose code the receiver runs at flo; an edge between two bands belongs to the upper one."""
+    for band in reversed(BANDS):
+        if band.low <= flo <= band.high:
+            return band
+    raise TrimError(f"fLO {flo / 1e9:g} GHz is outside the receiver's {BANDS[0].low / 1e9:g} to "
+                    f"{BANDS[-1].high / 1e9:g} GHz")
+
+
 # CODE SETS
 
 class CodeSet:
@@ -549,14 +583,15 @@ def trim(device, gains, limits, start=START, length=LENGTH):
 
 def tester_main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m quirnel.trim tester",
-                                     description="Trim one part from tester records in FOLDER.")
-    parser.add_argument("folder")
+                                     description="Trim one part in every LO band from tester records in FOLDER.")
+    parser.add_argument("folder", help="the part's folder, with one folder of records a band (flo-500, flo-700, flo-900)")
     parser.add_argument("--gain-table", required=True, help="bbamp_gain.csv of the corner")
     parser.add_argument("--n-max", type=int, required=True, help="largest neighbouring code difference")
     parser.add_argument("--gaps", help="mid-code gaps lo0-lo1,lo1-lo2,lo2-lo3,lo3-lo0 in ps")
     parser.add_argument("--step", type=float, help="trim step in ps, with --gaps")
     parser.add_argument("--offset", type=float, default=OFFSET, help="tone offset from fLO in Hz")
     args = parser.parse_args(argv)
+    trimmed = []
     try:
         if args.gaps:
             if args.step is None:
@@ -565,35 +600,67 @@ def tester_main(argv):
             limits = PairLimits.from_gaps(gaps, args.step, args.n_max)
         else:
             limits = PairLimits.from_n_max(args.n_max)
-        device = TesterDevice(args.folder, args.offset)
-        result = trim(device, read_gain_table(args.gain_table), limits)
+        gains = read_gain_table(args.gain_table)
+        for band in BANDS:
+            folder = os.path.join(args.folder, band.folder)
+            if not os.path.isdir(folder):
+                raise TrimError(f"no folder {folder} for the band {band.describe()}")
+            try:
+                result = trim(TesterDevice(folder, args.offset), gains, limits)
+            except RecordNeeded:
+                raise
+            except (TrimError, RecordError) as error:
+                raise TrimError(f"band {band.describe()}: {error}") from error
+            trimmed.append((band, result))
     except RecordNeeded as needed:
-        print(f"trim: {needed}", file=sys.stderr)
+        print(f"trim: {needed}, at fLO {band.flo / 1e9:.1f} GHz", file=sys.stderr)
         return 3
     except (TrimError, RecordError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    print(result.report())
+    for band, result in trimmed:
+        print(f"band {band.describe()}")
+        print(result.report())
+        print()
+    print("trim_in for each band:")
+    for band, result in trimmed:
+        print(f"{band.low / 1e9:.1f} to {band.high / 1e9:.1f} GHz  0x{result.codes.trim_word():05x}  "
+              f"{result.after.rejection_db:.2f} dB at fLO {band.flo / 1e9:.1f} GHz")
     return 0
 
 
 # IRR DECK
-# The irr deck calls this through ngspice's shell after its mid-code transient. irr_setup.json,
+# The irr deck calls this through ngspice's shell after each mid-code transient. irr_setup.json,
 # written by quirnel.irr beforehand, names the corner's model parameters and gain table and gives
-# the trim step, n_max and vddlo. The search runs on the model with this sample's LO timing,
-# anchored to this sample's mid-code record, and writes trim.par and trim.ctl.
+# the trim step, n_max and vddlo. The search runs on the model with this sample's LO timing at the
+# band's fLO, anchored to this sample's mid-code record there, and writes its figures and an
+# ngspice script of alterparam lines.
 
-def irr_search(folder):
+IRR_FLO = 0.9e9  # the binding rows' fLO, whose files keep the plain names
+
+
+def irr_files(flo=IRR_FLO):
+    """Names of the mid-code record, the search's figures and script, and the model's folder at flo."""
+    if round(flo) == round(IRR_FLO):
+        return {"record": "irr.txt", "figures": "trim.par", "script": "trim.ctl", "model": "model",
+                "sample": "model_sample.par"}
+    mhz = round(flo / 1e6)
+    return {"record": f"irr_{mhz}.txt", "figures": f"trim_{mhz}.par", "script": f"trim_{mhz}.ctl",
+            "model": f"model_{mhz}", "sample": f"model_sample_{mhz}.par"}
+
+
+def irr_search(folder, flo=IRR_FLO):
     from quirnel import model
 
     folder = os.path.abspath(folder)
+    files = irr_files(flo)
     with open(os.path.join(folder, "irr_setup.json")) as handle:
         setup = json.load(handle)
-    table = read_table(os.path.join(folder, "irr.txt"))
+    table = read_table(os.path.join(folder, files["record"]))
     columns = ["v(bbi_p)", "v(bbi_n)", "v(bbq_p)", "v(bbq_n)"] + [f"v(xdut.lo{k})" for k in range(PHASES)]
     missing = [name for name in columns if name not in table]
     if missing:
-        raise RecordError(f"irr.txt: no column {', '.join(missing)}")
+        raise RecordError(f"{files['record']}: no column {', '.join(missing)}")
     time = table["time"]
     record = Record(time, table["v(bbi_p)"] - table["v(bbi_n)"], table["v(bbq_p)"] - table["v(bbq_n)"])
     transistors = Measurement(CodeSet(), *tone(record))
@@ -602,10 +669,10 @@ def irr_search(folder):
     limits = PairLimits.from_gaps([1e12 * gap for gap in gaps], setup["step_ps"], int(setup["n_max"]))
 
     began = clock.monotonic()
-    sample = os.path.join(folder, "model_sample.par")
-    timed = model.receiver_timing(model.read_params(setup["params"]), time, waves, start=START)
+    sample = os.path.join(folder, files["sample"])
+    timed = model.receiver_timing(model.read_params(setup["params"]), time, waves, start=START, flo=flo)
     model.write_params(sample, timed)
-    runner = model.Runner(os.path.join(folder, "model"), sample)
+    runner = model.Runner(os.path.join(folder, files["model"]), sample)
 
     def evaluate(code_sets, offset):
         return [(run.time, run.i, run.q) for run in runner.evaluate([codes.key for codes in code_sets], offset=offset)]
@@ -615,6 +682,7 @@ def irr_search(folder):
     model_mid = Measurement(CodeSet(), *device.model_mid)
     prepared = clock.monotonic() - began
     result = trim(device, read_gain_table(setup["gain_table"]), limits)
+    print(f"fLO {flo / 1e9:g} GHz")
     print(result.report())
 
     chosen = result.codes
@@ -632,22 +700,27 @@ def irr_search(folder):
         "gap_mid_ps": 1e12 * min(gaps),
     }
     figures |= {f"pair_limit{k}": limit for k, limit in enumerate(limits.limits)}
-    with open(os.path.join(folder, "trim.par"), "w") as handle:
+    with open(os.path.join(folder, files["figures"]), "w") as handle:
         handle.write("".join(f"{name} {value:.6f}\n" for name, value in figures.items()))
     lines = [f"alterparam code{phase}={code}" for phase, code in enumerate(chosen.phases)]
-    with open(os.path.join(folder, "trim.ctl"), "w") as handle:
+    with open(os.path.join(folder, files["script"]), "w") as handle:
         handle.write("*ng_script\n" + "\n".join(lines + [f"alterparam gaincode={chosen.gain}"]) + "\n")
 
 
 def irr_main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m quirnel.trim irr RUN_FOLDER", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m quirnel.trim irr RUN_FOLDER [FLO_MHZ]", file=sys.stderr)
         return 2
-    script = os.path.join(argv[0], "trim.ctl")
+    try:
+        flo = float(argv[1]) * 1e6 if len(argv) == 2 else IRR_FLO
+    except ValueError:
+        print(f"trim search failed: fLO {argv[1]!r} is not a number of MHz", file=sys.stderr)
+        return 2
+    script = os.path.join(argv[0], irr_files(flo)["script"])
     if os.path.exists(script):
         os.remove(script)
     try:
-        irr_search(argv[0])
+        irr_search(argv[0], flo)
     except (TrimError, RecordError, OSError, KeyError, ValueError) as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1
@@ -660,7 +733,7 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "irr":
         return irr_main(argv[2:])
     print("usage: python3 -m quirnel.trim tester FOLDER --gain-table CSV --n-max N [--gaps ... --step PS]\n"
-          "       python3 -m quirnel.trim irr RUN_FOLDER", file=sys.stderr)
+          "       python3 -m quirnel.trim irr RUN_FOLDER [FLO_MHZ]", file=sys.stderr)
     return 2
 
 

@@ -10,12 +10,12 @@ from quirnel import irr, trim
 from quirnel.spectrum import RecordError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-PERIOD = 1 / 0.9e9
 VDDLO = 1.2
 
 
-def receiver_table(ratio_db, phase_deg, gaps_ps, stop=200e-9, step=5e-12):
+def receiver_table(ratio_db, phase_deg, gaps_ps, stop=200e-9, step=5e-12, flo=0.9e9):
     """A record as the irr deck writes it: baseband at fLO+10 MHz and the four LO gate waveforms."""
+    PERIOD = 1 / flo
     time = np.arange(0, stop + step / 2, step)
     turn = np.exp(2j * math.pi * 10e6 * time)
     a_i = 8e-3
@@ -61,43 +61,59 @@ def test_record_without_phase_nodes_fails(tmp_path):
         irr.record_figures(tmp_path / "irr.txt", VDDLO)
 
 
-def test_figures_need_the_search_record(tmp_path):
-    write_table(tmp_path / "irr.txt", receiver_table(-0.4, 91.5, [8.5] * 4))
-    write_table(tmp_path / "irr_trim.txt", receiver_table(0.02, 90.1, [8.5, 6.0, 9.0, 7.5]))
-    with pytest.raises(RecordError, match="irr_400"):
-        irr.figures(tmp_path, VDDLO)
-    write_table(tmp_path / "irr_400.txt", receiver_table(0.3, 89.5, [8.5, 6.0, 9.0, 7.5]))
+SEARCH_NAMES = irr.SEARCH_FIGURES
+
+
+def band_records(folder):
+    """Every record and search result of one sample with the default checks at 0.4 and 1.0 GHz."""
+    write_table(folder / "irr.txt", receiver_table(-0.4, 91.5, [8.5] * 4))
+    write_table(folder / "irr_trim.txt", receiver_table(0.02, 90.1, [8.5, 6.0, 9.0, 7.5]))
+    write_table(folder / "irr_trim_1000.txt", receiver_table(-0.05, 90.2, [8.0, 5.8, 8.7, 7.0], flo=1.0e9))
+    write_table(folder / "irr_500.txt", receiver_table(-0.2, 90.8, [9.0] * 4, flo=0.5e9))
+    write_table(folder / "irr_trim_400.txt", receiver_table(0.3, 89.5, [9.5, 7.0, 5.5, 8.5], flo=0.4e9))
+    (folder / "trim.par").write_text("".join(f"{name} 1\n" for name in SEARCH_NAMES))
+    (folder / "trim_500.par").write_text("".join(f"{name} 2\n" for name in SEARCH_NAMES))
+
+
+@pytest.mark.parametrize("missing", ["irr_trim_400.txt", "irr_trim_1000.txt", "irr_500.txt", "trim.par",
+                                     "trim_500.par"])
+def test_figures_need_every_record(tmp_path, missing):
+    band_records(tmp_path)
+    (tmp_path / missing).unlink()
     with pytest.raises(RecordError):
         irr.figures(tmp_path, VDDLO)
-    (tmp_path / "trim.par").write_text("code0 8\n")
+
+
+def test_figures_need_every_search_figure(tmp_path):
+    band_records(tmp_path)
+    (tmp_path / "trim_500.par").write_text("code0 8\n")
     with pytest.raises(RecordError, match="code1"):
         irr.figures(tmp_path, VDDLO)
 
 
-SEARCH_NAMES = ("code0", "code1", "code2", "code3", "gain_code", "rx_ratio_mid_db", "model_ratio_mid_db",
-                "rx_phase_mid_deg", "model_phase_mid_deg", "irr_predicted_db", "search_s", "model_setup_s",
-                "search_evaluations", "pair_limit0", "pair_limit1", "pair_limit2", "pair_limit3")
-
-
 def test_figures_of_each_transient(tmp_path):
-    write_table(tmp_path / "irr.txt", receiver_table(-0.4, 91.5, [8.5] * 4))
-    write_table(tmp_path / "irr_trim.txt", receiver_table(0.02, 90.1, [8.5, 6.0, 9.0, 7.5]))
-    write_table(tmp_path / "irr_400.txt", receiver_table(0.3, 89.5, [9.5, 7.0, 5.5, 8.5]))
-    (tmp_path / "trim.par").write_text("".join(f"{name} 1\n" for name in SEARCH_NAMES))
+    band_records(tmp_path)
     values = irr.figures(tmp_path, VDDLO)
     assert values["iq_gain_ratio_db"] == pytest.approx(-0.4, abs=0.005)
     assert values["iq_gain_ratio_trimmed_db"] == pytest.approx(0.02, abs=0.005)
     assert values["iq_gain_ratio_400_db"] == pytest.approx(0.3, abs=0.005)
     assert values["iq_phase_400_deg"] == pytest.approx(89.5, abs=0.02)
+    assert values["iq_gain_ratio_1000_db"] == pytest.approx(-0.05, abs=0.005)
+    assert values["band500_iq_gain_ratio_db"] == pytest.approx(-0.2, abs=0.005)
     low = -20 * math.log10(math.hypot(1 - 10 ** (0.3 / 20), math.radians(0.5)) / 2)
     assert values["irr_trimmed_400_db"] == pytest.approx(low, abs=0.3)
-    assert values["irr_trimmed_400_db"] < values["irr_trimmed_db"]
-    assert values["gap_chosen_ps"] == pytest.approx(6.0, abs=0.1)
+    assert values["irr_trimmed_400_db"] < values["irr_trimmed_1000_db"]
     assert values["gap_400_ps"] == pytest.approx(5.5, abs=0.1)
+    assert values["gap_1000_ps"] == pytest.approx(5.8, abs=0.1)
+    # the smallest gap of every transient at chosen codes, pair by pair
+    assert values["gap_chosen_ps"] == pytest.approx(5.5, abs=0.1)
+    assert [values[f"gap_chosen_lo{k}_ps"] for k in range(4)] == pytest.approx([8.0, 5.8, 5.5, 7.0], abs=0.1)
+    assert values["code1"] == 1 and values["band500_code1"] == 2
+    assert "band900_code1" not in values
 
 
-def setup_folder(folder, ratio_db, phase_deg, gaps_ps):
-    write_table(folder / "irr.txt", receiver_table(ratio_db, phase_deg, gaps_ps))
+def setup_folder(folder, ratio_db, phase_deg, gaps_ps, flo=0.9e9):
+    write_table(folder / trim.irr_files(flo)["record"], receiver_table(ratio_db, phase_deg, gaps_ps, flo=flo))
     from test_gaincode import table_gains, write_table as write_gains
     write_gains(folder / "bbamp_gain.csv", table_gains())
     setup = {"params": os.path.join(CASES, "model_ideal_900.params"), "gain_table": str(folder / "bbamp_gain.csv"),
@@ -128,6 +144,28 @@ def test_search_in_the_deck_writes_codes(tmp_path):
     assert f"alterparam code1={int(values['code1'])}" in script
 
 
+def test_search_at_a_band_of_its_own(tmp_path):
+    setup_folder(tmp_path, -0.2, 90.9, [9.0] * 4, flo=0.5e9)
+    assert trim.main(["trim", "irr", str(tmp_path), "500"]) == 0
+    values = irr.read_params(tmp_path / "trim_500.par")
+    assert values["rx_ratio_mid_db"] == pytest.approx(-0.2, abs=0.005)
+    assert values["code1"] + values["code3"] - values["code0"] - values["code2"] < 0
+    assert values["irr_predicted_db"] > 40
+    assert (tmp_path / "trim_500.ctl").read_text().startswith("*ng_script\n")
+    assert not (tmp_path / "trim.ctl").exists() and (tmp_path / "model_500").is_dir()
+    # the model runs at the band's own LO
+    notes = (tmp_path / "model_sample_500.par").read_text()
+    assert "fLO 0.5 GHz" in notes and "\nflo 5.000000000e+08\n" in notes
+
+
+def test_search_at_the_wrong_lo_fails(tmp_path):
+    # a 0.9 GHz record read as the 0.5 GHz band's folds into a level that never switches
+    setup_folder(tmp_path, -0.2, 90.9, [9.0] * 4)
+    (tmp_path / "irr.txt").rename(tmp_path / "irr_500.txt")
+    assert trim.main(["trim", "irr", str(tmp_path), "500"]) == 1
+    assert not (tmp_path / "trim_500.ctl").exists()
+
+
 def test_failed_search_leaves_no_script(tmp_path):
     setup_folder(tmp_path, -0.4, 91.5, [8.5] * 4)
     (tmp_path / "trim.ctl").write_text("*ng_script\nalterparam code1=3\n")
@@ -146,9 +184,36 @@ def test_deck_includes_no_circuit_file():
     includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
     assert includes == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
     assert "set num_threads=1" in deck
-    assert deck.count("tran 5p") == 3 and "source trim.ctl" in deck and "reset" in deck
-    assert deck.index("source trim.ctl") < deck.index("alterparam flo=0.4e9") < deck.index("wrdata irr_400.txt")
     assert ".subckt quirnel_rx" in deck and "Xdut rf" in deck
+    # 0.9 GHz: mid codes, search, chosen codes, then 1.0 GHz at those codes; 0.5 GHz: mid codes, search, then 0.4 GHz
+    order = ["wrdata irr.txt", "quirnel.trim irr .\n", "source trim.ctl", "wrdata irr_trim.txt",
+             "alterparam flo=1e9", "wrdata irr_trim_1000.txt", "alterparam code0=8", "alterparam gaincode=8",
+             "alterparam flo=0.5e9", "wrdata irr_500.txt", "quirnel.trim irr . 500", "source trim_500.ctl",
+             "alterparam flo=0.4e9", "wrdata irr_trim_400.txt"]
+    assert [deck.index(step) for step in order] == sorted(deck.index(step) for step in order)
+    assert deck.count("tran 5p") == 5 and deck.count("reset") == 4
+
+
+def test_deck_of_every_band_edge():
+    checks = irr.parse_checks("400,600,800,1000", "600,800")
+    assert [check.name for check in checks] == ["400", "600", "800", "1000", "below_600", "below_800"]
+    assert [check.band.mhz for check in checks] == [500, 700, 900, 900, 500, 700]
+    deck = irr.receiver_deck("/run/header.spice", "/run/cells.spice", checks=checks)
+    assert deck.count("tran 5p") == 2 + 2 + 6
+    for name in ("irr_trim_below_800.txt", "irr_700.txt", "trim_700.ctl", "irr_trim_600.txt"):
+        assert f"wrdata {name}" in deck or f"source {name}" in deck
+    assert deck.index("source trim_700.ctl") < deck.index("wrdata irr_trim_below_800.txt") < deck.index("irr_500.txt")
+
+
+@pytest.mark.parametrize("checks, below", [("1100", ""), ("300", ""), ("", "700"), ("", "1000"), ("x", "")])
+def test_checks_outside_the_bands_fail(checks, below):
+    with pytest.raises((trim.TrimError, ValueError)):
+        irr.parse_checks(checks, below)
+
+
+def test_deck_without_checks_runs_the_binding_band_alone():
+    deck = irr.receiver_deck("/run/header.spice", "/run/cells.spice", checks=())
+    assert deck.count("tran 5p") == 2 and "alterparam flo" not in deck
 
 
 # BLOCKS

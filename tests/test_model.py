@@ -291,6 +291,26 @@ def test_receiver_timing_replaces_the_phases(tmp_path):
         model.receiver_timing(params, time, [0.1 * wave for wave in lo])
 
 
+def test_receiver_timing_at_another_lo(tmp_path):
+    params = ideal_params(grid=256)
+    flo = 0.5e9
+    period = 1 / flo
+    time = np.arange(0, 200e-9, period / 200)
+    lo = []
+    for k in range(4):
+        since = (time - k * period / 4) % period
+        lo.append(1.2 * np.clip(np.minimum(since / 30e-12, (470e-12 - since) / 30e-12), 0, 1))
+    timed = model.receiver_timing(params, time, lo, flo=flo)
+    assert timed.scalars["flo"] == flo and params.scalars["flo"] != flo
+    assert timed.period == pytest.approx(period, rel=1e-3)
+    assert (timed.scalars["steps"], timed.scalars["step_fs"]) == model.step_grid(flo)
+    for k in range(4):
+        assert model.conduction_duty(timed.switch[1, k]) == pytest.approx((410e-12 + 15e-12) / period, rel=0.02)
+    # folded at the parameters' own 0.9 GHz, the record smears into a level that never switches
+    with pytest.raises(RecordError, match="swing"):
+        model.receiver_timing(params, time, lo)
+
+
 # BLOCK RECORDS
 
 def sweep(rm=35.8, rn=36.2, rtie=19.4e3, delta=5e-3, peak=0.1):

@@ -23,7 +23,10 @@ class Analytic(trim.Device):
     name = "analytic"
 
     def __init__(self, late_ps=(0, 0, 0, 0), gain_error_db=0.0, steps_ps=(STEP_PS,) * 4, offset=10e6,
-                 tester=1.0, correction="ideal", swapped=False, points=4001, stop=200e-9, coupling_db=0.0):
+                 tester=1.0, correction="ideal", swapped=False, points=4001, stop=200e-9, coupling_db=0.0,
+                 flo=FLO, wide_ps=0.0):
+        self.flo = flo
+        self.wide = wide_ps * 1e-12  # lo0 and lo2 this much wider than 25%, lo1 and lo3 this much narrower
         self.late = np.array(late_ps, dtype=float) * 1e-12
         self.steps = np.array(steps_ps, dtype=float) * 1e-12
         self.gain_error = 10 ** (gain_error_db / 20)
@@ -40,7 +43,10 @@ class Analytic(trim.Device):
     def amplitudes(self, codes):
         sense = 1 if self.offset > 0 else -1
         delays = self.late + (np.array(codes.phases) - 8) * self.steps
-        paths = [np.exp(1j * sense * (k * math.pi / 2 + 2 * math.pi * FLO * delays[k])) for k in range(4)]
+        paths = [np.exp(1j * sense * (k * math.pi / 2 + 2 * math.pi * self.flo * delays[k])) for k in range(4)]
+        # a path's gain follows sin(pi duty)
+        widths = [0.25 + (1 if k % 2 == 0 else -1) * self.wide * self.flo for k in range(4)]
+        paths = [path * math.sin(math.pi * width) / math.sin(math.pi / 4) for path, width in zip(paths, widths)]
         change = self.gains[codes.gain] / self.gains[8]
         change = abs(change) ** 1.03 * np.exp(1j * np.angle(change))
         if sense < 0:
@@ -412,50 +418,94 @@ def write_tester_record(path, record):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def run_tester(folder, part, arguments, capsys):
-    """Run the command, measuring each record that it asks for, until it ends."""
-    for _ in range(60):
+def part_folder(folder, part_at, exchanged=True):
+    """A part's folder with one folder a band, each holding the channel correction record."""
+    for band in trim.BANDS:
+        (folder / band.folder).mkdir()
+        if exchanged:
+            write_tester_record(folder / band.folder / "exchanged.txt", part_at(band.flo).exchanged())
+
+
+def run_tester(folder, part_at, arguments, capsys):
+    """Run the command, measuring each record that it asks for at its band's fLO, until it ends."""
+    for _ in range(200):
         status = trim.main(["trim", "tester", str(folder)] + arguments)
         if status != 3:
             return status
-        name = re.search(r"codes-([0-9-]+)\.txt", capsys.readouterr().err).group(1)
+        asked = re.search(r"(flo-(\d+))/codes-([0-9-]+)\.txt, at fLO", capsys.readouterr().err)
+        band, mhz, name = asked.group(1), float(asked.group(2)), asked.group(3)
         codes = [int(word) for word in name.split("-")]
-        write_tester_record(folder / f"codes-{name}.txt", part.records([CodeSet(codes[:4], codes[4])])[0])
+        record = part_at(mhz * 1e6).records([CodeSet(codes[:4], codes[4])])[0]
+        write_tester_record(folder / band / f"codes-{name}.txt", record)
     raise AssertionError("the tester command kept asking for records")
 
 
-def test_tester_command_asks_then_trims(tmp_path, capsys):
-    table = tmp_path / "bbamp_gain.csv"
+def gain_table(folder):
+    table = folder / "bbamp_gain.csv"
     write_table(table, table_gains())
-    part = Analytic((0, 4.0, 0, 0), -0.3, tester=TESTER)
-    write_tester_record(tmp_path / "exchanged.txt", part.exchanged())
-    arguments = ["--gain-table", str(table), "--n-max", "3", "--gaps", "8.5,8.5,8.5,8.5", "--step", "2.7"]
-    assert trim.main(["trim", "tester", str(tmp_path)] + arguments) == 3
-    assert "codes-8-8-8-8-8.txt" in capsys.readouterr().err
+    return table
 
-    assert run_tester(tmp_path, part, arguments, capsys) == 0
+
+def test_bands_cover_the_lo_range():
+    assert [trim.band_of(flo).mhz for flo in (0.4e9, 0.55e9, 0.6e9, 0.79e9, 0.8e9, 0.9e9, 1.0e9)] == \
+        [500, 500, 700, 700, 900, 900, 900]
+    assert [band.folder for band in trim.BANDS] == ["flo-500", "flo-700", "flo-900"]
+    for flo in (0.39e9, 1.01e9):
+        with pytest.raises(TrimError, match="outside"):
+            trim.band_of(flo)
+
+
+def test_tester_command_asks_then_trims_every_band(tmp_path, capsys):
+    def part_at(flo):
+        return Analytic((0, 4.0, 0, 0), 0.0, tester=TESTER, flo=flo, wide_ps=12.0)
+
+    part_folder(tmp_path, part_at)
+    arguments = ["--gain-table", str(gain_table(tmp_path)), "--n-max", "3", "--gaps", "8.5,8.5,8.5,8.5",
+                 "--step", "2.7"]
+    assert trim.main(["trim", "tester", str(tmp_path)] + arguments) == 3
+    assert "flo-500/codes-8-8-8-8-8.txt, at fLO 0.5 GHz" in capsys.readouterr().err
+
+    assert run_tester(tmp_path, part_at, arguments, capsys) == 0
     output = capsys.readouterr().out
-    clean = trim.trim(Analytic((0, 4.0, 0, 0), -0.3), table_gains(), PairLimits.from_gaps([8.5] * 4, 2.7, 3))
-    codes = clean.codes
-    assert f"phase 0 to 3 {' '.join(map(str, codes.phases))}, gain {codes.gain}" in output
-    assert "rejection after trim" in output
+    limits = PairLimits.from_gaps([8.5] * 4, 2.7, 3)
+    words = {}
+    for band in trim.BANDS:
+        clean = trim.trim(Analytic((0, 4.0, 0, 0), 0.0, flo=band.flo, wide_ps=12.0), table_gains(), limits)
+        words[band.mhz] = clean.codes
+        assert f"band {band.describe()}" in output
+        assert f"0x{clean.codes.trim_word():05x}" in output
+        assert clean.after.rejection_db > 40
+    # the I/Q ratio grows with fLO, so the highest band needs the most gain code
+    assert words[500].gain < words[900].gain
+
+    # at the bottom of the range the low band's code holds where the 0.9 GHz code does not
+    bottom = Analytic((0, 4.0, 0, 0), 0.0, flo=0.4e9, wide_ps=12.0)
+    own = trim.Measurement(words[500], *trim.tone(bottom.records([words[500]])[0]))
+    high = trim.Measurement(words[900], *trim.tone(bottom.records([words[900]])[0]))
+    assert own.rejection_db > 38 > high.rejection_db
+
+
+def test_tester_command_names_a_missing_band(tmp_path, capsys):
+    part_folder(tmp_path, lambda flo: Analytic(flo=flo))
+    (tmp_path / "flo-700" / "exchanged.txt").unlink()
+    (tmp_path / "flo-700").rmdir()
+    arguments = ["--gain-table", str(gain_table(tmp_path)), "--n-max", "3"]
+    assert run_tester(tmp_path, lambda flo: Analytic(flo=flo), arguments, capsys) == 1
+    assert "flo-700" in capsys.readouterr().err
 
 
 def test_tester_command_refuses_without_correction(tmp_path, capsys):
-    table = tmp_path / "bbamp_gain.csv"
-    write_table(table, table_gains())
-    part = Analytic((0, 4.0, 0, 0), -0.3)
-    write_tester_record(tmp_path / "codes-8-8-8-8-8.txt", part.records([CodeSet()])[0])
-    assert trim.main(["trim", "tester", str(tmp_path), "--gain-table", str(table), "--n-max", "3"]) == 1
-    assert "channel correction" in capsys.readouterr().err
+    part_folder(tmp_path, lambda flo: Analytic(flo=flo), exchanged=False)
+    part = Analytic((0, 4.0, 0, 0), -0.3, flo=0.5e9)
+    write_tester_record(tmp_path / "flo-500" / "codes-8-8-8-8-8.txt", part.records([CodeSet()])[0])
+    assert trim.main(["trim", "tester", str(tmp_path), "--gain-table", str(gain_table(tmp_path)), "--n-max", "3"]) == 1
+    error = capsys.readouterr().err
+    assert "channel correction" in error and "0.4 to 0.6 GHz" in error
 
 
 @pytest.mark.parametrize("text", ["", "time i q\n", "time i q\n0 0.1 zero\n1e-9 0.2 0.1\n"])
 def test_tester_command_fails_on_bad_record(tmp_path, capsys, text):
-    table = tmp_path / "bbamp_gain.csv"
-    write_table(table, table_gains())
-    part = Analytic()
-    write_tester_record(tmp_path / "exchanged.txt", part.exchanged())
-    (tmp_path / "codes-8-8-8-8-8.txt").write_text(text)
-    assert trim.main(["trim", "tester", str(tmp_path), "--gain-table", str(table), "--n-max", "3"]) == 1
+    part_folder(tmp_path, lambda flo: Analytic(flo=flo))
+    (tmp_path / "flo-500" / "codes-8-8-8-8-8.txt").write_text(text)
+    assert trim.main(["trim", "tester", str(tmp_path), "--gain-table", str(gain_table(tmp_path)), "--n-max", "3"]) == 1
     assert "trim:" in capsys.readouterr().err
