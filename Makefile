@@ -39,7 +39,7 @@ DUTY_JOBS ?= 4
 duty: extracted
 	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 -j $(DUTY_JOBS) --out build/duty
 
-# The trimmed rejection at every edge of the LO bands, at slow, where the I/Q ratios are largest.
+# The trimmed rejection at the edges between LO bands, at slow, where the I/Q ratios are largest.
 bands: extracted
 	$(SIGNOFF) sim benches/bands.toml irr_bands --corner slow -j 3 --out build/bands
 

@@ -109,22 +109,27 @@ def loop_gain(spec, out):
 
 # IMAGE REJECTION BEFORE AND AFTER TRIM
 
+BARS = (("irr_untrimmed_db", "mid code, 0.9 GHz"), ("irr_trimmed_400_db", "after trim, 0.4 GHz"),
+        ("irr_trimmed_db", "after trim, 0.9 GHz"), ("irr_trimmed_1000_db", "after trim, 1.0 GHz"))
+
+
 def image_rejection(spec, out):
     fig, axis = plt.subplots(figsize=(6.4, 3.4))
-    labels, before, after = [], [], []
+    labels, bars = [], {name: [] for name, _ in BARS}
     for corner in CORNERS:
         for seed, folder in enumerate(run_folders(spec, "irr", corner), start=1):
             figures = bench_figures(folder)
             labels.append(f"{corner}\nseed {seed}")
-            before.append(figures["irr_untrimmed_db"])
-            after.append(figures.get("irr_trimmed_db", math.nan))
+            for name, _ in BARS:
+                bars[name].append(figures.get(name, math.nan))
     position = np.arange(len(labels))
-    axis.bar(position - 0.2, before, 0.4, label="mid code")
-    axis.bar(position + 0.2, after, 0.4, label="after trim")
+    width = 0.8 / len(BARS)
+    for index, (name, label) in enumerate(BARS):
+        axis.bar(position + (index - (len(BARS) - 1) / 2) * width, bars[name], width, label=label)
     axis.axhline(35, color="k", lw=0.8, ls="--", label="35 dB")
     axis.set_xticks(position, labels, fontsize=7)
     axis.set_ylabel("image rejection (dB)")
-    axis.legend(fontsize=8, loc="lower right")
+    axis.legend(fontsize=7, loc="lower right")
     axis.grid(alpha=0.3, axis="y")
     fig.tight_layout()
     fig.savefig(os.path.join(out, "image_rejection.png"), dpi=90)

@@ -39,9 +39,9 @@ class Check:
 
     @property
     def name(self):
-        """The fLO in MHz, led by 'below_' where the codes are those of the band under flo."""
+        """The fLO in MHz, followed by the band's trim fLO where the codes are another band's."""
         mhz = f"{round(self.flo / 1e6)}"
-        return mhz if self.band is trim.band_of(self.flo) else f"below_{mhz}"
+        return mhz if self.band is trim.band_of(self.flo) else f"{mhz}_band{self.band.mhz}"
 
     @property
     def record(self):
@@ -232,13 +232,13 @@ def channels(table):
     return trim.Record(table["time"], table["v(bbi_p)"] - table["v(bbi_n)"], table["v(bbq_p)"] - table["v(bbq_n)"])
 
 
-def record_figures(path, vddlo):
+def record_figures(path, vddlo, flo):
     """Rejection, I/Q ratio and phase at fLO+10 MHz, and the smallest neighbouring gap at VDD/2."""
     table = read_table(path)
     missing = [name for name in BASEBAND + PHASE_NODES if name not in table]
     if missing:
         raise RecordError(f"{path}: no column {', '.join(missing)}")
-    measured = trim.Measurement(trim.CodeSet(), *trim.tone(channels(table)))
+    measured = trim.Measurement(trim.CodeSet(), *trim.tone(channels(table), flo))
     waves = [table[node] for node in PHASE_NODES]
     gaps = trim.phase_gaps(table["time"], waves, vddlo / 2, settle=trim.START)
     return measured, gaps
@@ -246,7 +246,7 @@ def record_figures(path, vddlo):
 
 SEARCH_FIGURES = ("code0", "code1", "code2", "code3", "gain_code", "rx_ratio_mid_db", "model_ratio_mid_db",
                   "rx_phase_mid_deg", "model_phase_mid_deg", "irr_predicted_db", "search_s", "model_setup_s",
-                  "search_evaluations", "pair_limit0", "pair_limit1", "pair_limit2", "pair_limit3")
+                  "search_evaluations", "gap_mid_ps", "pair_limit0", "pair_limit1", "pair_limit2", "pair_limit3")
 
 
 def search_figures(folder, flo, prefix=""):
@@ -260,8 +260,8 @@ def search_figures(folder, flo, prefix=""):
 
 def figures(folder, vddlo, checks=CHECKS):
     folder = Path(folder)
-    before, gaps_before = record_figures(folder / "irr.txt", vddlo)
-    after, gaps_after = record_figures(folder / "irr_trim.txt", vddlo)
+    before, gaps_before = record_figures(folder / "irr.txt", vddlo, trim.IRR_FLO)
+    after, gaps_after = record_figures(folder / "irr_trim.txt", vddlo, trim.IRR_FLO)
     values = {
         "irr_untrimmed_db": before.rejection_db,
         "irr_trimmed_db": after.rejection_db,
@@ -275,12 +275,12 @@ def figures(folder, vddlo, checks=CHECKS):
     chosen = [gaps_after]
     for band in bands_of(checks)[1:]:
         prefix = f"band{band.mhz}_"
-        mid, _ = record_figures(folder / trim.irr_files(band.flo)["record"], vddlo)
+        mid, _ = record_figures(folder / trim.irr_files(band.flo)["record"], vddlo, band.flo)
         values |= {prefix + "irr_untrimmed_db": mid.rejection_db, prefix + "iq_gain_ratio_db": mid.ratio_db,
                    prefix + "iq_phase_deg": mid.phase_deg}
         values |= search_figures(folder, band.flo, prefix)
     for check in checks:
-        measured, gaps = record_figures(folder / check.record, vddlo)
+        measured, gaps = record_figures(folder / check.record, vddlo, check.flo)
         chosen.append(gaps)
         values |= {f"irr_trimmed_{check.name}_db": measured.rejection_db,
                    f"iq_gain_ratio_{check.name}_db": measured.ratio_db,
@@ -301,17 +301,20 @@ def environment(name):
     return value
 
 
-def parse_checks(checks, below):
-    """Checks at the listed fLO in MHz, and at the listed band edges with the codes of the band under each."""
+def parse_checks(text):
+    """Checks from 'F' (fLO F MHz at its own band's codes) and 'F@B' (at the codes of the band trimmed at B MHz)."""
     found = []
-    for word in filter(None, checks.split(",")):
-        found.append(Check(float(word) * 1e6))
-    for word in filter(None, below.split(",")):
-        flo = float(word) * 1e6
-        under = [band for band in trim.BANDS if round(band.high) == round(flo)]
-        if not under or trim.band_of(flo) is under[0]:
-            raise ValueError(f"{word} MHz is not an edge between two bands")
-        found.append(Check(flo, under[0]))
+    for word in filter(None, text.split(",")):
+        at, _, band = word.partition("@")
+        flo = float(at) * 1e6
+        trim.band_of(flo)
+        if not band:
+            found.append(Check(flo))
+            continue
+        chosen = [candidate for candidate in trim.BANDS if candidate.mhz == float(band)]
+        if not chosen:
+            raise ValueError(f"no band is trimmed at {band} MHz")
+        found.append(Check(flo, chosen[0]))
     return tuple(found)
 
 
@@ -320,15 +323,16 @@ def main(argv):
                                      description="irr with the trim in each LO band, from signoff with "
                                                  "$SIGNOFF_HEADER and $SIGNOFF_NETLIST")
     parser.add_argument("folder")
-    parser.add_argument("--checks", default="400,1000", help="fLO in MHz of the transients at their band's codes")
-    parser.add_argument("--below", default="", help="band edges in MHz, each run at the codes of the band under it")
+    parser.add_argument("--checks", default="400,1000",
+                        help="fLO in MHz of the transients at their own band's codes, or F@B at the codes of the band "
+                             "trimmed at B MHz")
     try:
         args = parser.parse_args(argv[1:])
     except SystemExit:
         return 2
     folder = Path(args.folder).resolve()
     try:
-        checks = parse_checks(args.checks, args.below)
+        checks = parse_checks(args.checks)
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vddlo = float(environment("SIGNOFF_VDDLO"))
         duty = float(os.environ.get("SIGNOFF_DUTY") or 0.5)

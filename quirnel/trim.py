@@ -126,12 +126,45 @@ class Record:
             raise RecordError("time, I and Q of unequal length")
 
 
-def tone(record, offset=OFFSET, start=START, length=LENGTH):
-    """Complex amplitudes (A_I, A_Q) at |offset| with the offset and drift of each channel fitted."""
+def lo_average(time, value, flo):
+    """The record's mean over the LO period that ends at each of its time points from one period on.
+
+    On some mismatch samples the LO reaches one baseband pair at fLO by about 2 mV, and the fit's
+    drift terms turn that line into a tone error near 0.4 dB. The mean removes fLO and every
+    harmonic of it exactly.
+    """
+    if flo is None or not flo > 0:
+        raise RecordError(f"no LO frequency for the record ({flo})")
+    period = 1 / flo
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time[-1] - time[0] < 2 * period:
+        raise RecordError(f"record of {time[-1] - time[0]:.3g} s, under two LO periods")
+    # the integral of the piecewise-linear record, exact at its own points, then read a period back
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    later = time >= time[0] + period
+    back = time[later] - period
+    index = np.clip(np.searchsorted(time, back, side="right") - 1, 0, time.size - 2)
+    slope = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    partial = (back - time[index]) * (value[index] + slope * (back - time[index]) / 2)
+    earlier = integral[index] + partial
+    return time[later], (integral[later] - earlier) / period
+
+
+def tone_of(time, value, flo, offset=OFFSET, start=START, length=LENGTH):
+    """Complex amplitude at |offset| of one channel, the LO averaged out, with its offset and drift fitted."""
     frequency = abs(offset)
-    fit_i = fit_tones(record.time, record.i, [frequency], start, length, neighbours=NEIGHBOURS)
-    fit_q = fit_tones(record.time, record.q, [frequency], start, length, neighbours=NEIGHBOURS)
-    return fit_i.amplitudes[0], fit_q.amplitudes[0]
+    averaged_time, averaged = lo_average(time, value, flo)
+    fit = fit_tones(averaged_time, averaged, [frequency], start, length, neighbours=NEIGHBOURS)
+    # the mean over the period before t passes a tone at f as sinc(f / fLO), half a period late
+    turns = frequency / flo
+    return fit.amplitudes[0] / (np.sinc(turns) * np.exp(-1j * math.pi * turns))
+
+
+def tone(record, flo, offset=OFFSET, start=START, length=LENGTH):
+    """Complex amplitudes (A_I, A_Q) at |offset| of a record taken at fLO flo."""
+    return (tone_of(record.time, record.i, flo, offset, start, length),
+            tone_of(record.time, record.q, flo, offset, start, length))
 
 
 class Measurement:
@@ -218,6 +251,7 @@ class Device:
     name = "device"
     correction = None
     offset = OFFSET
+    flo = None  # the LO frequency of its records
 
     def records(self, code_sets):
         raise NotImplementedError
@@ -226,14 +260,15 @@ class Device:
 class ModelDevice(Device):
     """The real-number model through a runner, anchored to the transistors' mid-code I/Q ratio and phase.
 
-    evaluate(code_sets, offset) returns one (time, I, Q) per code set. anchor() replaces the model's
-    mid-code Q/I by the transistors' own, so the model supplies only the change that each code makes.
+    evaluate(code_sets, offset) returns one (time, I, Q) per code set at fLO flo. anchor() replaces the
+    model's mid-code Q/I by the transistors' own, so the model supplies only the change that each code makes.
     """
 
     name = "model"
 
-    def __init__(self, evaluate, offset=OFFSET):
+    def __init__(self, evaluate, flo, offset=OFFSET):
         self.evaluate = evaluate
+        self.flo = flo
         self.offset = offset
         self.correction = ChannelCorrection.ideal("model")
         self.factor = None  # transistor Q/I over the model's, at mid codes
@@ -247,21 +282,20 @@ class ModelDevice(Device):
 
     def anchor(self, transistor_i, transistor_q):
         [record] = self.raw([CodeSet()])
-        model_i, model_q = tone(record, self.offset)
+        model_i, model_q = tone(record, self.flo, self.offset)
         self.model_mid = (model_i, model_q)
         self.factor = (transistor_q / transistor_i) / (model_q / model_i)
 
     def records(self, code_sets):
         if self.factor is None:
             raise TrimError("the model device is not anchored to the transistors")
-        return [scaled_q(record, self.factor, self.offset) for record in self.raw(code_sets)]
+        return [scaled_q(record, self.factor, self.flo, self.offset) for record in self.raw(code_sets)]
 
 
-def scaled_q(record, factor, offset=OFFSET, start=START, length=LENGTH):
+def scaled_q(record, factor, flo, offset=OFFSET, start=START, length=LENGTH):
     """The record with its fitted Q tone multiplied by factor, the rest of Q left as it is."""
     frequency = abs(offset)
-    fit = fit_tones(record.time, record.q, [frequency], start, length, neighbours=NEIGHBOURS)
-    amplitude = fit.amplitudes[0]
+    amplitude = tone_of(record.time, record.q, flo, offset, start, length)
     # a tone below fLO turns the other way at baseband, so its phase enters conjugated
     change = factor if offset > 0 else np.conj(factor)
     phasor = np.exp(2j * math.pi * frequency * record.time)
@@ -277,12 +311,13 @@ class NgspiceDevice(Device):
 
     name = "ngspice"
 
-    def __init__(self, template, folder, command=("ngspice", "-b"), offset=OFFSET):
+    def __init__(self, template, folder, flo, command=("ngspice", "-b"), offset=OFFSET):
         with open(template) as handle:
             self.template = handle.read()
         if "{codes}" not in self.template or "{record}" not in self.template:
             raise TrimError(f"{template}: no {{codes}} or {{record}} line")
         self.folder = folder
+        self.flo = flo
         self.command = list(command)
         self.offset = offset
         self.correction = ChannelCorrection.ideal("ngspice")
@@ -337,17 +372,19 @@ class TesterDevice(Device):
 
     name = "tester"
 
-    def __init__(self, folder, offset=OFFSET, start=START, length=LENGTH):
+    def __init__(self, folder, flo, offset=OFFSET, start=START, length=LENGTH):
         self.folder = folder
+        self.flo = flo
         self.offset = offset
         exchanged = os.path.join(folder, "exchanged.txt")
         reference = os.path.join(folder, "reference.txt")
         if os.path.exists(exchanged):
-            normal = tone(self.records([CodeSet()])[0], offset, start, length)
-            swapped = tone(read_tester_record(exchanged), offset, start, length)
+            normal = tone(self.records([CodeSet()])[0], flo, offset, start, length)
+            swapped = tone(read_tester_record(exchanged), flo, offset, start, length)
             self.correction = ChannelCorrection.from_exchanged(normal, swapped)
         elif os.path.exists(reference):
-            self.correction = ChannelCorrection.from_reference(tone(read_tester_record(reference), offset, start, length))
+            self.correction = ChannelCorrection.from_reference(
+                tone(read_tester_record(reference), flo, offset, start, length))
         else:
             self.correction = None
 
@@ -489,7 +526,8 @@ class Trim:
                 raise TrimError(f"code set {codes.name()} out of range")
         if fresh:
             for codes, record in zip(fresh, self.device.records(fresh)):
-                a_i, a_q = self.device.correction.apply(*tone(record, self.device.offset, self.start, self.length))
+                a_i, a_q = self.device.correction.apply(
+                    *tone(record, self.device.flo, self.device.offset, self.start, self.length))
                 self.cache[codes] = Measurement(codes, a_i, a_q)
             self.result.evaluations += len(fresh)
         return [self.cache[codes] for codes in code_sets]
@@ -606,7 +644,7 @@ def tester_main(argv):
             if not os.path.isdir(folder):
                 raise TrimError(f"no folder {folder} for the band {band.describe()}")
             try:
-                result = trim(TesterDevice(folder, args.offset), gains, limits)
+                result = trim(TesterDevice(folder, band.flo, args.offset), gains, limits)
             except RecordNeeded:
                 raise
             except (TrimError, RecordError) as error:
@@ -663,7 +701,7 @@ def irr_search(folder, flo=IRR_FLO):
         raise RecordError(f"{files['record']}: no column {', '.join(missing)}")
     time = table["time"]
     record = Record(time, table["v(bbi_p)"] - table["v(bbi_n)"], table["v(bbq_p)"] - table["v(bbq_n)"])
-    transistors = Measurement(CodeSet(), *tone(record))
+    transistors = Measurement(CodeSet(), *tone(record, flo))
     waves = [table[f"v(xdut.lo{k})"] for k in range(PHASES)]
     gaps = phase_gaps(time, waves, setup["vddlo"] / 2, settle=START)
     limits = PairLimits.from_gaps([1e12 * gap for gap in gaps], setup["step_ps"], int(setup["n_max"]))
@@ -677,7 +715,7 @@ def irr_search(folder, flo=IRR_FLO):
     def evaluate(code_sets, offset):
         return [(run.time, run.i, run.q) for run in runner.evaluate([codes.key for codes in code_sets], offset=offset)]
 
-    device = ModelDevice(evaluate)
+    device = ModelDevice(evaluate, 1 / timed.period)
     device.anchor(transistors.a_i, transistors.a_q)
     model_mid = Measurement(CodeSet(), *device.model_mid)
     prepared = clock.monotonic() - began

@@ -13,8 +13,11 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDDLO = 1.2
 
 
-def receiver_table(ratio_db, phase_deg, gaps_ps, stop=200e-9, step=5e-12, flo=0.9e9):
-    """A record as the irr deck writes it: baseband at fLO+10 MHz and the four LO gate waveforms."""
+def receiver_table(ratio_db, phase_deg, gaps_ps, stop=200e-9, step=5e-12, flo=0.9e9, ripple=0.0):
+    """A record as the irr deck writes it: baseband at fLO+10 MHz and the four LO gate waveforms.
+
+    ripple is the LO's feedthrough to Q at fLO, in volts, with a little third harmonic.
+    """
     PERIOD = 1 / flo
     time = np.arange(0, stop + step / 2, step)
     turn = np.exp(2j * math.pi * 10e6 * time)
@@ -22,6 +25,7 @@ def receiver_table(ratio_db, phase_deg, gaps_ps, stop=200e-9, step=5e-12, flo=0.
     a_q = a_i * 10 ** (ratio_db / 20) * np.exp(1j * math.radians(phase_deg))
     i = np.real(a_i * turn) + 2e-3 * np.exp(-time / 40e-9)
     q = np.real(a_q * turn) - 1e-3 * np.exp(-time / 60e-9)
+    q += ripple * (np.sin(2 * math.pi * flo * time + 0.4) + 0.05 * np.sin(6 * math.pi * flo * time))
     gaps = np.array(gaps_ps) * 1e-12
     widths = PERIOD / 4 - (gaps + np.roll(gaps, 1)) / 2
     starts = [0.0]
@@ -45,7 +49,7 @@ def write_table(path, table):
 
 def test_record_figures_known_answer(tmp_path):
     write_table(tmp_path / "irr.txt", receiver_table(-0.4, 91.5, [8.5, 6.0, 9.0, 7.5]))
-    measured, gaps = irr.record_figures(tmp_path / "irr.txt", VDDLO)
+    measured, gaps = irr.record_figures(tmp_path / "irr.txt", VDDLO, 0.9e9)
     assert measured.ratio_db == pytest.approx(-0.4, abs=0.005)
     assert measured.phase_deg == pytest.approx(91.5, abs=0.02)
     expected = -20 * math.log10(math.hypot(1 - 10 ** (-0.02), math.radians(1.5)) / 2)
@@ -53,12 +57,21 @@ def test_record_figures_known_answer(tmp_path):
     assert np.array(gaps) * 1e12 == pytest.approx([8.5, 6.0, 9.0, 7.5], abs=0.1)
 
 
+@pytest.mark.parametrize("flo", [0.4e9, 0.9e9])
+def test_record_figures_through_lo_feedthrough(tmp_path, flo):
+    # 2 mV at fLO on Q once read as 0.4 dB of I/Q ratio at 0.4 GHz
+    write_table(tmp_path / "irr.txt", receiver_table(-0.1, 90.3, [8.5] * 4, flo=flo, ripple=2e-3))
+    measured, _ = irr.record_figures(tmp_path / "irr.txt", VDDLO, flo)
+    assert measured.ratio_db == pytest.approx(-0.1, abs=0.01)
+    assert measured.phase_deg == pytest.approx(90.3, abs=0.05)
+
+
 def test_record_without_phase_nodes_fails(tmp_path):
     table = receiver_table(0, 90, [8.5] * 4)
     del table["v(xdut.lo2)"]
     write_table(tmp_path / "irr.txt", table)
     with pytest.raises(RecordError, match="lo2"):
-        irr.record_figures(tmp_path / "irr.txt", VDDLO)
+        irr.record_figures(tmp_path / "irr.txt", VDDLO, 0.9e9)
 
 
 SEARCH_NAMES = irr.SEARCH_FIGURES
@@ -195,20 +208,22 @@ def test_deck_includes_no_circuit_file():
 
 
 def test_deck_of_every_band_edge():
-    checks = irr.parse_checks("400,600,800,1000", "600,800")
-    assert [check.name for check in checks] == ["400", "600", "800", "1000", "below_600", "below_800"]
-    assert [check.band.mhz for check in checks] == [500, 700, 900, 900, 500, 700]
+    checks = irr.parse_checks("400,600,800,1000,600@500,800@700,400@900")
+    assert [check.name for check in checks] == ["400", "600", "800", "1000", "600_band500", "800_band700",
+                                                "400_band900"]
+    assert [check.band.mhz for check in checks] == [500, 700, 900, 900, 500, 700, 900]
     deck = irr.receiver_deck("/run/header.spice", "/run/cells.spice", checks=checks)
-    assert deck.count("tran 5p") == 2 + 2 + 6
-    for name in ("irr_trim_below_800.txt", "irr_700.txt", "trim_700.ctl", "irr_trim_600.txt"):
+    assert deck.count("tran 5p") == 2 + 2 + 7
+    for name in ("irr_trim_800_band700.txt", "irr_700.txt", "trim_700.ctl", "irr_trim_600.txt"):
         assert f"wrdata {name}" in deck or f"source {name}" in deck
-    assert deck.index("source trim_700.ctl") < deck.index("wrdata irr_trim_below_800.txt") < deck.index("irr_500.txt")
+    assert deck.index("wrdata irr_trim_400_band900.txt") < deck.index("source trim_700.ctl") \
+        < deck.index("wrdata irr_trim_800_band700.txt") < deck.index("irr_500.txt")
 
 
-@pytest.mark.parametrize("checks, below", [("1100", ""), ("300", ""), ("", "700"), ("", "1000"), ("x", "")])
-def test_checks_outside_the_bands_fail(checks, below):
+@pytest.mark.parametrize("checks", ["1100", "300", "700@600", "x", "400@x"])
+def test_checks_outside_the_bands_fail(checks):
     with pytest.raises((trim.TrimError, ValueError)):
-        irr.parse_checks(checks, below)
+        irr.parse_checks(checks)
 
 
 def test_deck_without_checks_runs_the_binding_band_alone():

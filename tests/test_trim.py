@@ -191,6 +191,7 @@ def test_swapped_i_and_q_fails():
 
 class Fixed(trim.Device):
     name = "fixed"
+    flo = FLO
 
     def __init__(self, record):
         self.record = record
@@ -198,6 +199,34 @@ class Fixed(trim.Device):
 
     def records(self, code_sets):
         return [self.record() for _ in code_sets]
+
+
+@pytest.mark.parametrize("flo", [0.4e9, 1.0e9])
+def test_tone_through_the_lo_average(flo):
+    # unequal steps, as a simulator writes them; the average's sinc and half-period delay are undone
+    time = np.cumsum(np.tile([3e-12, 7e-12, 11e-12], 10000))
+    value = 6e-3 * np.cos(2 * math.pi * 10e6 * time + 0.7) + 1.5e-3 * np.sin(2 * math.pi * flo * time)
+    value += 2e-3 * np.sin(6 * math.pi * flo * time + 1.0) + 4e-3 * np.exp(-time / 40e-9) + 0.28
+    amplitude = trim.tone_of(time, value, flo)
+    assert abs(amplitude) == pytest.approx(6e-3, rel=2e-3)
+    assert np.angle(amplitude) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_lo_average_removes_the_lo_alone():
+    time = np.linspace(0, 20e-9, 8001)
+    flo = 0.5e9
+    averaged_time, averaged = trim.lo_average(time, 0.3 + np.sin(2 * math.pi * flo * time) ** 3, flo)
+    assert averaged_time[0] == pytest.approx(2e-9) and averaged_time[-1] == time[-1]
+    assert averaged == pytest.approx(0.3, abs=1e-6)
+    with pytest.raises(RecordError):
+        trim.lo_average(time[:100], time[:100], flo)
+
+
+def test_device_without_lo_frequency_fails():
+    device = Fixed(lambda: Analytic().records([CodeSet()])[0])
+    device.flo = None
+    with pytest.raises(RecordError, match="LO frequency"):
+        trim.trim(device, table_gains(), wide_limits())
 
 
 def test_empty_record_fails():
@@ -234,9 +263,9 @@ TESTER = 10 ** (0.2 / 20) * np.exp(-1j * math.radians(1.0))  # Q 0.2 dB high and
 def test_tester_mismatch_corrected_keeps_codes(late_ps, gain_error_db):
     clean = trim.trim(Analytic(late_ps, gain_error_db), table_gains(), wide_limits())
     skewed = Analytic(late_ps, gain_error_db, tester=TESTER)
-    normal = trim.tone(skewed.records([CodeSet()])[0])
+    normal = trim.tone(skewed.records([CodeSet()])[0], FLO)
     skewed.asked = []
-    skewed.correction = trim.ChannelCorrection.from_exchanged(normal, trim.tone(skewed.exchanged()))
+    skewed.correction = trim.ChannelCorrection.from_exchanged(normal, trim.tone(skewed.exchanged(), FLO))
     assert skewed.correction.factor == pytest.approx(TESTER, abs=1e-6)
     corrected = trim.trim(skewed, table_gains(), wide_limits())
     assert corrected.codes == clean.codes
@@ -251,7 +280,7 @@ def test_common_reference_correction():
     time = np.linspace(0, 200e-9, 4001)
     turn = np.exp(2j * math.pi * 10e6 * time)
     reference = Record(time, np.real(3e-3 * turn), np.real(3e-3 * TESTER * turn))
-    correction = trim.ChannelCorrection.from_reference(trim.tone(reference))
+    correction = trim.ChannelCorrection.from_reference(trim.tone(reference, FLO))
     assert correction.factor == pytest.approx(TESTER, abs=1e-6)
 
 
@@ -266,8 +295,8 @@ def test_tones_above_and_below_flo_give_opposite_signs():
     late = (0, 2.0, 0, 0)
     above = Analytic(late, -0.2, offset=10e6)
     below = Analytic(late, -0.2, offset=-10e6)
-    upper = trim.Measurement(CodeSet(), *trim.tone(above.records([CodeSet()])[0], 10e6))
-    lower = trim.Measurement(CodeSet(), *trim.tone(below.records([CodeSet()])[0], -10e6))
+    upper = trim.Measurement(CodeSet(), *trim.tone(above.records([CodeSet()])[0], FLO, 10e6))
+    lower = trim.Measurement(CodeSet(), *trim.tone(below.records([CodeSet()])[0], FLO, -10e6))
     assert upper.rejection_db > 30
     assert lower.rejection_db == pytest.approx(-upper.rejection_db, abs=0.01)
     with pytest.raises(TrimError, match="swapped"):
@@ -349,7 +378,7 @@ def test_model_device_is_anchored():
     def evaluate(code_sets, offset):
         return [(record.time, record.i, record.q) for record in model.records(code_sets)]
 
-    device = trim.ModelDevice(evaluate)
+    device = trim.ModelDevice(evaluate, FLO)
     with pytest.raises(TrimError, match="anchored"):
         device.records([CodeSet()])
     device.anchor(*part.amplitudes(CodeSet()))
@@ -357,7 +386,7 @@ def test_model_device_is_anchored():
         (part.amplitudes(CodeSet())[1] / part.amplitudes(CodeSet())[0])
         / (model.amplitudes(CodeSet())[1] / model.amplitudes(CodeSet())[0]), rel=1e-4)
     for codes in (CodeSet(), CodeSet((8, 6, 9, 7), 11)):
-        a_i, a_q = trim.tone(device.records([codes])[0])
+        a_i, a_q = trim.tone(device.records([codes])[0], FLO)
         expected_i, expected_q = part.amplitudes(codes)
         assert a_q / a_i == pytest.approx(expected_q / expected_i, rel=2e-4)
     result = trim.trim(device, table_gains(), wide_limits())
@@ -366,7 +395,7 @@ def test_model_device_is_anchored():
 
 
 def test_model_device_wrong_count_fails():
-    device = trim.ModelDevice(lambda code_sets, offset: [])
+    device = trim.ModelDevice(lambda code_sets, offset: [], FLO)
     with pytest.raises(RecordError):
         device.anchor(1e-3, 1e-3j)
 
@@ -393,7 +422,7 @@ def test_ngspice_device_runs_one_deck_a_code_set(tmp_path):
     (tmp_path / "fake_ngspice.py").write_text(FAKE_NGSPICE)
     template = tmp_path / "deck.sp"
     template.write_text("title\n{codes}\n.control\ntran 5p 200n\nwrdata {record} v(bbi_p)\n.endc\n.end\n")
-    device = trim.NgspiceDevice(str(template), str(tmp_path), command=[sys.executable, "fake_ngspice.py"])
+    device = trim.NgspiceDevice(str(template), str(tmp_path), FLO, command=[sys.executable, "fake_ngspice.py"])
     result = trim.trim(device, table_gains(), wide_limits())
     assert result.before.phase_deg == pytest.approx(91.0, abs=0.01)
     assert phase_sum(result.codes) == -2
@@ -404,7 +433,7 @@ def test_ngspice_device_failure_is_an_error(tmp_path):
     (tmp_path / "fake_ngspice.py").write_text("import sys\nsys.exit(1)\n")
     template = tmp_path / "deck.sp"
     template.write_text("title\n{codes}\n.control\nwrdata {record} v(bbi_p)\n.endc\n.end\n")
-    device = trim.NgspiceDevice(str(template), str(tmp_path), command=[sys.executable, "fake_ngspice.py"])
+    device = trim.NgspiceDevice(str(template), str(tmp_path), FLO, command=[sys.executable, "fake_ngspice.py"])
     with pytest.raises(TrimError, match="ngspice failed"):
         trim.trim(device, table_gains(), wide_limits())
 
@@ -480,8 +509,8 @@ def test_tester_command_asks_then_trims_every_band(tmp_path, capsys):
 
     # at the bottom of the range the low band's code holds where the 0.9 GHz code does not
     bottom = Analytic((0, 4.0, 0, 0), 0.0, flo=0.4e9, wide_ps=12.0)
-    own = trim.Measurement(words[500], *trim.tone(bottom.records([words[500]])[0]))
-    high = trim.Measurement(words[900], *trim.tone(bottom.records([words[900]])[0]))
+    own = trim.Measurement(words[500], *trim.tone(bottom.records([words[500]])[0], 0.4e9))
+    high = trim.Measurement(words[900], *trim.tone(bottom.records([words[900]])[0], 0.4e9))
     assert own.rejection_db > 38 > high.rejection_db
 
 
