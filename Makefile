@@ -4,7 +4,9 @@ PYTHON ?= python3
 
 .PHONY: test unit layout extracted picture signoff typical duty bands crossings gaintrim flow pending plots clean
 
-test: unit pending signoff
+# The unit tests run beside the sign-off runs, each command's output printed whole as it ends.
+test: pending
+	$(MAKE) --no-print-directory -j 2 --output-sync=line unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -39,9 +41,11 @@ DUTY_JOBS ?= 4
 duty: extracted
 	$(SIGNOFF) sim benches/duty.toml irr_duty --corner tt --samples 2 --at duty=0.495,0.505 -j $(DUTY_JOBS) --out build/duty
 
-# The trimmed rejection at the edges between LO bands, at slow, where the I/Q ratios are largest.
+# The trimmed rejection at the edges of the LO bands, at slow, where the I/Q ratios are largest.
+BANDS_JOBS ?= 8
+
 bands: extracted
-	$(SIGNOFF) sim benches/bands.toml irr_bands --corner slow -j 3 --out build/bands
+	$(SIGNOFF) sim benches/bands.toml irr_high_band irr_mid_band irr_low_band_top irr_low_band --corner slow -j $(BANDS_JOBS) --out build/bands
 
 .PHONY: crossings_rx
 crossings_rx: extracted

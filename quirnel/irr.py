@@ -48,40 +48,48 @@ class Check:
         return f"irr_trim_{self.name}.txt"
 
 
-# both ends of the LO range, each with the code of its own band
-CHECKS = (Check(0.4e9), Check(1.0e9))
+def ordered(bands):
+    """The binding rows' band first, then the others highest first."""
+    first = trim.band_of(trim.IRR_FLO)
+    return sorted(set(bands), key=lambda band: (band is not first, -band.flo))
 
 
 def bands_of(checks):
-    """The binding rows' band first, then every other band that a check needs, highest first."""
-    first = trim.band_of(trim.IRR_FLO)
-    others = {check.band for check in checks} - {first}
-    return [first] + sorted(others, key=lambda band: -band.flo)
+    """The binding rows' band and every other band that a check needs."""
+    return ordered([trim.band_of(trim.IRR_FLO)] + [check.band for check in checks])
 
 
 def ghz(flo):
     return f"{flo / 1e9:g}e9"
 
 
-def receiver_deck(header, netlist, duty=0.5, checks=CHECKS, root=ROOT):
+def receiver_deck(header, netlist, duty=0.5, checks=(), bands=None, root=ROOT):
     """For each band: mid-code transient, trim search on the anchored model, transients at the chosen codes.
 
-    Every transient runs in one ngspice session, so alterparam and reset keep the sample's mismatch.
+    The binding rows' band also runs at its chosen codes at its own fLO. Every transient runs in one
+    ngspice session, so alterparam and reset keep the sample's mismatch.
     """
+    bands = ordered(bands) if bands else bands_of(checks)
+    outside = [check.name for check in checks if check.band not in bands]
+    if outside:
+        raise ValueError(f"checks at codes of a band that the deck does not trim: {', '.join(outside)}")
     saved = " ".join(BASEBAND + PHASE_NODES)
     python = f"PYTHONPATH={root} OPENBLAS_NUM_THREADS=1 {sys.executable}"
     transient = f"tran 5p {STOP} 0 10p"
+    binding = trim.band_of(trim.IRR_FLO)
     control = []
-    for index, band in enumerate(bands_of(checks)):
+    for index, band in enumerate(bands):
         files = trim.irr_files(band.flo)
         control.append(f"* {band.low / 1e9:.1f} TO {band.high / 1e9:.1f} GHZ BAND")
         if index:
             control += [f"alterparam code{k}={trim.MID_CODE}" for k in range(trim.PHASES)]
-            control += [f"alterparam gaincode={trim.MID_CODE}", f"alterparam flo={ghz(band.flo)}", "reset"]
-        argument = "" if index == 0 else f" {band.mhz}"
+            control += [f"alterparam gaincode={trim.MID_CODE}"]
+        if index or band is not binding:
+            control += [f"alterparam flo={ghz(band.flo)}", "reset"]
+        argument = "" if band is binding else f" {band.mhz}"
         control += [transient, f"wrdata {files['record']} {saved}",
                     f"shell {python} -m quirnel.trim irr .{argument}", f"source {files['script']}"]
-        if index == 0:
+        if band is binding:
             control += ["reset", transient, f"wrdata irr_trim.txt {saved}"]
         for check in checks:
             if check.band is band:
@@ -258,22 +266,28 @@ def search_figures(folder, flo, prefix=""):
     return {prefix + figure: search[figure] for figure in SEARCH_FIGURES}
 
 
-def figures(folder, vddlo, checks=CHECKS):
+def figures(folder, vddlo, checks=(), bands=None):
     folder = Path(folder)
-    before, gaps_before = record_figures(folder / "irr.txt", vddlo, trim.IRR_FLO)
-    after, gaps_after = record_figures(folder / "irr_trim.txt", vddlo, trim.IRR_FLO)
-    values = {
-        "irr_untrimmed_db": before.rejection_db,
-        "irr_trimmed_db": after.rejection_db,
-        "gap_mid_ps": 1e12 * min(gaps_before),
-        "iq_gain_ratio_db": before.ratio_db,
-        "iq_phase_deg": before.phase_deg,
-        "iq_gain_ratio_trimmed_db": after.ratio_db,
-        "iq_phase_trimmed_deg": after.phase_deg,
-    }
-    values |= search_figures(folder, trim.IRR_FLO)
-    chosen = [gaps_after]
-    for band in bands_of(checks)[1:]:
+    bands = ordered(bands) if bands else bands_of(checks)
+    binding = trim.band_of(trim.IRR_FLO)
+    values, chosen = {}, []
+    if binding in bands:
+        before, gaps_before = record_figures(folder / "irr.txt", vddlo, trim.IRR_FLO)
+        after, gaps_after = record_figures(folder / "irr_trim.txt", vddlo, trim.IRR_FLO)
+        values |= {
+            "irr_untrimmed_db": before.rejection_db,
+            "irr_trimmed_db": after.rejection_db,
+            "gap_mid_ps": 1e12 * min(gaps_before),
+            "iq_gain_ratio_db": before.ratio_db,
+            "iq_phase_deg": before.phase_deg,
+            "iq_gain_ratio_trimmed_db": after.ratio_db,
+            "iq_phase_trimmed_deg": after.phase_deg,
+        }
+        values |= search_figures(folder, trim.IRR_FLO)
+        chosen.append(gaps_after)
+    for band in bands:
+        if band is binding:
+            continue
         prefix = f"band{band.mhz}_"
         mid, _ = record_figures(folder / trim.irr_files(band.flo)["record"], vddlo, band.flo)
         values |= {prefix + "irr_untrimmed_db": mid.rejection_db, prefix + "iq_gain_ratio_db": mid.ratio_db,
@@ -285,6 +299,8 @@ def figures(folder, vddlo, checks=CHECKS):
         values |= {f"irr_trimmed_{check.name}_db": measured.rejection_db,
                    f"iq_gain_ratio_{check.name}_db": measured.ratio_db,
                    f"iq_phase_{check.name}_deg": measured.phase_deg, f"gap_{check.name}_ps": 1e12 * min(gaps)}
+    if not chosen:
+        raise ValueError("no transient at chosen codes: a band other than the binding rows' needs a check")
     # every transient at chosen codes, since an overlap at any of them shorts two paths
     values["gap_chosen_ps"] = 1e12 * min(min(gaps) for gaps in chosen)
     for k in range(4):
@@ -301,6 +317,13 @@ def environment(name):
     return value
 
 
+def band_at(mhz):
+    chosen = [band for band in trim.BANDS if band.mhz == float(mhz)]
+    if not chosen:
+        raise ValueError(f"no band is trimmed at {mhz} MHz")
+    return chosen[0]
+
+
 def parse_checks(text):
     """Checks from 'F' (fLO F MHz at its own band's codes) and 'F@B' (at the codes of the band trimmed at B MHz)."""
     found = []
@@ -308,14 +331,20 @@ def parse_checks(text):
         at, _, band = word.partition("@")
         flo = float(at) * 1e6
         trim.band_of(flo)
-        if not band:
-            found.append(Check(flo))
-            continue
-        chosen = [candidate for candidate in trim.BANDS if candidate.mhz == float(band)]
-        if not chosen:
-            raise ValueError(f"no band is trimmed at {band} MHz")
-        found.append(Check(flo, chosen[0]))
+        found.append(Check(flo, band_at(band)) if band else Check(flo))
     return tuple(found)
+
+
+def parse_bands(text, checks):
+    """Bands from their trim fLO in MHz ('500,900'), or, where none is given, the binding rows' and the checks'."""
+    words = list(filter(None, text.split(",")))
+    bands = ordered([band_at(word) for word in words]) if words else bands_of(checks)
+    if trim.band_of(trim.IRR_FLO) not in bands and not checks:
+        raise ValueError("a deck without the 0.9 GHz band needs a check at the codes of its bands")
+    outside = [check.name for check in checks if check.band not in bands]
+    if outside:
+        raise ValueError(f"checks at codes of a band that the deck does not trim: {', '.join(outside)}")
+    return bands
 
 
 def main(argv):
@@ -323,9 +352,11 @@ def main(argv):
                                      description="irr with the trim in each LO band, from signoff with "
                                                  "$SIGNOFF_HEADER and $SIGNOFF_NETLIST")
     parser.add_argument("folder")
-    parser.add_argument("--checks", default="400,1000",
+    parser.add_argument("--checks", default="",
                         help="fLO in MHz of the transients at their own band's codes, or F@B at the codes of the band "
                              "trimmed at B MHz")
+    parser.add_argument("--bands", default="",
+                        help="trim fLO in MHz of the bands that the deck trims (default: 900 and the checks' bands)")
     try:
         args = parser.parse_args(argv[1:])
     except SystemExit:
@@ -333,6 +364,7 @@ def main(argv):
     folder = Path(args.folder).resolve()
     try:
         checks = parse_checks(args.checks)
+        bands = parse_bands(args.bands, checks)
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vddlo = float(environment("SIGNOFF_VDDLO"))
         duty = float(os.environ.get("SIGNOFF_DUTY") or 0.5)
@@ -340,17 +372,17 @@ def main(argv):
         setup["vddlo"] = vddlo
         (folder / "irr_setup.json").write_text(json.dumps(setup, indent=1) + "\n")
         stale = ["irr_trim.txt"] + [check.record for check in checks]
-        for band in bands_of(checks):
+        for band in bands:
             files = trim.irr_files(band.flo)
             stale += [files["record"], files["figures"], files["script"]]
         for name in stale:
             (folder / name).unlink(missing_ok=True)
-        log = simulate(receiver_deck(header, netlist, duty, checks), folder, "irr_trim")
-        for band in bands_of(checks):
+        log = simulate(receiver_deck(header, netlist, duty, checks, bands), folder, "irr_trim")
+        for band in bands:
             if not (folder / trim.irr_files(band.flo)["script"]).exists():
                 raise RecordError(f"the trim search at fLO {band.flo / 1e9:g} GHz wrote no codes, "
                                   f"see {folder / 'irr_trim.log'}")
-        values = figures(folder, vddlo, checks)
+        values = figures(folder, vddlo, checks, bands)
         values |= {"n_max": setup["n_max"], "gap_nmax_ps": setup["gap_nmax_ps"], "trim_step_ps": setup["step_ps"]}
     except (RecordError, trim.TrimError, OSError, ValueError) as error:
         print(f"irr: {error}", file=sys.stderr)

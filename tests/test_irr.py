@@ -75,10 +75,11 @@ def test_record_without_phase_nodes_fails(tmp_path):
 
 
 SEARCH_NAMES = irr.SEARCH_FIGURES
+ENDS = irr.parse_checks("400,1000")
 
 
 def band_records(folder):
-    """Every record and search result of one sample with the default checks at 0.4 and 1.0 GHz."""
+    """Every record and search result of one sample with checks at 0.4 and 1.0 GHz at their own bands' codes."""
     write_table(folder / "irr.txt", receiver_table(-0.4, 91.5, [8.5] * 4))
     write_table(folder / "irr_trim.txt", receiver_table(0.02, 90.1, [8.5, 6.0, 9.0, 7.5]))
     write_table(folder / "irr_trim_1000.txt", receiver_table(-0.05, 90.2, [8.0, 5.8, 8.7, 7.0], flo=1.0e9))
@@ -94,19 +95,19 @@ def test_figures_need_every_record(tmp_path, missing):
     band_records(tmp_path)
     (tmp_path / missing).unlink()
     with pytest.raises(RecordError):
-        irr.figures(tmp_path, VDDLO)
+        irr.figures(tmp_path, VDDLO, ENDS)
 
 
 def test_figures_need_every_search_figure(tmp_path):
     band_records(tmp_path)
     (tmp_path / "trim_500.par").write_text("code0 8\n")
     with pytest.raises(RecordError, match="code1"):
-        irr.figures(tmp_path, VDDLO)
+        irr.figures(tmp_path, VDDLO, ENDS)
 
 
 def test_figures_of_each_transient(tmp_path):
     band_records(tmp_path)
-    values = irr.figures(tmp_path, VDDLO)
+    values = irr.figures(tmp_path, VDDLO, ENDS)
     assert values["iq_gain_ratio_db"] == pytest.approx(-0.4, abs=0.005)
     assert values["iq_gain_ratio_trimmed_db"] == pytest.approx(0.02, abs=0.005)
     assert values["iq_gain_ratio_400_db"] == pytest.approx(0.3, abs=0.005)
@@ -193,7 +194,7 @@ def test_command_outside_signoff_fails(tmp_path, monkeypatch):
 
 
 def test_deck_includes_no_circuit_file():
-    deck = irr.receiver_deck("/run/header.spice", "/run/cells.spice")
+    deck = irr.receiver_deck("/run/header.spice", "/run/cells.spice", checks=ENDS)
     includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
     assert includes == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
     assert "set num_threads=1" in deck
@@ -227,8 +228,46 @@ def test_checks_outside_the_bands_fail(checks):
 
 
 def test_deck_without_checks_runs_the_binding_band_alone():
-    deck = irr.receiver_deck("/run/header.spice", "/run/cells.spice", checks=())
-    assert deck.count("tran 5p") == 2 and "alterparam flo" not in deck
+    for deck in (irr.receiver_deck("/run/header.spice", "/run/cells.spice"),
+                 irr.receiver_deck("/run/header.spice", "/run/cells.spice", checks=())):
+        assert deck.count("tran 5p") == 2 and "alterparam flo" not in deck
+
+
+def test_deck_of_the_low_band_alone():
+    checks = irr.parse_checks("400")
+    bands = irr.parse_bands("500", checks)
+    deck = irr.receiver_deck("/run/header.spice", "/run/cells.spice", checks=checks, bands=bands)
+    # the band's own fLO before its first transient, and no transient at 0.9 GHz
+    order = ["alterparam flo=0.5e9", "reset", "wrdata irr_500.txt", "quirnel.trim irr . 500", "source trim_500.ctl",
+             "alterparam flo=0.4e9", "wrdata irr_trim_400.txt"]
+    assert [deck.index(step) for step in order] == sorted(deck.index(step) for step in order)
+    assert deck.count("tran 5p") == 2 and "irr.txt" not in deck and "irr_trim.txt" not in deck
+    assert "alterparam code0" not in deck
+
+
+def test_figures_of_the_low_band_alone(tmp_path):
+    band_records(tmp_path)
+    for name in ("irr.txt", "irr_trim.txt", "irr_trim_1000.txt", "trim.par"):
+        (tmp_path / name).unlink()
+    checks = irr.parse_checks("400")
+    values = irr.figures(tmp_path, VDDLO, checks, irr.parse_bands("500", checks))
+    low = -20 * math.log10(math.hypot(1 - 10 ** (0.3 / 20), math.radians(0.5)) / 2)
+    assert values["irr_trimmed_400_db"] == pytest.approx(low, abs=0.3) and values["band500_code1"] == 2
+    assert values["gap_chosen_ps"] == pytest.approx(5.5, abs=0.1)
+    assert "irr_trimmed_db" not in values and "code1" not in values
+
+
+@pytest.mark.parametrize("bands, checks", [("500", ""), ("500", "1000"), ("600", "400"), ("500,x", "400"),
+                                           ("900", "400")])
+def test_bands_that_cannot_serve_fail(bands, checks):
+    with pytest.raises(ValueError):
+        irr.parse_bands(bands, irr.parse_checks(checks))
+
+
+def test_bands_default_to_the_binding_band_and_the_checks():
+    assert [band.mhz for band in irr.parse_bands("", ())] == [900]
+    assert [band.mhz for band in irr.parse_bands("", irr.parse_checks("400,600,800"))] == [900, 700, 500]
+    assert [band.mhz for band in irr.parse_bands("500,900", irr.parse_checks("400"))] == [900, 500]
 
 
 # BLOCKS

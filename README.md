@@ -39,11 +39,15 @@ The tests, which CI runs through `.ci/run`:
 
     make test
 
-`make test` runs the unit tests of the measurement code, prints the open items of `signoff/pending`, draws the layout, runs `signoff run signoff/swbank.toml` and `signoff run signoff/clkgen.toml` (DRC, LVS and each drawn block's own row) and then `signoff run signoff/quirnel.toml` over every bench at the tt, slow and fast corners.
+`make test` prints the open items of `signoff/pending` and then runs the unit tests of the measurement code beside the sign-off runs: it draws the layout, runs `signoff run signoff/swbank.toml` and `signoff run signoff/clkgen.toml` (DRC, LVS and each drawn block's own row) and then `signoff run signoff/quirnel.toml` over every bench at the tt, slow and fast corners.
 
 The receiver's image rejection before and after trim at the two ends of the clk2x duty range, at tt on two mismatch seeds, is a record outside CI (DUTY_JOBS sets the cores, 4 by default):
 
     make duty
+
+The trimmed rejection at the edges of the three LO bands, each at the codes of the band on either side, and at fLO 0.4 GHz at the 0.9 GHz band's codes, at slow on three mismatch seeds, is a record outside CI (one job a band and seed, BANDS_JOBS sets the cores, 8 by default):
+
+    make bands
 
 The production trim of one part from tester records (the datasheet gives its use):
 
