@@ -2520,3 +2520,92 @@ In the whole CI run at commit 69b7fad the model bench failed at tt, because its 
 Near 173.31 ns ngspice cut the step below 1 fs, and wrdata's default of 9 significant digits printed five rows at 1.73314583e-07 and 1.73314584e-07, which the record reader refuses.
 rx_gain's deck now sets numdgt to 12, which prints 13 digits and resolves steps down to about 1e-20 s at 200 ns.
 The other corners and the rx_gain bench itself were not hit in that run. The irr and blocker decks also print at 9 digits, passed in the same run, and are left as they are.
+
+LO feedthrough in the tone fit
+------------------------------
+
+The first irr run with a transient at fLO 0.4 GHz (commit 353c101, ``signoff sim signoff/quirnel.toml irr --corner tt -j 3``, three seeds, extracted clkgen and swbank) held each sample at the codes that the trim search chose at 0.9 GHz and read 32.57, 40.03 and 35.61 dB at 0.4 GHz.
+Seed 1 runs at mid codes at both frequencies, and its I/Q ratio read +0.05 dB at 0.9 GHz and -0.39 dB at 0.4 GHz, while its LO pulses differ between the I and Q pairs by 2.0 ps at 0.9 GHz and 1.7 ps at 0.4 GHz, far too little for 0.4 dB.
+The ratio also moved with the window: +0.36, -0.01 and -0.39 dB for windows starting at 60, 80 and 100 ns.
+
+The Q record of that sample carries a line of 1.84 mV at exactly fLO (0.40 mV at 0.9 GHz), and seed 2 carries 1.03 mV on I.
+It is the LO's own feedthrough to one baseband pair, which mismatch between the two opposite phases of a channel leaves, and it lies far outside the baseband.
+The fit models an offset, a drift and the window's lines up to 160 MHz beside the tone, and the drift column is nearly a sum of those lines, so the fit's tone picks up part of any strong line above them.
+Without the neighbouring lines the same record reads 13.34 mV on Q, with them 12.76 mV.
+
+The measurement in ``quirnel/trim.py`` now takes each channel's mean over the LO period that ends at every point before the fit, which removes fLO and all of its harmonics exactly, and divides the tone by the mean's sinc(f / fLO) and half-period delay.
+Every device of the procedure states the fLO of its records for this.
+On the same records the 0.4 GHz figures become 50.16, 51.34 and 41.88 dB, with ratios of +0.039, +0.047 and -0.139 dB, and the 0.9 GHz figures at the chosen codes move from 48.51, 42.67 and 47.01 dB to 46.80, 43.52 and 46.56 dB.
+A unit test feeds a tone with 2 mV at fLO on Q through irr's record reader at 0.4 and 0.9 GHz.
+The measurements of rx_gain and the model bench (``quirnel/tones.py``, ``quirnel/model.py``) still fit without this mean.
+rx_gain's record has no mismatch, and at tt it carries 0.05 mV at fLO on each channel (CI run at commit 827d4ca); the other corners and the model's records were not read for this.
+
+Rejection at the low end of the LO range
+----------------------------------------
+
+The trim procedure first trimmed each part once, at fLO 0.9 GHz, and rxctl held that code over the whole LO range.
+A width difference between the I and Q pulses is a time, so the I/Q amplitude ratio that it leaves is a fraction of the LO period and grows with fLO, while the gain code's correction in the Q amplifier's feedback is the same at every fLO.
+A code that cancels the ratio at 0.9 GHz therefore leaves part of it, with the opposite sign, at 0.4 GHz.
+On irr's seed 2 at slow the mid-code ratio is -0.790 dB at 0.9 GHz, -0.429 dB at 0.7 GHz and -0.272 dB at 0.5 GHz (mid-code transients of ``make bands`` at commit 827d4ca and of irr_low_band at slow at commit bad9686).
+
+Runs that show it, each at the codes that the trim search chose at 0.9 GHz:
+
+- irr with a transient at 0.4 GHz, tt, three seeds (commit 353c101, ``signoff sim signoff/quirnel.toml irr --corner tt -j 3``): 32.57, 40.03 and 35.61 dB as first read, and 50.16, 51.34 and 41.88 dB with the tone fit of the section on LO feedthrough, which that run's first reading lacked.
+- The band-edge bench at slow (commit 827d4ca, ``make bands``, stopped before its end, figures read from its complete records): 51.76, 33.51 and 42.84 dB at 0.4 GHz. Seed 2's I/Q ratio is +0.367 dB there against -0.161 dB at 0.9 GHz.
+
+The fix splits the LO range into three bands, 0.4 to 0.6, 0.6 to 0.8 and 0.8 to 1.0 GHz, and the procedure trims each at its middle, 0.5, 0.7 and 0.9 GHz, from its own records (``quirnel/trim.py``, the datasheet's trim procedure).
+The application loads the band's word through rxctl's trim_in and load when the LO moves to another band.
+The 0.9 GHz band is trimmed as before, at the binding rows' fLO.
+The search runs the model at the band's own fLO: the model's parameters come from block decks at 0.9 GHz and are retimed to the band's LO period, and the anchor is the band's own mid-code transient.
+
+The datasheet's trim procedure gives the rejection at every band's edges at slow after this fix, with the runs: 42.21 dB or more from 0.4 to 0.9 GHz, where the 0.9 GHz codes had read 33.51 dB at 0.4 GHz on seed 2, and a miss at 1.0 GHz that the next section traces.
+
+The first CI run with these checks (commit 827d4ca) ran the low band's transients and the checks at 0.4 and 1.0 GHz inside each irr sample, five whole-receiver transients in series a sample and 45 in all, and did not end within CI's two hours.
+irr now trims the 0.9 GHz band alone, as before, and the irr_low_band bench trims the low band in a job of its own at tt, which adds six transients to CI.
+The 1.0 GHz check left CI and stands in ``make bands``.
+
+The irr_low_band bench runs the low band in CI at tt (row irr_trimmed_400), beside irr's 0.9 GHz band, in a job of its own.
+
+Rejection at the high end of the LO range at slow
+-------------------------------------------------
+
+At fLO 1.0 GHz, at the codes of the 0.8 to 1.0 GHz band trimmed at 0.9 GHz, irr's seed 2 at slow reads 26.36 dB (irr records of the CI run at commit 827d4ca, stopped before its end; seeds 1 and 3 read 40.13 and 38.82 dB, and tt 50.62, 41.89 and 47.24 dB).
+Its pulse widths at VDD/2 are 277.6, 249.9, 265.1 and 260.2 ps at 0.9 GHz and 255.3, 216.0, 240.8 and 230.3 ps at 1.0 GHz, so the I-pair less Q-pair width grows from 16.2 to 24.8 ps, and the I/Q ratio at the chosen codes from -0.161 to -0.788 dB.
+The mid-code ratio at 1.0 GHz comes to about -1.4 dB with the chosen codes' correction of +0.63 dB at 0.9 GHz, beyond the gain trim's +1.29 dB at slow, so a band trimmed at 1.0 GHz would not reach 35 dB on this sample either.
+
+clkgen alone shows the same (plain ngspice on the extracted clkgen with the clkgen bench's source and gate load, mid code, eight LO periods, widths from the last two, 2026-12-25, decks outside the project).
+Over six seeds at slow the I-pair less Q-pair width at 0.9 and 1.0 GHz is 1.4 and -0.2, 16.2 and 25.6, -2.0 and -4.8, 14.3 and 12.3, -19.0 and -26.3, and 2.5 and 2.0 ps, so it grows on seeds 2 and 5 and a little on seed 3, and its spread rises from 12.7 to 17.4 ps.
+At tt, seeds 1 and 2 move by 0.2 and 0.4 ps.
+clkgen alone on seed 2 gives the receiver's widths within 1.7 ps.
+On the schematic clkgen the same seeds at slow move by 0.4 to 0.7 ps, so the growth comes with the extracted wiring.
+
+Cause, on seed 2 at slow: of the 9.4 ps of growth, the divider latches make 3.4 ps, their output buffers 2.4 ps and the RC lines and gates 3.6 ps.
+Each latch node carries about 44 fF of extracted wiring, and its rising output reaches 90% of VDD 335 ps after the clock edge at 0.9 GHz and 365 ps at 1.0 GHz, against clk2x half periods of 278 and 250 ps, so it never settles (214 ps on the schematic).
+Its falling delays then depend on the last level reached, and grow by 6.7 to 9.4 ps per node from 0.9 to 1.0 GHz, by a different amount on each node under mismatch.
+The lines' slope nodes start each rise at 0.12 to 0.17 V at 1.0 GHz against 0.08 to 0.12 V at 0.9 GHz, from the unequal high times (424 to 449 ps of a 500 ps half period) that the slow latches leave.
+
+Attempt 1, on copies of the extracted netlist with edited sizes (no new layout), seeds 2 and 5 at slow, I-pair less Q-pair width at 0.9 then 1.0 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - seed 2
+     - seed 5
+   * - none
+     - 16.2, 25.6 ps
+     - -19.0, -26.3 ps
+   * - A: the lines' xr2 at half its length (l 15 to 7.5 um)
+     - 13.9, 21.1 ps
+     - -16.0, -22.1 ps
+   * - B: latch xd and xdb at 9u/18u from 6u/12u
+     - 12.2, 15.5 ps
+     - -18.1, -21.5 ps
+   * - A and B
+     - 10.3, 12.3 ps
+     - -15.0, -17.7 ps
+
+A and B together cut the growth to 2 to 3 ps, but without mismatch they take the smallest gap at mid code at fast from 7.6 to 6.0 ps on the extracted netlist, which worsens the listed gap_target miss by more than a tenth, so the change is left out.
+A alone leaves most of the growth.
+Not run with A and B: the trim steps and range, the divider start, clkgen's power, the swbank load and the receiver.
+The row stays open (pending, irr_high_end); a next attempt would take the latch nodes' wiring down in the layout, where most of the slow settling comes from.

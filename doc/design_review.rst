@@ -180,3 +180,8 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - medium
      - The procedure takes a channel correction, from a record with the tester's I and Q inputs exchanged or one common reference on both, and refuses to trim without one. The model and ngspice devices carry an ideal correction that says so.
      - ``tests/test_trim.py`` plants a tester whose Q channel reads 0.2 dB high and 1 degree late, corrects it from a record with the inputs exchanged and gets the clean part's codes, while the same tester trusted without a correction gives other codes. A device with no correction is refused before any record is asked for.
+   * - 32
+     - One code trimmed at 0.9 GHz served 0.4 to 1.0 GHz, but a width-made I/Q ratio scales with fLO and the gain code's correction does not.
+     - high
+     - Three LO bands, each trimmed at its middle.
+     - Row irr_trimmed_400; make bands.

@@ -64,19 +64,47 @@ A 20 kohm rppd tie holds rf at vcm while en is low, so rf needs a DC block.
 
 ## Trim procedure
 
-Every part is trimmed once in production by `quirnel/trim.py`, which runs on the tester and talks to the part through records of its baseband outputs.
-The tester injects a tone at fLO + 10 MHz (fLO 0.9 GHz), and for each code that the procedure asks for it writes the differential I and Q outputs to `codes-P0-P1-P2-P3-G.txt` in the part's folder, with the columns time, i and q, covering at least 100 ns of settling and a 100 ns window.
-The procedure fits the 10 MHz tone in the window with the offset and drift of each channel, and computes the image rejection from the I and Q amplitudes and phases.
+Every part is trimmed in production by `quirnel/trim.py`, which runs on the tester and talks to the part through records of its baseband outputs.
+A width difference between the I and Q pulses is a fixed time, so the I/Q amplitude ratio that it makes grows with fLO, while the gain code's correction does not.
+The LO range is therefore split into three bands, and the procedure trims each band at its middle.
+
+| band | trimmed at fLO | records in |
+|---|---|---|
+| 0.4 to 0.6 GHz | 0.5 GHz | PART_FOLDER/flo-500 |
+| 0.6 to 0.8 GHz | 0.7 GHz | PART_FOLDER/flo-700 |
+| 0.8 to 1.0 GHz | 0.9 GHz | PART_FOLDER/flo-900 |
+
+An fLO on the edge between two bands belongs to the upper band.
+The application stores the three trim words and loads the word of the band that holds its LO through rxctl's trim_in and load each time the LO moves to another band.
+A load while en is high takes effect at the next clock edge, and en stays high.
+
+At slow, where the I/Q ratios are largest, each band's trim gives these rejections at its edges on irr's three mismatch seeds (extracted core):
+
+| fLO | codes of the band trimmed at | seed 1 | seed 2 | seed 3 | run |
+|---|---|---|---|---|---|
+| 0.4 GHz | 0.5 GHz | 51.76 dB | 52.21 dB | 43.08 dB | A |
+| 0.6 GHz | 0.5 GHz | 52.14 dB | 44.13 dB | 51.92 dB | B |
+| 0.6 GHz | 0.7 GHz | 65.41 dB | 44.84 dB | 51.51 dB | B |
+| 0.8 GHz | 0.7 GHz | 45.01 dB | 42.21 dB | 56.82 dB | B |
+| 0.8 GHz | 0.9 GHz | 45.63 dB | 50.44 dB | 56.82 dB | C |
+| 1.0 GHz | 0.9 GHz | 40.13 dB | 26.36 dB | 38.82 dB | D |
+
+A is `signoff sim signoff/quirnel.toml irr_low_band --corner slow` and B `signoff sim benches/bands.toml irr_mid_band irr_low_band_top --corner slow`, both at commit bad9686; C is `make bands` and D the irr bench of the CI run, both at commit 827d4ca and stopped before their end, with the figures read from their complete records.
+At 1.0 GHz seed 2 misses 35 dB, because clkgen's pulse widths drift at slow near 1 GHz (open items, irr_high_end).
+Held at the codes that the 0.9 GHz band's trim chose, the same seeds read 51.76, 33.51 and 42.84 dB at 0.4 GHz (C); seed 1's search chose the same codes at 0.5 and 0.9 GHz, and seed 3's at 0.7 and 0.9 GHz.
+
+In each band the tester injects a tone at fLO + 10 MHz at the band's trim frequency, and for each code that the procedure asks for it writes the differential I and Q outputs to `codes-P0-P1-P2-P3-G.txt` in the band's folder, with the columns time, i and q, covering at least 100 ns of settling and a 100 ns window.
+The procedure takes each channel's mean over one LO period, which removes the LO's own feedthrough, fits the 10 MHz tone in the window with the offset and drift of each channel, and computes the image rejection from the I and Q amplitudes and phases.
 
     python3 -m quirnel.trim tester PART_FOLDER --gain-table bbamp_gain.csv --n-max 3 --gaps 8.5,8.5,8.5,8.5 --step 2.5
 
-- Exit status 3 means that a record is missing, and the message names the file to measure. The tester measures it and runs the command again, until the status is 0 (trimmed) or 1 (refused, with the reason).
-- The tester's own channel mismatch must be measured first, either as `exchanged.txt` (mid codes with the tester's I and Q inputs exchanged) or as `reference.txt` (one common reference on both inputs). Without either, the procedure refuses to trim.
+- Exit status 3 means that a record is missing, and the message names the file to measure and its fLO. The tester measures it and runs the command again, until the status is 0 (trimmed) or 1 (refused, with the reason and the band).
+- The tester's own channel mismatch must be measured first in each band's folder, either as `exchanged.txt` (mid codes with the tester's I and Q inputs exchanged) or as `reference.txt` (one common reference on both inputs). Without either, the procedure refuses to trim.
 - The gain code is set first, from the mid-code I/Q amplitude ratio and the corner's bbamp_gain table, and checked one code either way. Phase 0 stays at mid code, and phases 1 and 3 take turns, with phase 2 moving the other way once both are held. A delay code moves the I/Q ratio a little too, so the gain code is checked again at the phase codes found, and the phases are searched again after any change.
-- No neighbouring pair of phases may differ by more than n_max codes, nor by more than floor((gap - 1 ps) / step) where the part's mid-code gaps are known (`--gaps`, `--step`).
+- No neighbouring pair of phases may differ by more than n_max codes, nor by more than floor((gap - 1 ps) / step) where the part's mid-code gaps are known (`--gaps`, `--step`). The gaps at 0.9 GHz serve every band, since a gap at mid code is as wide or wider at a lower fLO: 0.5 to 1.3 ps wider at 0.5 GHz than at 0.9 GHz on irr's three seeds at tt and slow (irr records of the CI run at commit 827d4ca).
 - A rejection below 0 dB at mid codes means that I and Q are swapped, and the part is refused.
 
-The procedure prints the rejection before and after trim and the chosen codes, and the tester loads the code into rxctl through trim_in and load.
+The procedure prints the rejection before and after trim and the chosen codes of each band, and then the trim_in word of each band.
 The clk2x duty moves the I/Q ratio by about 0.3 dB and the phase by about 1 degree over its 49.5 to 50.5% range (`make duty`, design notes), so the tester's clock must have the application's duty.
 
 ## Results
@@ -195,6 +223,7 @@ Every row of the specification is met in the CI run named above except the stret
 - crossings. At the corner crossings outside CI, swbank's own path resistance row misses at ss with 85 C (62.7 ohm), ff with wcs passives (56.0 ohm), ss with bcs passives (39.2 ohm) and ff at -40 C (31.3 ohm), and the 80 MHz rejection misses the plan's 17 dB target at ff and -40 C (16.54 dB). The specification's rows hold at every crossing.
 - model_gain_code. The model's change per gain code is 1.4 to 4.1% below the receiver's, and the receiver's I/Q phase change per code is 22 to 30% larger. On the transistors the trimmed ratio lands 0.11 to 0.14 dB from the model's at slow.
 - noise_estimate. The corrected noise figure estimate is 13.3 dB at tt against the 8 dB stretch row, mostly from the bbamp input pair through a noise gain near 7.
+- irr_high_end. At fLO 1.0 GHz, at the codes that the 0.8 to 1.0 GHz band's trim chose at 0.9 GHz, one seed reads 26.36 dB at slow against 35 dB, from clkgen's divider latches, which do not settle within a clk2x half period at slow near 1 GHz. The other seeds read 38.82 dB or more at slow and 41.89 dB or more at tt, fast seed 1 reads 46.78 dB, and fast seeds 2 and 3 were not run.
 - clock_edge_timing. The LO edges follow their own clk2x crossings with a weight of 0.74, 0.37 and 0.88 at tt, slow and fast against the plan's 0.8.
 - clkgen_power. clkgen takes 10.27 mW at tt against the plan's 9 mW budget, and the receiver still meets its 18 mW row.
 - phase_duty_target. The longest phase reads 24.3 to 24.7% against the plan's 23 to 24%, while the specification's 22 to 25% rows are met.
