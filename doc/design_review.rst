@@ -185,3 +185,8 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - high
      - Three LO bands, each trimmed at its middle.
      - Row irr_trimmed_400; make bands.
+   * - 33
+     - The datasheet gave no clk2x level, though at slow a weak clock stops the divider, and said en stops the clock buffer.
+     - medium
+     - A 1.2 V peak-to-peak minimum; en's row names what keeps running.
+     - The benches' own clk2x level.

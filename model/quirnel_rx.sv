@@ -365,7 +365,7 @@ module quirnel_rx #(
   endtask
 
   // RUN
-  // With en low the bias and the clock are off: every state is cleared and the outputs sit at
+  // With en low the bias and the LO drivers are off: every state is cleared and the outputs sit at
   // zero. The LO starts at position 0 of the recorded period when en rises.
 
   initial begin

@@ -32,7 +32,7 @@ Each LO phase has a 4-bit delay trim and the Q amplifier a 4-bit gain trim, and 
 | clk2x_p, clk2x_n | in | differential clock at twice the LO, AC coupled |
 | bbi_p, bbi_n, bbq_p, bbq_n | out | differential I and Q baseband at the common mode vcm |
 | trim[19:0] | in (core) | delay code of phase k on trim[4k+3:4k] and the Q amplifier's gain code on trim[19:16], mid code 8 on each field, CMOS levels, from rxctl |
-| en | in (core) | high enables the bias and the clock buffer, from rxctl |
+| en | in (core) | high enables the bias and the LO drivers, from rxctl; clkgen's input buffer and divider run whenever clk2x runs, so clk2x must be stopped to save their power |
 | vdda, vddlo, vss | supply | analog supply, clock supply (both at VDD), ground |
 | clk | in | register clock of rxctl, up to 50 MHz |
 | rst_n | in | asynchronous reset of rxctl, active low |
@@ -53,10 +53,13 @@ Reset sets every trim field to mid code 8 and en low, and en follows en_req only
 | LO frequency fLO | 0.4 | | 1.0 | GHz |
 | clk2x frequency | 0.8 | | 2.0 | GHz |
 | clk2x duty at the differential crossing | 49.5 | 50 | 50.5 | % |
+| clk2x level, each side, open circuit behind 50 ohm | 1.2 | | | V peak to peak |
 | source resistance at rf | | 50 | | ohm |
 | load on each baseband output to ground | | | 2 | pF |
 | load across each baseband pair | 20 | | | kohm |
 | rxctl clock | | | 50 | MHz |
+
+A weaker clk2x fails the clock rows at the slow corner, where the divider can stop with one LO phase held high.
 
 The baseband outputs sit at the common mode vcm, which the bias block sets near 0.23 VDD.
 It measures 0.292, 0.269 and 0.318 V at tt, slow and fast (model_blocks, CI run named under Results), so the next stage must accept 0.27 to 0.32 V.
