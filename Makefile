@@ -4,8 +4,10 @@ PYTHON ?= python3
 
 .PHONY: test unit layout extracted picture signoff typical duty bands crossings gaintrim flow pending plots clean
 
-# The unit tests run beside the sign-off runs, each command's output printed whole as it ends.
+# The drawn cells and their extraction first, then the unit tests beside the sign-off runs, each
+# command's output printed whole as it ends.
 test: pending
+	$(MAKE) --no-print-directory layout extracted
 	$(MAKE) --no-print-directory -j 2 --output-sync=line unit signoff
 
 unit:
@@ -13,7 +15,8 @@ unit:
 
 layout: build/layout/swbank.gds build/layout/clkgen.gds
 
-build/layout/%.gds: layout/draw.py circuits/clkgen.sp
+# one run of the script draws both cells
+build/layout/swbank.gds build/layout/clkgen.gds &: layout/draw.py circuits/clkgen.sp
 	$(PYTHON) layout/draw.py
 
 # The receiver benches simulate Magic's extraction with each device's fingers merged back into one.
