@@ -2561,10 +2561,8 @@ The search runs the model at the band's own fLO: the model's parameters come fro
 The datasheet's trim procedure gives the rejection at every band's edges at slow after this fix, with the runs: 42.21 dB or more from 0.4 to 0.9 GHz, where the 0.9 GHz codes had read 33.51 dB at 0.4 GHz on seed 2, and a miss at 1.0 GHz that the next section traces.
 
 The first CI run with these checks (commit 827d4ca) ran the low band's transients and the checks at 0.4 and 1.0 GHz inside each irr sample, five whole-receiver transients in series a sample and 45 in all, and did not end within CI's two hours.
-irr now trims the 0.9 GHz band alone, as before, and the irr_low_band bench trims the low band in a job of its own at tt, which adds six transients to CI.
-The 1.0 GHz check left CI and stands in ``make bands``.
+irr now trims the 0.9 GHz band alone, as before. A bench of its own for the low band at tt (irr_low_band) added six transients and three block characterisations to CI, and on this machine the whole CI run had not reached the model bench after 83 minutes (commit 47f2dd6, stopped there), where the bench set without it had ended in 79 minutes at commit 6c0eeda, so irr_low_band and every other band's check run in ``make bands`` (benches/bands.toml), outside CI.
 
-The irr_low_band bench runs the low band in CI at tt (row irr_trimmed_400), beside irr's 0.9 GHz band, in a job of its own.
 
 Rejection at the high end of the LO range at slow
 -------------------------------------------------

@@ -184,7 +184,7 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - One code trimmed at 0.9 GHz served 0.4 to 1.0 GHz, but a width-made I/Q ratio scales with fLO and the gain code's correction does not.
      - high
      - Three LO bands, each trimmed at its middle.
-     - Row irr_trimmed_400; make bands.
+     - make bands, rows bands_400 to bands_1000.
    * - 33
      - The datasheet gave no clk2x level, though at slow a weak clock stops the divider, and said en stops the clock buffer.
      - medium

@@ -109,8 +109,8 @@ def loop_gain(spec, out):
 
 # IMAGE REJECTION BEFORE AND AFTER TRIM
 
-BARS = (("irr_untrimmed_db", "mid code, 0.9 GHz"), ("irr_trimmed_400_db", "after trim, 0.4 GHz"),
-        ("irr_trimmed_db", "after trim, 0.9 GHz"), ("irr_trimmed_1000_db", "after trim, 1.0 GHz"))
+# irr's 0.9 GHz band; the other bands' figures come from make bands, outside CI
+BARS = (("irr_untrimmed_db", "mid code, 0.9 GHz"), ("irr_trimmed_db", "after trim, 0.9 GHz"))
 
 
 def image_rejection(spec, out):

@@ -16,7 +16,7 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) gives every figure at the t
 Its figures come from one whole CI run (`.ci/run` on a clean clone with an empty HOME, commit 6c0eeda, 2026-12-23) unless it names another run.
 In that run the receiver configuration, swbank and clkgen each end SIGNOFF PASS, with all 34 rows of the receiver configuration met and all four planted faults caught.
 
-After the production trim the image rejection is 40.60 to 49.79 dB over the nine mismatch samples of the three corners, against 26.11 to 48.51 dB at mid codes, and the conversion gain at fLO+10 MHz is 14.13 dB or more.
+After the production trim at 0.9 GHz the image rejection is 40.60 to 49.79 dB over the nine mismatch samples of the three corners in that run, against 26.11 to 48.51 dB at mid codes (39.67 dB or more with the present measurement, which the datasheet gives with its run), and the conversion gain at fLO+10 MHz is 14.13 dB or more.
 The model reads within 0.57 dB of the transistors at 0.5 and 0.9 GHz at every corner.
 The design notes give the details, the crossings and the open design faults, and the layout note gives the drawn cells.
 
@@ -24,6 +24,7 @@ The design notes give the details, the crossings and the open design faults, and
 
 The whole CI run named above took 79 minutes on this machine's 8 cores (23:31 to 00:50), of which the receiver configuration's spec check took 73 minutes and its planted faults 3.4 minutes, with nothing else running beside it.
 That is far over the 30 minutes that CI aims at.
+On the machine of 2026-12-25 the same kind of run was much slower: a whole CI run at commit 47f2dd6, which also had a low-band irr bench since moved to `make bands`, had not reached the model bench after 83 minutes, with each whole-receiver transient taking about 25 minutes while eight ran at once (rx_gain at tt 26.5 minutes), so the present bench set would take well over CI's 120 minutes there; the run was stopped.
 Most of the time goes to 31 whole-receiver transients: rx_gain 3, blocker 4 (two decks of two), the model bench 6 (rx_gain's deck at 0.5 and 0.9 GHz at each corner, since signoff shares no record between benches) and irr 18 (the mid-code and chosen-code transients of nine samples).
 The irr bench at tt alone took 39 minutes with its three samples on three cores (`signoff sim`, commit 1fad9e5), about 4 minutes of each sample for the block decks and clkgen pairs that the model needs, which each sample repeats.
 The trim search inside each irr deck took 5.7 to 17.0 s of wall time in that CI run (`search_s`), and preparing the model from the sample's LO nodes 0.95 to 2.24 s (`model_setup_s`).
@@ -45,7 +46,7 @@ The receiver's image rejection before and after trim at the two ends of the clk2
 
     make duty
 
-The trimmed rejection at the edges of the three LO bands, each at the codes of the band on either side, and at fLO 0.4 GHz at the 0.9 GHz band's codes, at slow on three mismatch seeds, is a record outside CI (one job a band and seed, BANDS_JOBS sets the cores, 8 by default):
+The trimmed rejection at the edges of the three LO bands, each at the codes of the band on either side, from fLO 0.4 to 1.0 GHz, and at fLO 0.4 GHz at the 0.9 GHz band's codes, at slow on three mismatch seeds, is a record outside CI (one job a band and seed, BANDS_JOBS sets the cores, 8 by default):
 
     make bands
 

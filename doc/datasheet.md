@@ -92,7 +92,7 @@ At slow, where the I/Q ratios are largest, each band's trim gives these rejectio
 | 0.8 GHz | 0.9 GHz | 45.63 dB | 50.44 dB | 56.82 dB | C |
 | 1.0 GHz | 0.9 GHz | 40.13 dB | 26.36 dB | 38.82 dB | D |
 
-A is `signoff sim signoff/quirnel.toml irr_low_band --corner slow` and B `signoff sim benches/bands.toml irr_mid_band irr_low_band_top --corner slow`, both at commit bad9686; C is `make bands` and D the irr bench of the CI run, both at commit 827d4ca and stopped before their end, with the figures read from their complete records.
+A is the irr_low_band bench, now in `make bands`, run as `signoff sim signoff/quirnel.toml irr_low_band --corner slow`, and B `signoff sim benches/bands.toml irr_mid_band irr_low_band_top --corner slow`, both at commit bad9686; C is `make bands` and D the irr bench of the CI run, both at commit 827d4ca and stopped before their end, with the figures read from their complete records.
 At 1.0 GHz seed 2 misses 35 dB, because clkgen's pulse widths drift at slow near 1 GHz (open items, irr_high_end).
 Held at the codes that the 0.9 GHz band's trim chose, the same seeds read 51.76, 33.51 and 42.84 dB at 0.4 GHz (C); seed 1's search chose the same codes at 0.5 and 0.9 GHz, and seed 3's at 0.7 and 0.9 GHz.
 
@@ -160,6 +160,7 @@ Limits marked "own" are the project's own rows beside the specification's.
 | worst slack with a 5% derate | 0 ns min | | 0.281 ns | 0.095 ns | logic | rxctl_flow |
 
 The flow times its own slow and fast corners in one run, and the logic benches have no corner.
+The irr rows above come from the tone fit of that run. The trim procedure's measurement now takes each channel's mean over one LO period first, and irr's records of the CI run at commit 827d4ca (stopped before its end), read with it, give 47.11 to 48.50 dB after trim at tt, 39.67 to 42.97 dB at slow and 45.78 and 47.19 dB on fast seeds 1 and 2 (seed 3 not run), and 30.75 to 46.80, 26.14 to 36.64, and 31.96 and 42.48 dB at mid codes.
 The model rows at 0.5 GHz compare the model with rx_gain's deck run at fLO 0.5 GHz inside the model bench.
 At 0.9 GHz the model reads 16.91, 13.83 and 17.96 dB at tt, slow and fast against the transistors' 16.80, 14.13 and 17.74 dB, and its I-to-Q phase is within 0.5 degrees of theirs at both frequencies and every corner.
 
