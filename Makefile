@@ -48,7 +48,7 @@ duty: extracted
 BANDS_JOBS ?= 8
 
 bands: extracted
-	$(SIGNOFF) sim benches/bands.toml irr_high_band irr_mid_band irr_low_band_top irr_low_band --corner slow -j $(BANDS_JOBS) --out build/bands
+	$(SIGNOFF) sim benches/bands.toml irr_high_band irr_mid_band irr_low_band --corner slow -j $(BANDS_JOBS) --out build/bands
 
 .PHONY: crossings_rx
 crossings_rx: extracted

@@ -92,7 +92,7 @@ At slow, where the I/Q ratios are largest, each band's trim gives these rejectio
 | 0.8 GHz | 0.9 GHz | 45.63 dB | 50.44 dB | 56.82 dB | C |
 | 1.0 GHz | 0.9 GHz | 40.13 dB | 26.36 dB | 38.82 dB | D |
 
-A is the irr_low_band bench, now in `make bands`, run as `signoff sim signoff/quirnel.toml irr_low_band --corner slow`, and B `signoff sim benches/bands.toml irr_mid_band irr_low_band_top --corner slow`, both at commit bad9686; C is `make bands` and D the irr bench of the CI run, both at commit 827d4ca and stopped before their end, with the figures read from their complete records.
+A is the irr_low_band bench, now in `make bands`, run as `signoff sim signoff/quirnel.toml irr_low_band --corner slow`, and B `signoff sim benches/bands.toml irr_mid_band irr_low_band_top --corner slow`, both at commit bad9686 (the low band's two benches are one since, irr_low_band, which trims the band once for both of its edges); C is `make bands` and D the irr bench of the CI run, both at commit 827d4ca and stopped before their end, with the figures read from their complete records.
 At 1.0 GHz seed 2 misses 35 dB, because clkgen's pulse widths drift at slow near 1 GHz (open items, irr_high_end).
 Held at the codes that the 0.9 GHz band's trim chose, the same seeds read 51.76, 33.51 and 42.84 dB at 0.4 GHz (C); seed 1's search chose the same codes at 0.5 and 0.9 GHz, and seed 3's at 0.7 and 0.9 GHz.
 
