@@ -1620,6 +1620,67 @@ Both ran while other simulations shared the machine (the 3e-4 run got 77% of a c
 The saving is 18% of it, so the receiver benches keep 1e-4.
 An earlier run at 1e-3 moved the gain by only 0.003 dB, so the error does not shrink steadily with reltol, and one setting that happens to agree proves little.
 
+Integration method of the receiver runs
+---------------------------------------
+
+The receiver configuration runs every deck with trapezoidal integration at reltol 1e-4.
+Until commit f24d622 it used gear, and on the machine of 2026-12-25 a whole-receiver transient then took about 25 minutes while eight ran at once, so the CI run did not end within its two hours.
+Gear's error constant is larger, so at the same reltol it takes smaller steps than trap, and on these switching waveforms it also lands further from the converged answer.
+
+The same tt seed 2 mid-code transient of the irr deck, run at both methods and two tolerances (plain ngspice on the deck and netlists of a ``signoff sim`` run folder, one thread each, beside other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - method, reltol
+     - I/Q ratio
+     - I-to-Q phase
+     - rejection
+     - smallest gap
+     - CPU time
+   * - gear, 1e-4 (CI run at commit ea905e9)
+     - -0.451 dB
+     - 88.512 deg
+     - 30.75 dB
+     - 6.83 ps
+     - not timed alone
+   * - trap, 1e-4
+     - -0.482 dB
+     - 88.298 deg
+     - 30.05 dB
+     - 6.93 ps
+     - not timed alone
+   * - gear, 1e-5
+     - -0.497 dB
+     - 88.290 deg
+     - 29.83 dB
+     - 7.00 ps
+     - 2786 s
+   * - trap, 1e-5
+     - -0.498 dB
+     - 88.289 deg
+     - 29.81 dB
+     - 7.01 ps
+     - 2279 s
+
+Both methods meet at 1e-5, and trap at 1e-4 lies 0.01 degrees and 0.016 dB from that answer where gear at 1e-4 lies 0.22 degrees and 0.046 dB from it.
+
+On rx_gain at tt (plain ngspice on a copy of the CI run folder at commit ea905e9, four runs sharing the machine) trap takes 40,434 time points against gear's 55,774, with 16.803 against 16.800 dB of gain, 23.403 against 23.390 dB of rejection at 80 MHz, 89.90 against 89.96 degrees and 15.54 against 15.53 mW.
+Under load the trap transient took about 13 minutes with eight runs on the machine, against about 25 minutes for gear in the CI runs of the same day.
+
+The other benches at slow agree as closely (``signoff sim`` with trap at commit f24d622, against gear's records).
+
+- irr, three seeds: mid-code ratios within 0.02 dB and phases within 0.035 degrees of gear's (``make bands`` at commit 827d4ca), the same codes on every seed, and 41.64, 40.90 and 43.40 dB after trim against gear's 40.52, 39.67 and 42.97 dB.
+- blocker: 0.171 dB of desense against 0.169 dB, and 14.11 dB of quiet gain against 14.13 dB.
+- clkgen: high times 23.01 to 24.33% against 23.02 to 24.33%, a gap of 11.95 ps against 11.93 ps, steps of 2.966 to 3.663 ps against 2.958 to 3.663 ps and 2.256 ps at the worst pair against 2.254 ps.
+
+At tt, seed 1 reads 50.49 dB at mid code against gear's 46.80 dB, and both methods keep the mid codes after trim.
+Seed 2 takes gain code 10 where gear took 9 (mid-code ratio -0.482 against -0.451 dB), for 50.59 dB after trim against 43.52 dB.
+
+KLU in place of the sparse solver saved a further 15% of the rx_gain transient's CPU time, with figures within 0.02 degrees and 0.005 dB.
+It was left out, since it reports singular matrices while it solves the operating points of the block decks (bbamp_gain's bias nodes), which the model bench and irr treat as a failed run.
+swbank's and clkgen's own configurations keep gear, because their runs are short.
+
 Gain trim in the Q amplifier
 ----------------------------
 

@@ -1,4 +1,4 @@
-"""irr with the trim: block characterisation, then one receiver deck a mismatch sample."""
+"""irr with the trim: the block characterisation beside one receiver deck a mismatch sample."""
 
 import argparse
 import json
@@ -124,18 +124,30 @@ option numdgt=12
 """
 
 
-def simulate(deck, folder, name):
-    """Run one deck with ngspice in folder; any error line, a non-zero exit or a missing record fails."""
+def start(deck, folder, name):
+    """Start ngspice on one deck in folder, with this process named as the writer of irr_setup.json."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
+    environment = dict(os.environ, **{trim.SETUP_WRITER: str(os.getpid())})
+    with open(Path(folder) / f"{name}.log", "w") as handle:
+        return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                env=environment)
+
+
+def finish(process, folder, name):
+    """Wait for a run; any error line, a non-zero exit or a missing record fails it."""
+    status = process.wait()
     log = Path(folder) / f"{name}.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
     found = [match.group(0).strip() for match in ERROR.finditer(text)]
     if status != 0 or found:
-        raise RecordError(f"ngspice failed on {path.name} (exit {status}{', ' + found[0] if found else ''}), see {log}")
+        raise RecordError(f"ngspice failed on {name}.sp (exit {status}{', ' + found[0] if found else ''}), see {log}")
     return text
+
+
+def simulate(deck, folder, name):
+    """Run one deck with ngspice in folder to its end."""
+    return finish(start(deck, folder, name), folder, name)
 
 
 # BLOCKS
@@ -368,16 +380,27 @@ def main(argv):
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vddlo = float(environment("SIGNOFF_VDDLO"))
         duty = float(os.environ.get("SIGNOFF_DUTY") or 0.5)
-        setup = characterise(folder, header, netlist)
-        setup["vddlo"] = vddlo
-        (folder / "irr_setup.json").write_text(json.dumps(setup, indent=1) + "\n")
-        stale = ["irr_trim.txt"] + [check.record for check in checks]
+        deck = receiver_deck(header, netlist, duty, checks, bands)
+        stale = ["irr_setup.json", "irr_trim.txt"] + [check.record for check in checks]
         for band in bands:
             files = trim.irr_files(band.flo)
             stale += [files["record"], files["figures"], files["script"]]
         for name in stale:
             (folder / name).unlink(missing_ok=True)
-        log = simulate(receiver_deck(header, netlist, duty, checks, bands), folder, "irr_trim")
+        # The first transient needs no block figures, so it runs beside the block decks, and its
+        # search waits for irr_setup.json.
+        process = start(deck, folder, "irr_trim")
+        try:
+            setup = characterise(folder, header, netlist)
+            setup["vddlo"] = vddlo
+            written = folder / "irr_setup.json.part"
+            written.write_text(json.dumps(setup, indent=1) + "\n")
+            written.replace(folder / "irr_setup.json")
+            log = finish(process, folder, "irr_trim")
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
         for band in bands:
             if not (folder / trim.irr_files(band.flo)["script"]).exists():
                 raise RecordError(f"the trim search at fLO {band.flo / 1e9:g} GHz wrote no codes, "

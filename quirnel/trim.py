@@ -669,8 +669,8 @@ def tester_main(argv):
 
 # IRR DECK
 # The irr deck calls this through ngspice's shell after each mid-code transient. irr_setup.json,
-# written by quirnel.irr beforehand, names the corner's model parameters and gain table and gives
-# the trim step, n_max and vddlo. The search runs on the model with this sample's LO timing at the
+# written by quirnel.irr while the first transient runs, names the corner's model parameters and
+# gain table and gives the trim step, n_max and vddlo. The search runs on the model with this sample's LO timing at the
 # band's fLO, anchored to this sample's mid-code record there, and writes its figures and an
 # ngspice script of alterparam lines.
 
@@ -687,11 +687,31 @@ def irr_files(flo=IRR_FLO):
             "model": f"model_{mhz}", "sample": f"model_sample_{mhz}.par"}
 
 
+SETUP_WRITER = "QUIRNEL_SETUP_PID"  # the process that writes irr_setup.json while the deck runs
+
+
+def wait_for_setup(path):
+    """Wait for irr_setup.json for as long as the process named in $QUIRNEL_SETUP_PID lives.
+
+    quirnel.irr characterises the blocks beside the first transient and writes the file whole, by a
+    rename, so it is there or absent, never half written. Without a writer the file must be there.
+    """
+    while not os.path.exists(path):
+        writer = os.environ.get(SETUP_WRITER, "")
+        try:
+            os.kill(int(writer), 0)
+        except (ValueError, ProcessLookupError, PermissionError):
+            raise RecordError(f"no {os.path.basename(path)}, and no process to write it "
+                              f"(${SETUP_WRITER} {writer or 'unset'})") from None
+        clock.sleep(1)
+
+
 def irr_search(folder, flo=IRR_FLO):
     from quirnel import model
 
     folder = os.path.abspath(folder)
     files = irr_files(flo)
+    wait_for_setup(os.path.join(folder, "irr_setup.json"))
     with open(os.path.join(folder, "irr_setup.json")) as handle:
         setup = json.load(handle)
     table = read_table(os.path.join(folder, files["record"]))

@@ -310,3 +310,36 @@ def test_clock_pairs_deck():
     assert includes == ['.include "/run/plain.spice"', '.include "/run/cells.spice"']
     assert deck.count(".control") == 1 and deck.count(".endc") == 1
     assert "set num_threads=1" in deck and "pair{$n}odd.txt" in deck and "xdut clk2x_p" in deck
+
+
+def test_search_waits_for_the_setup_while_its_writer_lives(tmp_path, monkeypatch):
+    import threading
+    setup_folder(tmp_path, -0.4, 91.5, [8.6] * 4)
+    setup = tmp_path / "irr_setup.json"
+    text = setup.read_text()
+    setup.unlink()
+    monkeypatch.setenv(trim.SETUP_WRITER, str(os.getpid()))
+
+    def write():
+        (tmp_path / "setup.part").write_text(text)
+        (tmp_path / "setup.part").replace(setup)
+
+    writer = threading.Timer(1.5, write)
+    writer.start()
+    try:
+        assert trim.main(["trim", "irr", str(tmp_path)]) == 0
+    finally:
+        writer.join()
+    assert (tmp_path / "trim.ctl").exists()
+
+
+@pytest.mark.parametrize("writer", [None, "not a pid", "999999999"])
+def test_search_without_setup_or_writer_fails(tmp_path, monkeypatch, writer):
+    setup_folder(tmp_path, -0.4, 91.5, [8.6] * 4)
+    (tmp_path / "irr_setup.json").unlink()
+    if writer is None:
+        monkeypatch.delenv(trim.SETUP_WRITER, raising=False)
+    else:
+        monkeypatch.setenv(trim.SETUP_WRITER, writer)
+    assert trim.main(["trim", "irr", str(tmp_path)]) == 1
+    assert not (tmp_path / "trim.ctl").exists()

@@ -22,12 +22,12 @@ The design notes give the details, the crossings and the open design faults, and
 
 ### Cost
 
-The whole CI run named above took 79 minutes on this machine's 8 cores (23:31 to 00:50), of which the receiver configuration's spec check took 73 minutes and its planted faults 3.4 minutes, with nothing else running beside it.
-That is far over the 30 minutes that CI aims at.
-On the machine of 2026-12-25 the same kind of run was much slower: a whole CI run at commit 47f2dd6, which also had a low-band irr bench since moved to `make bands`, had not reached the model bench after 83 minutes, with each whole-receiver transient taking about 25 minutes while eight ran at once (rx_gain at tt 26.5 minutes), so the present bench set would take well over CI's 120 minutes there; the run was stopped.
 Most of the time goes to 31 whole-receiver transients: rx_gain 3, blocker 4 (two decks of two), the model bench 6 (rx_gain's deck at 0.5 and 0.9 GHz at each corner, since signoff shares no record between benches) and irr 18 (the mid-code and chosen-code transients of nine samples).
-The irr bench at tt alone took 39 minutes with its three samples on three cores (`signoff sim`, commit 1fad9e5), about 4 minutes of each sample for the block decks and clkgen pairs that the model needs, which each sample repeats.
-The trim search inside each irr deck took 5.7 to 17.0 s of wall time in that CI run (`search_s`), and preparing the model from the sample's LO nodes 0.95 to 2.24 s (`model_setup_s`).
+The CI run at commit 6c0eeda took 79 minutes on that day's machine, with gear integration.
+On the machine of 2026-12-25, with its slower cores, a gear transient took about 25 minutes while eight ran at once, and two CI runs at commits 47f2dd6 and ea905e9 had not ended after 83 and 51 minutes, well short of the end, so they were stopped.
+The receiver configuration now integrates with trap, which takes about 40% fewer time points for the same figures (design notes, integration method of the receiver runs), and a trap transient took about 13 minutes with eight runs on that machine.
+Each irr sample runs its mid-code transient beside the block decks and the clkgen pairs that the trim search needs (about 6 minutes), so a sample is two transients long.
+The trim search inside each irr deck took 19 to 49 s of wall time in the trap runs at slow and fast (`search_s`), and preparing the model from the sample's LO nodes 1.5 to 3.2 s (`model_setup_s`).
 One model evaluation of 200 ns takes about 0.6 s of one core in a batch of ten.
 
 ## Use
