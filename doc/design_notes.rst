@@ -2667,4 +2667,13 @@ Attempt 1, on copies of the extracted netlist with edited sizes (no new layout),
 A and B together cut the growth to 2 to 3 ps, but without mismatch they take the smallest gap at mid code at fast from 7.6 to 6.0 ps on the extracted netlist, which worsens the listed gap_target miss by more than a tenth, so the change is left out.
 A alone leaves most of the growth.
 Not run with A and B: the trim steps and range, the divider start, clkgen's power, the swbank load and the receiver.
-The row stays open (pending, irr_high_end); a next attempt would take the latch nodes' wiring down in the layout, where most of the slow settling comes from.
+Attempt 2 took the latch nodes' wiring down in the layout with no size changed.
+Each latch node ran on a single Metal5 line straight down over both latches onto its buffer's input, tapping its two latch tracks on the way, in place of nine Metal3 lines at 0.6 um pitch (four signals between five vss shields) and the 22 um buffer input tracks, with the four drops 4.75 um apart and of equal length.
+The drawing passed DRC and LVS (``signoff run signoff/clkgen.toml``, SIGNOFF PASS), and the latch nodes came down from 43.2 to 44.7 fF to 26.7 to 27.5 fF.
+The latch nodes at slow then reach 90% of VDD 224 to 227 ps after the clock edge against 350 to 355 ps before, inside the 250 ps half period at 1.0 GHz.
+On clkgen alone at slow, with the new netlist put back into the old device order so that each seed draws the same die, the I-pair less Q-pair width grows from 0.9 to 1.0 GHz by 2.4 ps on seed 2 (10.9 to 13.3 ps) against 9.4 ps, and by -1.1 ps on seed 5 against -7.3 ps.
+The clock rows held at slow and fast, and the smallest gap at mid code without mismatch moved from 8.53 to 8.72 ps at tt, from 7.60 to 7.69 ps at fast and from 11.94 to 11.85 ps at slow.
+The clkgen bench at slow, however, gave a weight of 0.268 against 0.372 (both with gear, commit f24d622), so the LO edges follow their clk2x crossings less, and the I-pair less Q-pair width moves by -3.10 ps at 50.5% clk2x duty against +0.13 ps before.
+That worsens the listed clock_edge_timing miss by more than a tenth of its shortfall, so attempt 2 is left out as well.
+Not run with it: the receiver, the tt clkgen bench and seeds other than 2 and 5.
+The row stays open (pending, irr_high_end).
