@@ -949,7 +949,7 @@ Drawn switch bank
 The first LVS of swbank failed because the schematic still held the estimated wire loads of z and y, which are ideal capacitors that cannot be drawn.
 They went out of the schematic, since the extraction now carries those loads.
 Contacting the fingers at both ends brought the C2 switch's top via stack 1.04 um from the mixer switch's bottom one (TopVia2 needs 1.06 um), so the row pitch went from 10 to 11 um, and a TopMetal1 bridge closes the 0.14 um notch that this left between the two stacks.
-Magic extracts every finger as a device of its own (224 against 12), so a whole-receiver transient on the extracted swbank took about twice as long as on the schematic, and the receiver benches carry 60 minutes.
+Magic extracts every finger as a device of its own (224 against 12), so a whole-receiver transient on the extracted swbank took about twice as long as on the schematic, and the receiver benches carry time-outs of 60 minutes or more.
 The blocker deck at fast took 42 minutes of one core in that state.
 
 Extracted netlists for simulation

@@ -173,7 +173,7 @@ The blocker bench with swbank extracted gives a desense of 0.41 dB at slow and 0
 At slow the blocker reaches rf with 0.10 V peak, and with its products at 4 fLO less and plus the blocker (0.043 and 0.038 V) and the LO ripple, rf swings from 0.02 to 0.50 V.
 
 A whole-receiver transient takes about twice as long with swbank extracted (15 to 25 minutes of one core here, against about 10), because Magic gives every finger its own device.
-The blocker deck runs two transients and took 42 minutes at fast, so rx_gain, irr and blocker now have 60 minutes each in ``signoff/quirnel.toml``.
+The blocker deck runs two transients and took 42 minutes at fast, so the receiver benches carry time-outs of 60 minutes or more in ``signoff/quirnel.toml``.
 
 Clock generator
 ---------------
