@@ -31,10 +31,14 @@ picture: doc/swbank.png doc/clkgen.png
 doc/%.png: build/layout/%.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
+# More runs than cores, since the irr samples, two transients in series each, come late in the rows'
+# order and would otherwise start only as the first runs end.
+SIGNOFF_JOBS ?= 11
+
 signoff: layout extracted
 	$(SIGNOFF) run signoff/swbank.toml
 	$(SIGNOFF) run signoff/clkgen.toml
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 typical: extracted
 	$(SIGNOFF) sim $(CONFIG) rx_gain --corner tt

@@ -1664,9 +1664,11 @@ The same tt seed 2 mid-code transient of the irr deck, run at both methods and t
      - 2279 s
 
 Both methods meet at 1e-5, and trap at 1e-4 lies 0.01 degrees and 0.016 dB from that answer where gear at 1e-4 lies 0.22 degrees and 0.046 dB from it.
+Trap at reltol 3e-4 reads 88.561 degrees and -0.452 dB on the same transient, 0.27 degrees from that answer, with 29,536 time points against 41,042 at 1e-4, so the tolerance stays at 1e-4.
 
 On rx_gain at tt (plain ngspice on a copy of the CI run folder at commit ea905e9, four runs sharing the machine) trap takes 40,434 time points against gear's 55,774, with 16.803 against 16.800 dB of gain, 23.403 against 23.390 dB of rejection at 80 MHz, 89.90 against 89.96 degrees and 15.54 against 15.53 mW.
 Under load the trap transient took about 13 minutes with eight runs on the machine, against about 25 minutes for gear in the CI runs of the same day.
+In the CI run at commit a182ea8, where eleven to thirteen processes shared the eight cores, a trap transient took 19 to 26 minutes.
 
 The other benches at slow agree as closely (``signoff sim`` with trap at commit f24d622, against gear's records).
 

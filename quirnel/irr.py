@@ -1,6 +1,8 @@
 """irr with the trim: the block characterisation beside one receiver deck a mismatch sample."""
 
 import argparse
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -153,7 +155,8 @@ def simulate(deck, folder, name):
 # BLOCKS
 # The model takes its blocks at this corner without mismatch, as the model bench does, and this
 # sample enters it through its own LO waveforms and the anchor. n_max is defined without mismatch
-# too. The header's mismatch sections are swapped for the plain ones in a copy.
+# too. The header's mismatch sections are swapped for the plain ones in a copy, and the samples of a
+# corner share one run of the block decks.
 
 FLO = 0.9e9
 PAIRS = (1, 2, 3)
@@ -244,6 +247,28 @@ def characterise(folder, header, netlist):
     n_max, gaps = n_max_from(pairs)
     return {"params": str(paths[FLO]), "gain_table": str(table), "step_ps": max(steps), "n_max": n_max,
             "gap_nmax_ps": 1e12 * gaps[n_max], "steps_ps": steps}
+
+
+def shared_characterise(folder, header, netlist):
+    """characterise once for every sample of a corner that runs beside folder.
+
+    The block decks run without mismatch, so every sample of a corner gets the same figures. The
+    first sample to take the lock runs them, and the others wait for it and read its setup.
+    """
+    text = Path(header).read_text() + Path(netlist).read_text()
+    key = hashlib.sha256(re.sub(r"(?m)^\*.*$|\bseed=\d+", "", text).encode()).hexdigest()[:16]
+    shared = Path(folder).parent / f"blocks_nominal_{key}"
+    with open(f"{shared}.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = shared / "setup.json"
+        if done.exists():
+            return json.loads(done.read_text())
+        shared.mkdir(exist_ok=True)
+        setup = characterise(shared, header, netlist)
+        written = shared / "setup.json.part"
+        written.write_text(json.dumps(setup, indent=1) + "\n")
+        written.replace(done)
+        return setup
 
 
 # FIGURES
@@ -391,7 +416,7 @@ def main(argv):
         # search waits for irr_setup.json.
         process = start(deck, folder, "irr_trim")
         try:
-            setup = characterise(folder, header, netlist)
+            setup = shared_characterise(folder, header, netlist)
             setup["vddlo"] = vddlo
             written = folder / "irr_setup.json.part"
             written.write_text(json.dumps(setup, indent=1) + "\n")

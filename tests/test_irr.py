@@ -2,6 +2,7 @@ import json
 import math
 import os
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -343,3 +344,59 @@ def test_search_without_setup_or_writer_fails(tmp_path, monkeypatch, writer):
         monkeypatch.setenv(trim.SETUP_WRITER, writer)
     assert trim.main(["trim", "irr", str(tmp_path)]) == 1
     assert not (tmp_path / "trim.ctl").exists()
+
+
+def sample_folders(tmp_path, corner, seeds):
+    folders = []
+    for seed in seeds:
+        folder = tmp_path / f"{corner}_sample_{seed}"
+        folder.mkdir()
+        (folder / "header.spice").write_text(f"* {corner} sample {seed}\n.lib models.lib mos_{corner}_mismatch\n"
+                                             f".option seed={seed} reltol=1e-4 method=trap\n")
+        (folder / "cells.spice").write_text(".subckt clkgen a b\n.ends\n")
+        folders.append(folder)
+    return folders
+
+
+def test_samples_of_a_corner_share_one_characterisation(tmp_path, monkeypatch):
+    import threading
+    import time
+    calls = []
+
+    def characterise(folder, header, netlist):
+        calls.append(Path(folder).name)
+        time.sleep(0.3)
+        return {"params": str(Path(folder) / "model.params"), "n_max": 3}
+
+    monkeypatch.setattr(irr, "characterise", characterise)
+    folders = sample_folders(tmp_path, "tt", (1, 2, 3)) + sample_folders(tmp_path, "slow", (1, 2))
+    found = {}
+
+    def run(folder):
+        found[folder.name] = irr.shared_characterise(folder, folder / "header.spice", folder / "cells.spice")
+
+    threads = [threading.Thread(target=run, args=(folder,)) for folder in folders]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(calls) == 2 and len(set(calls)) == 2
+    assert found["tt_sample_1"] == found["tt_sample_2"] == found["tt_sample_3"]
+    assert found["slow_sample_1"] == found["slow_sample_2"] != found["tt_sample_1"]
+
+
+def test_failed_characterisation_is_run_again_by_the_next_sample(tmp_path, monkeypatch):
+    calls = []
+
+    def characterise(folder, header, netlist):
+        calls.append(header)
+        if len(calls) == 1:
+            raise RecordError("amp failed")
+        return {"n_max": 2}
+
+    monkeypatch.setattr(irr, "characterise", characterise)
+    first, second = sample_folders(tmp_path, "fast", (1, 2))
+    with pytest.raises(RecordError):
+        irr.shared_characterise(first, first / "header.spice", first / "cells.spice")
+    assert irr.shared_characterise(second, second / "header.spice", second / "cells.spice") == {"n_max": 2}
+    assert len(calls) == 2

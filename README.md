@@ -25,8 +25,10 @@ The design notes give the details, the crossings and the open design faults, and
 Most of the time goes to 31 whole-receiver transients: rx_gain 3, blocker 4 (two decks of two), the model bench 6 (rx_gain's deck at 0.5 and 0.9 GHz at each corner, since signoff shares no record between benches) and irr 18 (the mid-code and chosen-code transients of nine samples).
 The CI run at commit 6c0eeda took 79 minutes on that day's machine, with gear integration.
 On the machine of 2026-12-25, with its slower cores, a gear transient took about 25 minutes while eight ran at once, and two CI runs at commits 47f2dd6 and ea905e9 had not ended after 83 and 51 minutes, well short of the end, so they were stopped.
-The receiver configuration now integrates with trap, which takes about 40% fewer time points for the same figures (design notes, integration method of the receiver runs), and a trap transient took about 13 minutes with eight runs on that machine.
-Each irr sample runs its mid-code transient beside the block decks and the clkgen pairs that the trim search needs (about 6 minutes), so a sample is two transients long.
+The receiver configuration now integrates with trap, which takes 27% fewer time points than gear on rx_gain at tt and lands nearer the converged answer (design notes, integration method of the receiver runs).
+In the CI run at commit a182ea8 a trap transient took 19 to 26 minutes with eleven to thirteen processes on the 8 cores.
+Each irr sample runs its mid-code transient beside the block decks and the clkgen pairs that the trim search needs (about 6 minutes), so a sample is two transients long, and since those decks hold no mismatch the samples of a corner share one run of them.
+`make test` runs the receiver configuration with 11 jobs on the 8 cores (SIGNOFF_JOBS), so that the irr samples, which come late in the rows' order, start before the first runs end.
 The trim search inside each irr deck took 19 to 49 s of wall time in the trap runs at slow and fast (`search_s`), and preparing the model from the sample's LO nodes 1.5 to 3.2 s (`model_setup_s`).
 One model evaluation of 200 ns takes about 0.6 s of one core in a batch of ten.
 
