@@ -12,7 +12,8 @@ work=$(cd "$work" && pwd)
 # Earlier results are removed, because the flow's make would otherwise keep steps whose settings changed.
 rm -rf "$work"/{logs,objects,reports,results}/ihp-sg13g2/rxctl
 start=$(date +%s)
-make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" QUIRNEL_ROOT="$root" \
+# The flow's make runs on its own: under an outer make -j its steps race on the jobserver and stop.
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" QUIRNEL_ROOT="$root" \
   WORK_HOME="$work" NUM_CORES=2 finish > "$work/flow.log" 2>&1 \
   || { tail -n 40 "$work/flow.log"; echo "flow failed, log in $work/flow.log" >&2; exit 1; }
 echo "flow time: $(( $(date +%s) - start )) s"
