@@ -1683,6 +1683,12 @@ KLU in place of the sparse solver saved a further 15% of the rx_gain transient's
 It was left out, since it reports singular matrices while it solves the operating points of the block decks (bbamp_gain's bias nodes), which the model bench and irr treat as a failed run.
 swbank's and clkgen's own configurations keep gear, because their runs are short.
 
+Flow under an outer make
+------------------------
+
+With ``make test`` starting the sign-off runs under ``make -j 2``, the rxctl_flow bench's OpenROAD flow inherited the outer make's jobserver through MAKEFLAGS and stopped at once on a missing ``2_1_floorplan.sdc`` (CI run at commit a182ea8).
+``flow/run.sh`` now clears MAKEFLAGS, MFLAGS and MAKELEVEL for the flow's make, which then ends with 0 violations and 0.281 and 0.095 ns of slack at slow and fast under an outer ``make -j 2``.
+
 Gain trim in the Q amplifier
 ----------------------------
 
