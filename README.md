@@ -27,7 +27,7 @@ The CI run at commit 6c0eeda took 79 minutes on that day's machine, with gear in
 On the machine of 2026-12-25, with its slower cores, a gear transient took about 25 minutes while eight ran at once, and two CI runs at commits 47f2dd6 and ea905e9 had not ended after 83 and 51 minutes, well short of the end, so they were stopped.
 The receiver configuration now integrates with trap, which takes 27% fewer time points than gear on rx_gain at tt and lands nearer the converged answer (design notes, integration method of the receiver runs).
 In the CI run at commit a182ea8 a trap transient took 19 to 26 minutes with eleven to thirteen processes on the 8 cores.
-That run (`.ci/run` on a clean clone with an empty HOME, 8 jobs, 09:39 to 11:48 on 2026-12-25, with other simulations of ours sharing the machine for part of it) spent 120 minutes on the receiver configuration's spec check and 6 on its planted faults; every row was met but the flow's, whose make had inherited the outer make's jobserver and stopped, which flow/run.sh now prevents.
+That run (`.ci/run` on a clean clone with an empty HOME, 8 jobs, 09:39 to 11:47 on 2026-12-25, with other simulations of ours sharing the machine for part of it) spent 120 minutes on the receiver configuration's spec check and 6 on its planted faults; every row was met but the flow's, whose make had inherited the outer make's jobserver and stopped, which flow/run.sh now prevents.
 The last irr sample (fast seed 3) started 66 minutes into the spec check, which the 11 jobs and the shared block decks of the present head address; no whole run of that head has been made.
 Each irr sample runs its mid-code transient beside the block decks and the clkgen pairs that the trim search needs (about 6 minutes), so a sample is two transients long, and since those decks hold no mismatch the samples of a corner share one run of them.
 `make test` runs the receiver configuration with 11 jobs on the 8 cores (SIGNOFF_JOBS), so that the irr samples, which come late in the rows' order, start before the first runs end.
