@@ -249,6 +249,13 @@ def characterise(folder, header, netlist):
             "gap_nmax_ps": 1e12 * gaps[n_max], "steps_ps": steps}
 
 
+def write_whole(path, data):
+    """JSON by a rename, so a reader finds the file whole or not at all."""
+    written = path.with_name(path.name + ".part")
+    written.write_text(json.dumps(data, indent=1) + "\n")
+    written.replace(path)
+
+
 def shared_characterise(folder, header, netlist):
     """characterise once for every sample of a corner that runs beside folder.
 
@@ -265,9 +272,7 @@ def shared_characterise(folder, header, netlist):
             return json.loads(done.read_text())
         shared.mkdir(exist_ok=True)
         setup = characterise(shared, header, netlist)
-        written = shared / "setup.json.part"
-        written.write_text(json.dumps(setup, indent=1) + "\n")
-        written.replace(done)
+        write_whole(done, setup)
         return setup
 
 
@@ -418,9 +423,7 @@ def main(argv):
         try:
             setup = shared_characterise(folder, header, netlist)
             setup["vddlo"] = vddlo
-            written = folder / "irr_setup.json.part"
-            written.write_text(json.dumps(setup, indent=1) + "\n")
-            written.replace(folder / "irr_setup.json")
+            write_whole(folder / "irr_setup.json", setup)
             log = finish(process, folder, "irr_trim")
         finally:
             if process.poll() is None:

@@ -670,9 +670,9 @@ def tester_main(argv):
 # IRR DECK
 # The irr deck calls this through ngspice's shell after each mid-code transient. irr_setup.json,
 # written by quirnel.irr while the first transient runs, names the corner's model parameters and
-# gain table and gives the trim step, n_max and vddlo. The search runs on the model with this sample's LO timing at the
-# band's fLO, anchored to this sample's mid-code record there, and writes its figures and an
-# ngspice script of alterparam lines.
+# gain table and gives the trim step, n_max and vddlo. The search runs on the model with this
+# sample's LO timing at the band's fLO, anchored to this sample's mid-code record there, and writes
+# its figures and an ngspice script of alterparam lines.
 
 IRR_FLO = 0.9e9  # the binding rows' fLO, whose files keep the plain names
 
