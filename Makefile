@@ -52,7 +52,7 @@ duty: extracted
 BANDS_JOBS ?= 8
 
 bands: extracted
-	$(SIGNOFF) sim benches/bands.toml irr_high_band irr_mid_band irr_low_band --corner slow -j $(BANDS_JOBS) --out build/bands
+	$(SIGNOFF) sim benches/bands.toml irr_top_band irr_high_band irr_mid_band irr_low_band irr_one_code --corner slow -j $(BANDS_JOBS) --out build/bands
 
 .PHONY: crossings_rx
 crossings_rx: extracted

@@ -82,7 +82,7 @@ def receiver_deck(header, netlist, duty=0.5, checks=(), bands=None, root=ROOT):
     control = []
     for index, band in enumerate(bands):
         files = trim.irr_files(band.flo)
-        control.append(f"* {band.low / 1e9:.1f} TO {band.high / 1e9:.1f} GHZ BAND")
+        control.append(f"* {band.low / 1e9:g} TO {band.high / 1e9:g} GHZ BAND")
         if index:
             control += [f"alterparam code{k}={trim.MID_CODE}" for k in range(trim.PHASES)]
             control += [f"alterparam gaincode={trim.MID_CODE}"]

@@ -33,8 +33,11 @@ class TrimError(RuntimeError):
 
 # LO BANDS
 # An I/Q width error is a fixed time, so the I/Q ratio that it makes grows with fLO, while the gain
-# code's correction does not. Each band gets its own code, trimmed at its middle, and the
-# application loads the code of the band that holds its LO through rxctl's trim_in and load.
+# code's correction does not. Each band gets its own code and the application loads the code of the
+# band that holds its LO through rxctl's trim_in and load. The bands are trimmed at their middles, but
+# the 0.8 to 0.95 GHz band at the binding rows' 0.9 GHz. Above 0.95 GHz the width error itself grows
+# with fLO at slow, where clkgen's divider latches do not settle within a clk2x half period, so the
+# top band is 50 MHz wide.
 
 class Band:
     def __init__(self, low, high, flo):
@@ -50,10 +53,11 @@ class Band:
         return f"flo-{self.mhz}"
 
     def describe(self):
-        return f"{self.low / 1e9:.1f} to {self.high / 1e9:.1f} GHz, trimmed at fLO {self.flo / 1e9:.1f} GHz"
+        return f"{self.low / 1e9:g} to {self.high / 1e9:g} GHz, trimmed at fLO {self.flo / 1e9:g} GHz"
 
 
-BANDS = (Band(0.4e9, 0.6e9, 0.5e9), Band(0.6e9, 0.8e9, 0.7e9), Band(0.8e9, 1.0e9, 0.9e9))
+BANDS = (Band(0.4e9, 0.6e9, 0.5e9), Band(0.6e9, 0.8e9, 0.7e9), Band(0.8e9, 0.95e9, 0.9e9),
+         Band(0.95e9, 1.0e9, 0.975e9))
 
 
 def band_of(flo):
@@ -622,7 +626,7 @@ def trim(device, gains, limits, start=START, length=LENGTH):
 def tester_main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m quirnel.trim tester",
                                      description="Trim one part in every LO band from tester records in FOLDER.")
-    parser.add_argument("folder", help="the part's folder, with one folder of records a band (flo-500, flo-700, flo-900)")
+    parser.add_argument("folder", help="the part's folder, with one folder of records a band (flo-500, flo-700, flo-900, flo-975)")
     parser.add_argument("--gain-table", required=True, help="bbamp_gain.csv of the corner")
     parser.add_argument("--n-max", type=int, required=True, help="largest neighbouring code difference")
     parser.add_argument("--gaps", help="mid-code gaps lo0-lo1,lo1-lo2,lo2-lo3,lo3-lo0 in ps")
@@ -651,7 +655,7 @@ def tester_main(argv):
                 raise TrimError(f"band {band.describe()}: {error}") from error
             trimmed.append((band, result))
     except RecordNeeded as needed:
-        print(f"trim: {needed}, at fLO {band.flo / 1e9:.1f} GHz", file=sys.stderr)
+        print(f"trim: {needed}, at fLO {band.flo / 1e9:g} GHz", file=sys.stderr)
         return 3
     except (TrimError, RecordError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
@@ -662,8 +666,8 @@ def tester_main(argv):
         print()
     print("trim_in for each band:")
     for band, result in trimmed:
-        print(f"{band.low / 1e9:.1f} to {band.high / 1e9:.1f} GHz  0x{result.codes.trim_word():05x}  "
-              f"{result.after.rejection_db:.2f} dB at fLO {band.flo / 1e9:.1f} GHz")
+        print(f"{band.low / 1e9:g} to {band.high / 1e9:g} GHz  0x{result.codes.trim_word():05x}  "
+              f"{result.after.rejection_db:.2f} dB at fLO {band.flo / 1e9:g} GHz")
     return 0
 
 

@@ -76,21 +76,21 @@ def test_record_without_phase_nodes_fails(tmp_path):
 
 
 SEARCH_NAMES = irr.SEARCH_FIGURES
-ENDS = irr.parse_checks("400,1000")
+ENDS = irr.parse_checks("400,800")
 
 
 def band_records(folder):
     """Every record and search result of one sample with checks at 0.4 and 1.0 GHz at their own bands' codes."""
     write_table(folder / "irr.txt", receiver_table(-0.4, 91.5, [8.5] * 4))
     write_table(folder / "irr_trim.txt", receiver_table(0.02, 90.1, [8.5, 6.0, 9.0, 7.5]))
-    write_table(folder / "irr_trim_1000.txt", receiver_table(-0.05, 90.2, [8.0, 5.8, 8.7, 7.0], flo=1.0e9))
+    write_table(folder / "irr_trim_800.txt", receiver_table(-0.05, 90.2, [8.0, 5.8, 8.7, 7.0], flo=0.8e9))
     write_table(folder / "irr_500.txt", receiver_table(-0.2, 90.8, [9.0] * 4, flo=0.5e9))
     write_table(folder / "irr_trim_400.txt", receiver_table(0.3, 89.5, [9.5, 7.0, 5.5, 8.5], flo=0.4e9))
     (folder / "trim.par").write_text("".join(f"{name} 1\n" for name in SEARCH_NAMES))
     (folder / "trim_500.par").write_text("".join(f"{name} 2\n" for name in SEARCH_NAMES))
 
 
-@pytest.mark.parametrize("missing", ["irr_trim_400.txt", "irr_trim_1000.txt", "irr_500.txt", "trim.par",
+@pytest.mark.parametrize("missing", ["irr_trim_400.txt", "irr_trim_800.txt", "irr_500.txt", "trim.par",
                                      "trim_500.par"])
 def test_figures_need_every_record(tmp_path, missing):
     band_records(tmp_path)
@@ -113,13 +113,13 @@ def test_figures_of_each_transient(tmp_path):
     assert values["iq_gain_ratio_trimmed_db"] == pytest.approx(0.02, abs=0.005)
     assert values["iq_gain_ratio_400_db"] == pytest.approx(0.3, abs=0.005)
     assert values["iq_phase_400_deg"] == pytest.approx(89.5, abs=0.02)
-    assert values["iq_gain_ratio_1000_db"] == pytest.approx(-0.05, abs=0.005)
+    assert values["iq_gain_ratio_800_db"] == pytest.approx(-0.05, abs=0.005)
     assert values["band500_iq_gain_ratio_db"] == pytest.approx(-0.2, abs=0.005)
     low = -20 * math.log10(math.hypot(1 - 10 ** (0.3 / 20), math.radians(0.5)) / 2)
     assert values["irr_trimmed_400_db"] == pytest.approx(low, abs=0.3)
-    assert values["irr_trimmed_400_db"] < values["irr_trimmed_1000_db"]
+    assert values["irr_trimmed_400_db"] < values["irr_trimmed_800_db"]
     assert values["gap_400_ps"] == pytest.approx(5.5, abs=0.1)
-    assert values["gap_1000_ps"] == pytest.approx(5.8, abs=0.1)
+    assert values["gap_800_ps"] == pytest.approx(5.8, abs=0.1)
     # the smallest gap of every transient at chosen codes, pair by pair
     assert values["gap_chosen_ps"] == pytest.approx(5.5, abs=0.1)
     assert [values[f"gap_chosen_lo{k}_ps"] for k in range(4)] == pytest.approx([8.0, 5.8, 5.5, 7.0], abs=0.1)
@@ -202,7 +202,7 @@ def test_deck_includes_no_circuit_file():
     assert ".subckt quirnel_rx" in deck and "Xdut rf" in deck
     # 0.9 GHz: mid codes, search, chosen codes, then 1.0 GHz at those codes; 0.5 GHz: mid codes, search, then 0.4 GHz
     order = ["wrdata irr.txt", "quirnel.trim irr .\n", "source trim.ctl", "wrdata irr_trim.txt",
-             "alterparam flo=1e9", "wrdata irr_trim_1000.txt", "alterparam code0=8", "alterparam gaincode=8",
+             "alterparam flo=0.8e9", "wrdata irr_trim_800.txt", "alterparam code0=8", "alterparam gaincode=8",
              "alterparam flo=0.5e9", "wrdata irr_500.txt", "quirnel.trim irr . 500", "source trim_500.ctl",
              "alterparam flo=0.4e9", "wrdata irr_trim_400.txt"]
     assert [deck.index(step) for step in order] == sorted(deck.index(step) for step in order)
@@ -210,12 +210,13 @@ def test_deck_includes_no_circuit_file():
 
 
 def test_deck_of_every_band_edge():
-    checks = irr.parse_checks("400,600,800,1000,600@500,800@700,400@900")
-    assert [check.name for check in checks] == ["400", "600", "800", "1000", "600_band500", "800_band700",
-                                                "400_band900"]
-    assert [check.band.mhz for check in checks] == [500, 700, 900, 900, 500, 700, 900]
+    checks = irr.parse_checks("400,600,800,950,1000,600@500,800@700,950@900,400@900")
+    assert [check.name for check in checks] == ["400", "600", "800", "950", "1000", "600_band500", "800_band700",
+                                                "950_band900", "400_band900"]
+    assert [check.band.mhz for check in checks] == [500, 700, 900, 975, 975, 500, 700, 900, 900]
     deck = irr.receiver_deck("/run/header.spice", "/run/cells.spice", checks=checks)
-    assert deck.count("tran 5p") == 2 + 2 + 7
+    assert deck.count("tran 5p") == 2 + 3 + 9
+    assert "alterparam flo=0.975e9" in deck and "quirnel.trim irr . 975" in deck
     for name in ("irr_trim_800_band700.txt", "irr_700.txt", "trim_700.ctl", "irr_trim_600.txt"):
         assert f"wrdata {name}" in deck or f"source {name}" in deck
     assert deck.index("wrdata irr_trim_400_band900.txt") < deck.index("source trim_700.ctl") \
@@ -248,7 +249,7 @@ def test_deck_of_the_low_band_alone():
 
 def test_figures_of_the_low_band_alone(tmp_path):
     band_records(tmp_path)
-    for name in ("irr.txt", "irr_trim.txt", "irr_trim_1000.txt", "trim.par"):
+    for name in ("irr.txt", "irr_trim.txt", "irr_trim_800.txt", "trim.par"):
         (tmp_path / name).unlink()
     checks = irr.parse_checks("400")
     values = irr.figures(tmp_path, VDDLO, checks, irr.parse_bands("500", checks))
