@@ -2684,4 +2684,48 @@ The clock rows held at slow and fast, and the smallest gap at mid code without m
 The clkgen bench at slow, however, gave a weight of 0.268 against 0.372 (both with gear, commit f24d622), so the LO edges follow their clk2x crossings less, and the I-pair less Q-pair width moves by -3.10 ps at 50.5% clk2x duty against +0.13 ps before.
 That worsens the listed clock_edge_timing miss by more than a tenth of its shortfall, so attempt 2 is left out as well.
 Not run with it: the receiver, the tt clkgen bench and seeds other than 2 and 5.
-The row stays open (pending, irr_high_end).
+
+Attempt 3 changed the trim procedure's bands in place of the circuit (first at commit 066dab2 with the edge at 0.95 GHz).
+clkgen alone at slow (the decks of the figures above, mid code) widens seed 2's I-pair less Q-pair width from 16.2 ps at 0.9 GHz to 17.4, 19.0, 21.5 and 25.6 ps at 0.925, 0.95, 0.975 and 1.0 GHz, and seed 5's from -19.0 to -19.9, -21.3, -23.3 and -26.3 ps, so most of the growth lies above 0.95 GHz.
+The 0.8 to 1.0 GHz band became 0.8 to 0.95 GHz, still trimmed at 0.9 GHz, and a fourth band from 0.95 to 1.0 GHz is trimmed at 0.975 GHz.
+irr_high_band and irr_top_band of ``make bands`` at slow (``signoff sim benches/bands.toml irr_top_band irr_high_band --corner slow -j 6``, commit 066dab2, extracted clkgen and swbank) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fLO, codes of the band trimmed at
+     - seed 1
+     - seed 2
+     - seed 3
+   * - 0.8 GHz, 0.9 GHz
+     - 42.83 dB
+     - 52.45 dB
+     - 52.68 dB
+   * - 0.9 GHz, 0.9 GHz
+     - 41.64 dB
+     - 40.90 dB
+     - 43.40 dB
+   * - 0.95 GHz, 0.9 GHz
+     - 40.76 dB
+     - 33.03 dB
+     - 45.80 dB
+   * - 0.95 GHz, 0.975 GHz
+     - 41.82 dB
+     - 41.94 dB
+     - 42.65 dB
+   * - 1.0 GHz, 0.975 GHz
+     - 46.17 dB
+     - 30.79 dB
+     - 41.47 dB
+
+At 0.975 GHz seed 2's mid-code ratio and phase are -1.159 dB and 86.96 deg; on the model the gain code brings the ratio to -0.064 dB, but the phase codes stop at the pair limits that the mid-code gaps set (3, 3, 2 and 2 codes), and the search predicts 33.86 dB there.
+At 1.0 GHz the transistors read a ratio of -0.417 dB and a phase of 88.16 deg on that seed, so both the width-made ratio and the phase error outgrow what one code holds over the band.
+Seed 2 gains 4.4 dB at 1.0 GHz (26.36 to 30.79 dB) and still misses 35 dB.
+At 0.95 GHz, the new edge, the 0.9 GHz codes read 33.03 dB on seed 2, a miss that the old band held on the same codes and no run had shown.
+
+The edge then moved to 0.925 GHz.
+Two benches outside the project ran the same two trims at slow with a transient at 0.925 GHz on either band's codes (``python3 -m quirnel.irr --checks 925@900`` and ``--bands 975 --checks 925@975``, ``signoff sim --corner slow --samples 3``, commit 066dab2), and chose the same codes as the run above on every seed.
+At 0.925 GHz the 0.9 GHz codes read 41.13, 37.37 and 42.13 dB and the 0.975 GHz codes 41.08, 37.71 and 40.26 dB on seeds 1, 2 and 3.
+The bands are now 0.8 to 0.925 GHz, trimmed at 0.9 GHz, and 0.925 to 1.0 GHz, trimmed at 0.975 GHz, whose codes read 37.71 dB or more at 0.925 and 0.95 GHz on these seeds and miss at 1.0 GHz on seed 2 alone.
+The fourth band is kept, since it raises every seed at 0.95 and 1.0 GHz and leaves the codes below 0.925 GHz as they were.
+After three attempts the row stays open with its best figure, 30.79 dB at 1.0 GHz (pending, irr_high_end).

@@ -181,10 +181,10 @@ Cases 27 to 31 come from reading the specification, the plan and the landed netl
      - The procedure takes a channel correction, from a record with the tester's I and Q inputs exchanged or one common reference on both, and refuses to trim without one. The model and ngspice devices carry an ideal correction that says so.
      - ``tests/test_trim.py`` plants a tester whose Q channel reads 0.2 dB high and 1 degree late, corrects it from a record with the inputs exchanged and gets the clean part's codes, while the same tester trusted without a correction gives other codes. A device with no correction is refused before any record is asked for.
    * - 32
-     - One code trimmed at 0.9 GHz served 0.4 to 1.0 GHz, but a width-made I/Q ratio scales with fLO and the gain code's correction does not.
+     - One 0.9 GHz code served 0.4 to 1.0 GHz, but width-made I/Q ratios scale with fLO.
      - high
-     - Three LO bands, each trimmed at its middle.
-     - make bands, rows bands_400 to bands_1000.
+     - Four LO bands, the top one 0.925 to 1.0 GHz.
+     - make bands; one slow seed misses (pending, irr_high_end).
    * - 33
      - The datasheet gave no clk2x level, though at slow a weak clock stops the divider, and said en stops the clock buffer.
      - medium

@@ -34,10 +34,10 @@ class TrimError(RuntimeError):
 # LO BANDS
 # An I/Q width error is a fixed time, so the I/Q ratio that it makes grows with fLO, while the gain
 # code's correction does not. Each band gets its own code and the application loads the code of the
-# band that holds its LO through rxctl's trim_in and load. The bands are trimmed at their middles, but
-# the 0.8 to 0.95 GHz band at the binding rows' 0.9 GHz. Above 0.95 GHz the width error itself grows
-# with fLO at slow, where clkgen's divider latches do not settle within a clk2x half period, so the
-# top band is 50 MHz wide.
+# band that holds its LO through rxctl's trim_in and load. The two lower bands are trimmed at their
+# middles and the 0.8 to 0.925 GHz band at the binding rows' 0.9 GHz. Near 1 GHz the width error itself
+# grows with fLO at slow, where clkgen's divider latches do not settle within a clk2x half period, so
+# the top band is trimmed at 0.975 GHz, above its middle, where the growth is fastest.
 
 class Band:
     def __init__(self, low, high, flo):
@@ -56,8 +56,8 @@ class Band:
         return f"{self.low / 1e9:g} to {self.high / 1e9:g} GHz, trimmed at fLO {self.flo / 1e9:g} GHz"
 
 
-BANDS = (Band(0.4e9, 0.6e9, 0.5e9), Band(0.6e9, 0.8e9, 0.7e9), Band(0.8e9, 0.95e9, 0.9e9),
-         Band(0.95e9, 1.0e9, 0.975e9))
+BANDS = (Band(0.4e9, 0.6e9, 0.5e9), Band(0.6e9, 0.8e9, 0.7e9), Band(0.8e9, 0.925e9, 0.9e9),
+         Band(0.925e9, 1.0e9, 0.975e9))
 
 
 def band_of(flo):

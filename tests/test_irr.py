@@ -210,9 +210,9 @@ def test_deck_includes_no_circuit_file():
 
 
 def test_deck_of_every_band_edge():
-    checks = irr.parse_checks("400,600,800,950,1000,600@500,800@700,950@900,400@900")
-    assert [check.name for check in checks] == ["400", "600", "800", "950", "1000", "600_band500", "800_band700",
-                                                "950_band900", "400_band900"]
+    checks = irr.parse_checks("400,600,800,925,1000,600@500,800@700,925@900,400@900")
+    assert [check.name for check in checks] == ["400", "600", "800", "925", "1000", "600_band500", "800_band700",
+                                                "925_band900", "400_band900"]
     assert [check.band.mhz for check in checks] == [500, 700, 900, 975, 975, 500, 700, 900, 900]
     deck = irr.receiver_deck("/run/header.spice", "/run/cells.spice", checks=checks)
     assert deck.count("tran 5p") == 2 + 3 + 9

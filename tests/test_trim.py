@@ -476,10 +476,10 @@ def gain_table(folder):
 
 
 def test_bands_cover_the_lo_range():
-    assert [trim.band_of(flo).mhz for flo in (0.4e9, 0.55e9, 0.6e9, 0.79e9, 0.8e9, 0.9e9, 0.94e9, 0.95e9, 1.0e9)] == \
+    assert [trim.band_of(flo).mhz for flo in (0.4e9, 0.55e9, 0.6e9, 0.79e9, 0.8e9, 0.9e9, 0.92e9, 0.925e9, 1.0e9)] == \
         [500, 500, 700, 700, 900, 900, 900, 975, 975]
     assert [band.folder for band in trim.BANDS] == ["flo-500", "flo-700", "flo-900", "flo-975"]
-    assert trim.BANDS[-1].describe() == "0.95 to 1 GHz, trimmed at fLO 0.975 GHz"
+    assert trim.BANDS[-1].describe() == "0.925 to 1 GHz, trimmed at fLO 0.975 GHz"
     for flo in (0.39e9, 1.01e9):
         with pytest.raises(TrimError, match="outside"):
             trim.band_of(flo)

@@ -50,7 +50,7 @@ The receiver's image rejection before and after trim at the two ends of the clk2
 
     make duty
 
-The trimmed rejection at the edges of the three LO bands, each at the codes of the band on either side, from fLO 0.4 to 1.0 GHz, and at fLO 0.4 GHz at the 0.9 GHz band's codes, at slow on three mismatch seeds, is a record outside CI (one job a band and seed, BANDS_JOBS sets the cores, 8 by default):
+The trimmed rejection at the edges of the four LO bands, each at the codes of the band on either side, from fLO 0.4 to 1.0 GHz, and at fLO 0.4 GHz at the 0.9 GHz band's codes, at slow on three mismatch seeds, is a record outside CI (one job a bench and seed, BANDS_JOBS sets the cores, 8 by default):
 
     make bands
 

@@ -69,16 +69,18 @@ A 20 kohm rppd tie holds rf at vcm while en is low, so rf needs a DC block.
 
 Every part is trimmed in production by `quirnel/trim.py`, which runs on the tester and talks to the part through records of its baseband outputs.
 A width difference between the I and Q pulses is a fixed time, so the I/Q amplitude ratio that it makes grows with fLO, while the gain code's correction does not.
-The LO range is therefore split into three bands, and the procedure trims each band at its middle.
+The LO range is therefore split into four bands, each trimmed at its own fLO: the two lower bands at their middles, and the 0.8 to 0.925 GHz band at 0.9 GHz.
+Near 1 GHz the width difference itself grows with fLO at slow, where clkgen's divider latches do not settle within a clk2x half period, so the top band is trimmed at 0.975 GHz, above its middle.
 
 | band | trimmed at fLO | records in |
 |---|---|---|
 | 0.4 to 0.6 GHz | 0.5 GHz | PART_FOLDER/flo-500 |
 | 0.6 to 0.8 GHz | 0.7 GHz | PART_FOLDER/flo-700 |
-| 0.8 to 1.0 GHz | 0.9 GHz | PART_FOLDER/flo-900 |
+| 0.8 to 0.925 GHz | 0.9 GHz | PART_FOLDER/flo-900 |
+| 0.925 to 1.0 GHz | 0.975 GHz | PART_FOLDER/flo-975 |
 
 An fLO on the edge between two bands belongs to the upper band.
-The application stores the three trim words and loads the word of the band that holds its LO through rxctl's trim_in and load each time the LO moves to another band.
+The application stores the four trim words and loads the word of the band that holds its LO through rxctl's trim_in and load each time the LO moves to another band.
 A load while en is high takes effect at the next clock edge, and en stays high.
 
 At slow, where the I/Q ratios are largest, each band's trim gives these rejections at its edges on irr's three mismatch seeds (extracted core):
@@ -89,11 +91,16 @@ At slow, where the I/Q ratios are largest, each band's trim gives these rejectio
 | 0.6 GHz | 0.5 GHz | 52.14 dB | 44.13 dB | 51.92 dB | B |
 | 0.6 GHz | 0.7 GHz | 65.41 dB | 44.84 dB | 51.51 dB | B |
 | 0.8 GHz | 0.7 GHz | 45.01 dB | 42.21 dB | 56.82 dB | B |
-| 0.8 GHz | 0.9 GHz | 45.63 dB | 50.44 dB | 56.82 dB | C |
-| 1.0 GHz | 0.9 GHz | 40.13 dB | 26.36 dB | 38.82 dB | D |
+| 0.8 GHz | 0.9 GHz | 42.83 dB | 52.45 dB | 52.68 dB | E |
+| 0.925 GHz | 0.9 GHz | 41.13 dB | 37.37 dB | 42.13 dB | F |
+| 0.925 GHz | 0.975 GHz | 41.08 dB | 37.71 dB | 40.26 dB | F |
+| 1.0 GHz | 0.975 GHz | 46.17 dB | 30.79 dB | 41.47 dB | E |
 
-A is the irr_low_band bench, now in `make bands`, run as `signoff sim signoff/quirnel.toml irr_low_band --corner slow`, and B `signoff sim benches/bands.toml irr_mid_band irr_low_band_top --corner slow`, both at commit bad9686 (the low band's two benches are one since, irr_low_band, which trims the band once for both of its edges); C is `make bands` and D the irr bench of the CI run, both at commit 827d4ca and stopped before their end, with the figures read from their complete records.
-At 1.0 GHz seed 2 misses 35 dB, because clkgen's pulse widths drift at slow near 1 GHz (open items, irr_high_end).
+A is the irr_low_band bench, now in `make bands`, run as `signoff sim signoff/quirnel.toml irr_low_band --corner slow`, and B `signoff sim benches/bands.toml irr_mid_band irr_low_band_top --corner slow`, both at commit bad9686 (the low band's two benches are one since, irr_low_band, which trims the band once for both of its edges); C is `make bands` and D the irr bench of the CI run, both at commit 827d4ca and stopped before their end, with the figures read from their complete records; E is the irr_top_band and irr_high_band benches of `make bands`, run as `signoff sim benches/bands.toml irr_top_band irr_high_band --corner slow -j 6` at commit 066dab2, when the two upper bands met at 0.95 GHz, with their transients at 0.8, 0.95 and 1.0 GHz; F is the same two trims with a transient at 0.925 GHz on either band's codes (`signoff sim --corner slow --samples 3` of two benches outside the project, `python3 -m quirnel.irr --checks 925@900` and `python3 -m quirnel.irr --bands 975 --checks 925@975`, at commit 066dab2).
+Each band is trimmed at the same fLO as in those runs, and E and F chose the same codes on every seed.
+Inside the top band, at 0.95 GHz, its codes read 41.82, 41.94 and 42.65 dB, where the 0.9 GHz band's codes read 40.76, 33.03 and 45.80 dB (E).
+Seed 2 misses 35 dB at 1.0 GHz, because clkgen's pulse widths drift at slow near 1 GHz (open items, irr_high_end); held at the 0.9 GHz band's codes, it read 26.36 dB there (D).
+The top band was run at slow alone.
 Held at the codes that the 0.9 GHz band's trim chose, the same seeds read 51.76, 33.51 and 42.84 dB at 0.4 GHz (C); seed 1's search chose the same codes at 0.5 and 0.9 GHz, and seed 3's at 0.7 and 0.9 GHz.
 
 In each band the tester injects a tone at fLO + 10 MHz at the band's trim frequency, and for each code that the procedure asks for it writes the differential I and Q outputs to `codes-P0-P1-P2-P3-G.txt` in the band's folder, with the columns time, i and q, covering at least 100 ns of settling and a 100 ns window.
@@ -104,7 +111,7 @@ The procedure takes each channel's mean over one LO period, which removes the LO
 - Exit status 3 means that a record is missing, and the message names the file to measure and its fLO. The tester measures it and runs the command again, until the status is 0 (trimmed) or 1 (refused, with the reason and the band).
 - The tester's own channel mismatch must be measured first in each band's folder, either as `exchanged.txt` (mid codes with the tester's I and Q inputs exchanged) or as `reference.txt` (one common reference on both inputs). Without either, the procedure refuses to trim.
 - The gain code is set first, from the mid-code I/Q amplitude ratio and the corner's bbamp_gain table, and checked one code either way. Phase 0 stays at mid code, and phases 1 and 3 take turns, with phase 2 moving the other way once both are held. A delay code moves the I/Q ratio a little too, so the gain code is checked again at the phase codes found, and the phases are searched again after any change.
-- No neighbouring pair of phases may differ by more than n_max codes, nor by more than floor((gap - 1 ps) / step) where the part's mid-code gaps are known (`--gaps`, `--step`). The gaps at 0.9 GHz serve every band, since a gap at mid code is as wide or wider at a lower fLO: 0.5 to 1.3 ps wider at 0.5 GHz than at 0.9 GHz on irr's three seeds at tt and slow (irr records of the CI run at commit 827d4ca).
+- No neighbouring pair of phases may differ by more than n_max codes, nor by more than floor((gap - 1 ps) / step) where the part's mid-code gaps are known (`--gaps`, `--step`). The gaps at 0.9 GHz serve every band. A gap at mid code is as wide or wider at a lower fLO: 0.5 to 1.3 ps wider at 0.5 GHz than at 0.9 GHz on irr's three seeds at tt and slow (irr records of the CI run at commit 827d4ca). At 0.975 GHz the smallest gap at mid code is 0.10 to 0.30 ps narrower than at 0.9 GHz on irr's three seeds at slow, inside the limit's 1 ps margin (run E above).
 - A rejection below 0 dB at mid codes means that I and Q are swapped, and the part is refused.
 
 The procedure prints the rejection before and after trim and the chosen codes of each band, and then the trim_in word of each band.
@@ -227,7 +234,7 @@ Every row of the specification is met in the CI run named above except the stret
 - crossings. At the corner crossings outside CI, swbank's own path resistance row misses at ss with 85 C (62.7 ohm), ff with wcs passives (56.0 ohm), ss with bcs passives (39.2 ohm) and ff at -40 C (31.3 ohm), and the 80 MHz rejection misses the plan's 17 dB target at ff and -40 C (16.54 dB). The specification's rows hold at every crossing.
 - model_gain_code. The model's change per gain code is 1.4 to 4.1% below the receiver's, and the receiver's I/Q phase change per code is 22 to 30% larger. On the transistors the trimmed ratio lands 0.11 to 0.14 dB from the model's at slow.
 - noise_estimate. The corrected noise figure estimate is 13.3 dB at tt against the 8 dB stretch row, mostly from the bbamp input pair through a noise gain near 7.
-- irr_high_end. At fLO 1.0 GHz, at the codes that the 0.8 to 1.0 GHz band's trim chose at 0.9 GHz, one seed reads 26.36 dB at slow against 35 dB, from clkgen's divider latches, which do not settle within a clk2x half period at slow near 1 GHz. The other seeds read 38.82 dB or more at slow and 41.89 dB or more at tt, fast seed 1 reads 46.78 dB, and fast seeds 2 and 3 were not run.
+- irr_high_end. At slow, on one of irr's three mismatch seeds, the rejection after trim reads 30.79 dB at fLO 1.0 GHz on the top band's codes against 35 dB, from clkgen's divider latches, which do not settle within a clk2x half period at slow near 1 GHz. The other two seeds read 41.47 dB or more there. The top band was not run at tt and fast.
 - clock_edge_timing. The LO edges follow their own clk2x crossings with a weight of 0.74, 0.37 and 0.88 at tt, slow and fast against the plan's 0.8.
 - clkgen_power. clkgen takes 10.27 mW at tt against the plan's 9 mW budget, and the receiver still meets its 18 mW row.
 - phase_duty_target. The longest phase reads 24.3 to 24.7% against the plan's 23 to 24%, while the specification's 22 to 25% rows are met.
