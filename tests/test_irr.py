@@ -80,7 +80,7 @@ ENDS = irr.parse_checks("400,800")
 
 
 def band_records(folder):
-    """Every record and search result of one sample with checks at 0.4 and 1.0 GHz at their own bands' codes."""
+    """Every record and search result of one sample with checks at 0.4 and 0.8 GHz at their own bands' codes."""
     write_table(folder / "irr.txt", receiver_table(-0.4, 91.5, [8.5] * 4))
     write_table(folder / "irr_trim.txt", receiver_table(0.02, 90.1, [8.5, 6.0, 9.0, 7.5]))
     write_table(folder / "irr_trim_800.txt", receiver_table(-0.05, 90.2, [8.0, 5.8, 8.7, 7.0], flo=0.8e9))
@@ -200,7 +200,7 @@ def test_deck_includes_no_circuit_file():
     assert includes == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
     assert "set num_threads=1" in deck
     assert ".subckt quirnel_rx" in deck and "Xdut rf" in deck
-    # 0.9 GHz: mid codes, search, chosen codes, then 1.0 GHz at those codes; 0.5 GHz: mid codes, search, then 0.4 GHz
+    # 0.9 GHz: mid codes, search, chosen codes, then 0.8 GHz at those codes; 0.5 GHz: mid codes, search, then 0.4 GHz
     order = ["wrdata irr.txt", "quirnel.trim irr .\n", "source trim.ctl", "wrdata irr_trim.txt",
              "alterparam flo=0.8e9", "wrdata irr_trim_800.txt", "alterparam code0=8", "alterparam gaincode=8",
              "alterparam flo=0.5e9", "wrdata irr_500.txt", "quirnel.trim irr . 500", "source trim_500.ctl",
