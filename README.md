@@ -4,7 +4,7 @@ Quirnel is a trimmed 4-path mixer-first I/Q receiver front end for the sub-GHz r
 It covers an LO of 0.4 to 1.0 GHz from a differential clock at twice the LO, and it is built in IHP SG13G2 with sg13_lv MOS, rsil, rppd and cap_cmim for a 1.08 to 1.32 V supply and -40 to 85 C.
 The antenna drives the switch network directly.
 A switched C1 bank makes a bandpass at the antenna node, and a series resistor into a switched C2 bank forms a notch path whose current is subtracted at the virtual ground of the baseband amplifier, so the receiver filters to second order ahead of any active stage.
-A 4-bit delay trim on each LO phase sets the I/Q phase in production, and a 4-bit gain trim in the Q amplifier's feedback sets the I/Q amplitude, for an image rejection of 35 dB after trim.
+A 4-bit delay trim on each LO phase sets the I/Q phase in production, and a 4-bit gain trim in the Q amplifier's feedback sets the I/Q amplitude, for an image rejection of 35 dB after trim, except at the top of the LO range at slow on one of three mismatch samples (datasheet, open items).
 
 ## Ports
 

@@ -3,7 +3,7 @@
 Quirnel is a 4-path mixer-first I/Q receiver front end for the sub-GHz radio of a wireless microcontroller, built in IHP SG13G2 (sg13_lv MOS, rsil, rppd and cap_cmim).
 The LO runs from 0.4 to 1.0 GHz and is made on chip from a differential clock at twice the LO.
 The antenna drives the switch network directly, and a second-order switch-RC kernel filters ahead of any active stage: a switched C1 bank forms a bandpass at the antenna node, and a series resistor into a switched C2 bank forms a notch path whose current is subtracted at the virtual ground of the baseband amplifier.
-Each LO phase has a 4-bit delay trim and the Q amplifier a 4-bit gain trim, and a production test sets both for an image rejection of 35 dB or more.
+Each LO phase has a 4-bit delay trim and the Q amplifier a 4-bit gain trim, and a production test sets both for an image rejection of 35 dB or more, except at the top of the LO range at slow, which misses it on one of three mismatch samples (open items, irr_high_end).
 
 ## Block diagram
 
@@ -228,6 +228,7 @@ The receiver presents a poor match at +80 MHz, as a mixer-first input with the C
 ## Open items
 
 Every row of the specification is met in the CI run named above except the stretch noise row.
+Outside CI, the rejection after trim misses 35 dB at fLO 1.0 GHz at slow on one of three mismatch seeds (irr_high_end below).
 `signoff/pending` keeps these open items, each with its reason and figures:
 
 - model_rx_record (tool). signoff gives every bench its own folder, so the model bench cannot take the rx_gain bench's record and runs rx_gain's own deck again at 0.5 and 0.9 GHz, one whole-receiver transient a corner more than a shared record would cost.
@@ -242,4 +243,4 @@ Every row of the specification is met in the CI run named above except the stret
 - trim_step_linearity. Neighbouring trim steps differ by 10.8, 16.3 and 9.3% at tt, slow and fast against the plan's 5%.
 
 The stretch rows are printed and gate nothing.
-The image rejection after trim meets the 40 dB stretch row on every seed, and the noise estimate misses its 8 dB.
+At fLO 0.9 GHz the image rejection after trim meets the 40 dB stretch row on every seed, and the noise estimate misses its 8 dB.
